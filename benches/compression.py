@@ -1,0 +1,169 @@
+#!/usr/bin/env python3
+"""Canceller-path compression at full code in Q2, with the leak tracking the tap as it rises."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from microcanceller import bench, measure, search  # noqa: E402
+from microcanceller.search import Code  # noqa: E402
+
+CODE = Code(2, 31, 31)
+TAP_DBM = list(range(0, 19, 2))
+RF_START = 3e-6
+# each step: the envelope ramps, the tones settle, then 4 periods are measured
+RAMP, SETTLE, PERIODS = 0.5e-9, 2.5e-9, 4
+STEP = RAMP + SETTLE + PERIODS / search.FREQUENCY
+STOP = RF_START + len(TAP_DBM) * STEP
+GRID = 10e-12
+CHUNK = 6
+
+
+def envelope():
+    """PWL of the tap EMF in units of escale: sqrt of the delivered power in mW."""
+    points, level = [(0.0, 0.0), (RF_START, 0.0)], 0.0
+    for index, power in enumerate(TAP_DBM):
+        start = RF_START + index * STEP
+        target = math.sqrt(10 ** (power / 10))
+        points += [(start, level), (start + RAMP, target)]
+        level = target
+    points.append((STOP + 1e-9, level))
+    return " ".join(f"{time:.12g} {value:.9g}" for time, value in points)
+
+
+def small_signal(where):
+    return search.solve_ports([measure.read_vectors(Path(where) / "small_z.txt", search.PORTS,
+                                                    complex_values=True)[name][0]
+                               for name in search.PORTS])
+
+
+def scale(where):
+    """Between the AC and the transient: tap scale and the leak that nulls the canceller."""
+    leak, tap, power = small_signal(where)
+    if not power > 0 or leak == 0:
+        raise bench.BenchError(f"small-signal run: primary power {power} W, leak gain {leak}")
+    ratio = -tap / leak
+    search.write_raw(Path(where) / "scale.raw", {"escale": [math.sqrt(1e-3 / power)],
+                                                 "kr": [ratio.real], "ki": [ratio.imag]})
+
+
+def chunks(names):
+    return [names[index:index + CHUNK] for index in range(0, len(names), CHUNK)]
+
+
+def run():
+    levels = bench.corner()
+    print(f"corner {levels['corner']}, vdd {levels['vdd']} V, vddh {levels['vddh']} V, "
+          f"{levels['temp']} C")
+    where = bench.folder("compression")
+    for stale in [*where.glob("stress_*.txt"), where / "tones.txt", where / "scale.raw",
+                  where / "small_z.txt"]:
+        stale.unlink(missing_ok=True)
+
+    # every hv device, and the switches of the fabric with their gate lines
+    devices = bench.hv_devices()
+    gates = bench.switch_gates()
+    pins = CODE.pins()
+    on = [device for device, (line, inverted) in gates.items() if bool(pins[line]) != inverted]
+    nodes = sorted({node for terminals in devices.values() for node in terminals if node != "0"})
+    node_vectors = [f"v({node})" for node in nodes]
+    opvars = [f"@{bench.model_instance(device, 'sg13_hv_nmos')}[{name}]"
+              for device in sorted(on) for name in ("vgs", "vth")]
+    saves = "\n".join("save " + " ".join(group) for group in chunks(
+        ["v(out)", "v(xdut.inj)", "v(env)", *node_vectors, *opvars]))
+    groups = chunks(node_vectors + opvars)
+    writes = "\n".join(f"wrdata stress_{index}.txt " + " ".join(group)
+                       for index, group in enumerate(groups))
+    probes, names = bench.gate_probes(gates)
+
+    text = bench.deck("compression", PYTHON=bench.python(), SCRIPT=Path(__file__).resolve(),
+                      ENVELOPE=envelope(), TICKS=bench.ticks(RF_START - 0.5e-9, STOP), GATES=probes,
+                      SAVES=saves, WRITES=writes, STEP=f"{GRID:.6g}", STOP=f"{STOP:.12g}",
+                      START=f"{RF_START - 1e-9:.12g}", MAXSTEP="10n")
+    bench.run(text, where, "compression")
+    bench.check_gates(where, "small", [CODE], gates, names, levels["vddh"])
+
+    # residual against the leak at each step
+    leak_gain, tap_gain, power = small_signal(where)
+    escale = math.sqrt(1e-3 / power)
+    tones = measure.read_vectors(where / "tones.txt", ["v(out)", "v(xdut.inj)", "v(env)"])
+    time = tones["scale"]
+    if time[-1] < STOP * (1 - 1e-9):
+        raise bench.BenchError(f"transient ends at {time[-1]} s")
+    residual, leak, at_inj = [], [], []
+    print(" tap dBm  leak at out  residual  residual/leak  at inj")
+    for index, dbm in enumerate(TAP_DBM):
+        end = RF_START + (index + 1) * STEP
+        inside = time <= end + 1e-15
+        out = measure.tone(time[inside], tones["v(out)"][inside], search.FREQUENCY, PERIODS)
+        inj = measure.tone(time[inside], tones["v(xdut.inj)"][inside], search.FREQUENCY, PERIODS)
+        emf = escale * math.sqrt(10 ** (dbm / 10))
+        residual.append(abs(out))
+        leak.append(abs(tap_gain) * emf)
+        at_inj.append(abs(inj))
+        print(f"{dbm:8.1f}  {leak[-1] * 1e3:8.3f} mV  {residual[-1] * 1e3:7.3f} mV  {residual[-1] / leak[-1]:10.4f}"
+              f"  {at_inj[-1] * 1e3:7.3f} mV")
+    try:
+        p1db = measure.compression_point(TAP_DBM, residual, leak)
+        step = next(index for index, dbm in enumerate(TAP_DBM) if dbm >= p1db)
+        print(f"P1dB {p1db:.2f} dBm delivered into the primary")
+    except measure.NotReached:
+        p1db, step = float(TAP_DBM[-1]), len(TAP_DBM) - 1
+        print(f"the residual stays under {measure.COMPRESSED:.3f} of the leak up to {TAP_DBM[-1]} dBm; "
+              f"p1db_dbm is printed as that lower bound")
+
+    # device voltages over the step at the compression point
+    vectors = {}
+    for index, group in enumerate(groups):
+        table = measure.read_vectors(where / f"stress_{index}.txt", group)
+        grid = table["scale"]
+        vectors.update({name: table[name] for name in group})
+    start = RF_START + step * STEP
+    window = (grid >= start) & (grid <= start + STEP)
+    if np.count_nonzero(window) < 10:
+        raise bench.BenchError("too few points in the compression step")
+
+    def wave(node):
+        return np.zeros(np.count_nonzero(window)) if node == "0" else vectors[f"v({node})"][window]
+
+    stress = {device: (f"v({d})", f"v({g})", f"v({s})") for device, (d, g, s, b) in devices.items()}
+    windowed = {name: values[window] for name, values in vectors.items()}
+    windowed["v(0)"] = np.zeros(np.count_nonzero(window))
+    (vgs_device, vgs), (vds_device, vds) = measure.device_stress(windowed, stress)
+    gate_drain = {device: float(np.max(np.abs(wave(g) - wave(d)))) for device, (d, g, s, b) in devices.items()}
+    vgd_device, vgd = measure.worst_max(gate_drain)
+
+    fabric = {device: float(np.min(np.minimum(wave(d), wave(s)) - wave(b)))
+              for device, (d, g, s, b) in devices.items() if device in gates}
+    fabric_device, lowest = measure.worst_min(fabric)
+    overdrive = {}
+    for device in on:
+        instance = bench.model_instance(device, "sg13_hv_nmos")
+        overdrive[device] = float(np.min(vectors[f"@{instance}[vgs]"][window]
+                                         - vectors[f"@{instance}[vth]"][window]))
+    overdrive_device, least = measure.worst_min(overdrive)
+
+    print(f"over the {TAP_DBM[step]} dBm step: largest abs(VGS) {vgs:.3f} V ({vgs_device}), "
+          f"abs(VDS) {vds:.3f} V ({vds_device}), abs(VGD) {vgd:.3f} V ({vgd_device})")
+    print(f"lowest fabric junction {lowest:.3f} V ({fabric_device}), least on-switch overdrive "
+          f"{least:.3f} V ({overdrive_device})")
+    print(f"{len(devices)} sg13_hv devices, {len(on)} switches on")
+    print(f"CPU {bench.cpu_seconds():.0f} s")
+    return {"p1db_dbm": p1db, "fabric_min_v": lowest, "overdrive_min_v": least,
+            "hv_vgs_max_v": vgs, "hv_vds_max_v": vds, "hv_vgd_max_v": vgd,
+            "small_signal_residual": residual[0] / leak[0]}
+
+
+if __name__ == "__main__":
+    if len(sys.argv) == 3 and sys.argv[1] == "--scale":
+        try:
+            scale(sys.argv[2])
+        except Exception as exc:  # the deck reads the failure from its log
+            print(f"error: compression scale step failed: {exc}", file=sys.stderr)
+            sys.exit(1)
+    else:
+        bench.main(run)

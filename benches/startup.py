@@ -1,0 +1,213 @@
+#!/usr/bin/env python3
+"""Power-up of the whole microcanceller: settling, bias current, start-up branch and hv voltages."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from microcanceller import bench, loop, measure  # noqa: E402
+
+# start-up devices of the bias: sense pull-up, keeper and kick
+BRANCH = {"xms1": "sg13_lv_pmos", "xmk": "sg13_lv_nmos", "xms3": "sg13_lv_nmos"}
+LEAD = 0.2e-6        # s before the first ramp
+WINDOW = 12e-6       # s after the later ramp
+HOLD = 1e-6          # s that the current must stay in its band at the end
+CHUNK = 40           # node voltages a wrdata file
+
+
+def supply_top():
+    """The microcanceller top with the LNTA and bias supply pins brought out as ports.
+
+    The bench feeds vdd_lnta and vdd_bias through 0 V sources to read their currents.
+    Fails if the top does not have exactly one LNTA and one bias on vdd.
+    """
+    text = (bench.ROOT / "spice" / "microcanceller.sp").read_text()
+    lines, found = [], {"lnta": 0, "bias": 0}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            if fields[1].lower() != "microcanceller":
+                raise bench.BenchError(f"unexpected subcircuit {fields[1]} in the top")
+            line = f"{fields[0]} microcanceller_supply {' '.join(fields[2:])} vdd_lnta vdd_bias"
+        elif fields and fields[0].lower() == ".ends":
+            line = ".ends microcanceller_supply"
+        elif fields and fields[0].lower().startswith("x") and fields[-1].lower() in found:
+            cell = fields[-1].lower()
+            nodes = [field.lower() for field in fields[1:-1]]
+            if nodes.count("vdd") != 1:
+                raise bench.BenchError(f"{fields[0]}: want one vdd pin")
+            nodes[nodes.index("vdd")] = f"vdd_{cell}"
+            line = " ".join([fields[0], *nodes, fields[-1]])
+            found[cell] += 1
+        lines.append(line)
+    if found != {"lnta": 1, "bias": 1}:
+        raise bench.BenchError(f"top has {found} LNTA and bias instances, want one each")
+    return "\n".join(lines) + "\n"
+
+
+def top_file(where):
+    path = Path(where) / "microcanceller_supply.sp"
+    path.write_text(supply_top())
+    return path
+
+
+def cell_files(where):
+    given = os.environ.get("SIGNOFF_NETLIST")
+    paths = [Path(given)] if given else [bench.ROOT / "spice" / f"{cell}.sp" for cell in bench.LEAVES]
+    paths += [bench.ROOT / path for path in bench.HIERARCHY if "microcanceller.sp" not in path]
+    return paths + [top_file(where)]
+
+
+def check_branch(paths):
+    """Every start-up device must be in the bias cell with the model we probe."""
+    cells = bench.subcircuits(paths)
+    if "bias" not in cells:
+        raise bench.BenchError("no bias subcircuit")
+    models = {card.split()[0]: card.split() for card in cells["bias"][1]}
+    for name, model in BRANCH.items():
+        if name not in models or model not in models[name]:
+            raise bench.BenchError(f"bias has no start-up device {name} ({model})")
+
+
+def branch_probe(name, model):
+    return f"@n.xdut.xbias.{name}.n{model}[ids]"
+
+
+def timing():
+    """Ramp and vddh offset in seconds, from signoff's at values or the defaults."""
+    try:
+        ramp = float(os.environ.get("SIGNOFF_RAMP_US", "1")) * 1e-6
+        delay = float(os.environ.get("SIGNOFF_VDDH_DELAY_US", "5")) * 1e-6
+    except ValueError as exc:
+        raise bench.BenchError(f"ramp or vddh delay is not a number: {exc}") from exc
+    if not ramp > 0:
+        raise bench.BenchError(f"ramp of {ramp} s")
+    vdd_start = LEAD + max(0.0, -delay)
+    vddh_start = LEAD + max(0.0, delay)
+    later = max(vdd_start, vddh_start) + ramp
+    return dict(ramp=ramp, delay=delay, vdd_start=vdd_start, vddh_start=vddh_start,
+                later=later, stop=later + WINDOW)
+
+
+def reference_deck(netlist, vdd):
+    """LNTA and bias alone, as the top connects them, in their on state.
+
+    The canceller reaches the LNTA only through capacitors, so it carries no DC here. The
+    whole circuit's operating point also failed to converge at ss_cold and fell back to the
+    off state, which the check after it would reject.
+    """
+    cards = []
+    for line in supply_top().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x") and fields[-1].lower() in ("lnta", "bias"):
+            nodes = ["0" if node == "vss" else node for node in fields[1:-1]]
+            cards.append(" ".join([fields[0], *nodes, fields[-1]]))
+    return "\n".join([
+        "* on-state operating point of the LNTA and the bias",
+        bench.header(), netlist, ".options method=gear reltol=1e-4",
+        f"Vvdd vdd 0 dc {vdd}", "Vlnta vdd vdd_lnta dc 0", "Vbias vdd vdd_bias dc 0",
+        "Rant rf_in 0 50", *cards, "Xmixer out 0 mixer",
+        f".nodeset v(xbias.n)={0.5 * vdd:.3f} v(xbias.p)={0.5 * vdd:.3f} v(xbias.s)=0",
+        ".control", "op", "let op_lnta = i(vlnta)", "let op_bias = i(vbias)", "let op_sense = v(xbias.s)",
+        "print op_lnta op_bias op_sense", ".endc", ".end", ""])
+
+
+def read_op(log):
+    values = {}
+    for name in ("op_lnta", "op_bias", "op_sense"):
+        found = re.findall(rf"^{name} = (\S+)", log, re.M)
+        if len(found) != 1:
+            raise bench.BenchError(f"operating point: {name} printed {len(found)} times")
+        values[name] = float(found[0])
+    return values
+
+
+def chunks(names):
+    return [names[k:k + CHUNK] for k in range(0, len(names), CHUNK)]
+
+
+def run():
+    levels = bench.corner()
+    times = timing()
+    where = bench.folder("startup")
+    for stale in [*where.glob("*.txt")]:
+        stale.unlink()
+    print(f"corner {levels['corner']}, vdd {levels['vdd']} V, vddh {levels['vddh']} V, {levels['temp']} C; "
+          f"ramp {times['ramp'] * 1e6:g} us, vddh {times['delay'] * 1e6:+g} us after vdd")
+
+    paths = cell_files(where)
+    check_branch(paths)
+    devices = bench.hv_devices(paths=paths, top="microcanceller_supply")
+    nodes = sorted({node for terminals in devices.values() for node in terminals[:3]} - {"0"})
+    print(f"{len(devices)} sg13_hv devices, {len(nodes)} nodes")
+    branch = [branch_probe(name, model) for name, model in BRANCH.items()]
+    groups = chunks([f"v({node})" for node in nodes])
+
+    vdd = levels["vdd"]
+    text = bench.fill((bench.ROOT / "benches" / "startup.sp").read_text(), dict(
+        HEADER=bench.header(), NETLIST=bench.netlist().replace(
+            f".include {bench.ROOT / 'spice' / 'microcanceller.sp'}\n", ""),
+        TOP=f".include {paths[-1]}", VDD=vdd, VDDH=levels["vddh"], CODES=bench.code_drivers(),
+        VDD_START=f"{times['vdd_start']:.6e}", VDD_END=f"{times['vdd_start'] + times['ramp']:.6e}",
+        VDDH_START=f"{times['vddh_start']:.6e}", VDDH_END=f"{times['vddh_start'] + times['ramp']:.6e}",
+        BRANCH_SAVES=" ".join(branch),
+        NODE_SAVES=" ".join(name for group in groups for name in group),
+        NODE_WRITES="\n".join(f"wrdata nodes_{k}.txt {' '.join(group)}" for k, group in enumerate(groups)),
+        STEP=f"{min(times['ramp'] / 50, 0.5e-6):.3e}", STOP=f"{times['stop']:.6e}"))
+    bench.run(text, where, "startup")
+
+    # reference: the operating point with the bias held on
+    reference = read_op(bench.run(reference_deck(bench.netlist(), vdd), where, "reference"))
+    # an operating point that fell back to the off state draws only leakage from the bias
+    if reference["op_bias"] < 10e-6:
+        raise bench.BenchError(f"operating point is not the on state: bias {reference['op_bias']:.3g} A")
+
+    supplies = measure.read_vectors(where / "supplies.txt", ["i(vlnta)", "i(vbias)", "i(vvdd)", "i(vvddh)"])
+    time = supplies["scale"]
+    lnta = supplies["i(vlnta)"]
+    if abs(time[-1] - times["stop"]) > 1e-3 * times["stop"]:
+        raise bench.BenchError(f"transient ended at {time[-1]:.4g} s, want {times['stop']:.4g} s")
+    try:
+        settle = loop.settle_time(time, lnta, times["later"], tolerance=0.02, hold=HOLD)
+    except loop.NotSettled as exc:
+        # the figure is then a lower bound, the whole record after the later ramp
+        settle = times["stop"] - times["later"]
+        print(f"LNTA supply current {exc}; settle_us is the record length")
+    ratio = loop.current_ratio(float(lnta[-1]), reference["op_lnta"])
+
+    probes = measure.read_vectors(where / "branch.txt", branch)
+    branch_current = sum(abs(float(probes[name][-1])) for name in branch)
+    for name, model in BRANCH.items():
+        print(f"start-up {name} at the end: {abs(float(probes[branch_probe(name, model)][-1])) * 1e9:.3f} nA")
+
+    waves = {}
+    for k, group in enumerate(groups):
+        table = measure.read_vectors(where / f"nodes_{k}.txt", group)
+        if table["scale"].size != time.size or not (table["scale"] == time).all():
+            raise bench.BenchError(f"nodes_{k}.txt has another time axis")
+        waves.update({name[2:-1]: table[name] for name in group})
+    (vgs_device, vgs), (vds_device, vds) = measure.device_stress(
+        waves, {name: terminals[:3] for name, terminals in devices.items()})
+
+    print(f"LNTA supply {lnta[-1] * 1e3:.4f} mA at the end, {reference['op_lnta'] * 1e3:.4f} mA "
+          f"in the on-state operating point (start-up sense {reference['op_sense']:.3g} V); "
+          f"bias supply {supplies['i(vbias)'][-1] * 1e6:.2f} uA")
+    print(f"largest hv VGS in {vgs_device}, VDS in {vds_device}")
+    print(f"CPU {bench.cpu_seconds():.0f} s")
+    return {
+        "settle_us": settle * 1e6,
+        "current_ratio": ratio,
+        "branch_ua": branch_current * 1e6,
+        "hv_vgs_max_v": vgs,
+        "hv_vds_max_v": vds,
+        "lnta_ma": float(lnta[-1]) * 1e3,
+        "lnta_op_ma": reference["op_lnta"] * 1e3,
+        "bias_ua": float(supplies["i(vbias)"][-1]) * 1e6,
+    }
+
+
+if __name__ == "__main__":
+    bench.main(run)

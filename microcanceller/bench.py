@@ -1,0 +1,415 @@
+"""Testbench plumbing: decks from the templates in benches/, the corner in force, runs and devices."""
+
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+from microcanceller import measure, ngspice, search
+
+ROOT = ngspice.ROOT
+LEAVES = ("lnta", "bias", "rdac", "cdac", "switches", "levelshift")
+HIERARCHY = ("spice/canceller_core.sp", "spice/canceller.sp", "spice/microcanceller.sp",
+             "tb/transformer.sp", "tb/mixer.sp")
+HV_DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
+TOP = "xdut"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# corner
+
+def corner(name=None):
+    """Name, vdd, vddh and temperature: signoff's corner when it runs us, else the one named."""
+    if "SIGNOFF_VDD" in os.environ:
+        return ngspice.corner_values()
+    name = name or "tt"
+    if name not in ngspice.CORNERS:
+        raise BenchError(f"no corner {name}")
+    values = ngspice.CORNERS[name]
+    return dict(corner=name, vdd=values["vdd"], vddh=values["vddh"], temp=values["temp"])
+
+
+def header(name=None):
+    return ngspice.header(corner(name)["corner"])
+
+
+def netlist():
+    """Include lines for the leaf cells and the hierarchy above them."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    files = [Path(given)] if given else [ROOT / "spice" / f"{cell}.sp" for cell in LEAVES]
+    files += [ROOT / path for path in HIERARCHY]
+    missing = [str(path) for path in files if not path.is_file()]
+    if missing:
+        raise BenchError(f"missing netlist files: {', '.join(missing)}")
+    return "".join(f".include {path}\n" for path in files)
+
+
+def folder(bench, name=None):
+    """Run folder: signoff's own, or build/benches/BENCH/CORNER."""
+    given = os.environ.get("SIGNOFF_DIR")
+    path = Path(given) if given else ROOT / "build" / "benches" / bench / corner(name)["corner"]
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+# decks
+
+def code_drivers():
+    """Code pins at 0 or vdd through 1 kohm; each level follows the vdd ramp and is set by alter."""
+    lines = []
+    for pin in search.PINS:
+        lines.append(f"E{pin} {pin}_drive 0 vdd 0 0")
+        lines.append(f"R{pin} {pin}_drive {pin} 1k")
+    return "\n".join(lines) + "\n"
+
+
+def fill(template, values):
+    """Replace every @NAME@ in the template; a name left over or unused is an error."""
+    used = set()
+
+    def replace(match):
+        key = match.group(1)
+        if key not in values:
+            raise BenchError(f"template has @{key}@ and no value for it")
+        used.add(key)
+        return str(values[key])
+
+    text = re.sub(r"@([A-Z_]+)@", replace, template)
+    unused = set(values) - used
+    if unused:
+        raise BenchError(f"template lacks {', '.join(sorted(unused))}")
+    return text
+
+
+def deck(bench, name=None, **values):
+    """benches/BENCH.sp filled with the header, netlist, supplies, code drivers and values."""
+    levels = corner(name)
+    base = dict(HEADER=header(name), NETLIST=netlist(), VDD=levels["vdd"], VDDH=levels["vddh"],
+                CODES=code_drivers())
+    base.update(values)
+    return fill((ROOT / "benches" / f"{bench}.sp").read_text(), base)
+
+
+def run(text, where, name):
+    """Run a deck; its shell steps find this package through PYTHONPATH."""
+    path = os.environ.get("PYTHONPATH", "")
+    if str(ROOT) not in path.split(os.pathsep):
+        os.environ["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), path]))
+    return ngspice.run(text, where, name)
+
+
+def python():
+    return sys.executable
+
+
+def probed_top():
+    """The microcanceller top with inj split by a port pair, so a bench can put a probe in it.
+
+    The LNTA keeps inj and fb, the canceller gets injc; the bench connects them through a 0 V
+    source. Fails if the top no longer has its one canceller on inj.
+    """
+    text = (ROOT / "spice" / "microcanceller.sp").read_text()
+    lines, found = [], 0
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt" and fields[1].lower() == "microcanceller":
+            line = line.replace(fields[1], "microcanceller_probe", 1) + " inj injc"
+        elif fields and fields[0].lower() == ".ends":
+            line = ".ends microcanceller_probe"
+        elif fields and fields[0].lower().startswith("x") and fields[-1].lower() == "canceller":
+            if fields[3].lower() != "inj":
+                raise BenchError("canceller of the top is not on inj")
+            fields[3] = "injc"
+            line, found = " ".join(fields), found + 1
+        lines.append(line)
+    if found != 1:
+        raise BenchError(f"top has {found} canceller instances, want 1")
+    return "\n".join(lines) + "\n"
+
+
+# devices of the hierarchy
+
+def _cards(path):
+    """SPICE cards of a file with continuation lines joined and comments dropped, lower case."""
+    cards = []
+    for raw in Path(path).read_text().splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not cards:
+                raise BenchError(f"{path}: continuation with nothing before it")
+            cards[-1] += " " + line.lstrip()[1:]
+        else:
+            cards.append(line.strip())
+    return [card.lower() for card in cards]
+
+
+def subcircuits(paths):
+    """{name: (ports, cards)} of every subcircuit in the files."""
+    found, current = {}, None
+    for path in paths:
+        for card in _cards(path):
+            fields = card.split()
+            if fields[0] == ".subckt":
+                ports = [field for field in fields[2:] if "=" not in field]
+                current = (fields[1], ports, [])
+            elif fields[0] == ".ends":
+                if current is None:
+                    raise BenchError(f"{path}: .ends without .subckt")
+                found[current[0]] = (current[1], current[2])
+                current = None
+            elif current is not None:
+                current[2].append(card)
+    return found
+
+
+def instances(paths=None, top="microcanceller", instance=TOP, ports=None):
+    """Every kit device under the top: [(flat name, model, flat nodes)].
+
+    Names follow ngspice's flattening (xdut.xcanceller.xls_r4.xmna2), and a node that is a port
+    of the top takes the name the bench gives it in ports (default: its own, vss as 0).
+    """
+    if paths is None:
+        given = os.environ.get("SIGNOFF_NETLIST")
+        paths = [Path(given)] if given else [ROOT / "spice" / f"{cell}.sp" for cell in LEAVES]
+        paths += [ROOT / path for path in HIERARCHY]
+    cells = subcircuits(paths)
+    if top not in cells:
+        raise BenchError(f"no subcircuit {top}")
+    names = ports or {port: ("0" if port == "vss" else port) for port in cells[top][0]}
+    found = []
+
+    def walk(cell, path, mapping):
+        for card in cells[cell][1]:
+            fields = card.split()
+            if not fields[0].startswith("x"):
+                continue
+            nodes = [field for field in fields[1:] if "=" not in field]
+            if len(nodes) < 2:
+                raise BenchError(f"{cell}: instance without nodes: {card}")
+            model, nodes = nodes[-1], nodes[:-1]
+            flat = [mapping.get(node, "0" if node in ("0", "gnd") else f"{path}.{node}")
+                    for node in nodes]
+            name = f"{path}.{fields[0]}"
+            if model in cells:
+                inner = cells[model][0]
+                if len(inner) != len(flat):
+                    raise BenchError(f"{name}: {len(flat)} nodes for {model} of {len(inner)} ports")
+                walk(model, name, dict(zip(inner, flat)))
+            else:
+                found.append((name, model, flat))
+
+    walk(top, instance, {port: names[port] for port in cells[top][0]})
+    return found
+
+
+def hv_devices(paths=None, **where):
+    """Every sg13_hv device under the top: {flat name: (drain, gate, source, body)}."""
+    devices = {}
+    for name, model, nodes in instances(paths, **where):
+        if model in HV_DEVICES:
+            if len(nodes) != 4:
+                raise BenchError(f"{name}: {len(nodes)} terminals")
+            devices[name] = tuple(nodes)
+    if not devices:
+        raise BenchError("no sg13_hv devices found")
+    return devices
+
+
+def switch_gates(paths=None, **where):
+    """Switches whose gate is fed by a resistor from a level-shifted gate line.
+
+    Returns {device: (line, inverted)}, line being a code pin (r4 .. c0, rpol, cpol) and
+    inverted true for its complement (g_r4b). The lines are the canceller's g_* nets.
+    """
+    found = instances(paths, **where)
+    line_pattern = re.compile(rf"^{TOP}\.xcanceller\.g_(r[0-4]|c[0-4]|rpol|cpol)(b?)$")
+    feeds = {}
+    for name, model, nodes in found:
+        if model in ("rhigh", "rppd"):
+            for here, there in ((nodes[0], nodes[1]), (nodes[1], nodes[0])):
+                match = line_pattern.match(there)
+                if match:
+                    feeds[here] = (match.group(1), match.group(2) == "b")
+    gates = {}
+    for name, model, nodes in found:
+        if model in HV_DEVICES and nodes[1] in feeds:
+            gates[name] = feeds[nodes[1]]
+    lines = {line for line, _ in gates.values()}
+    if lines != set(search.PINS):
+        raise BenchError(f"switch gates reach lines {sorted(lines)}, want every code pin")
+    return gates
+
+
+def gate_probes(gates):
+    """Control lines that store the operating-point VGS of every switch after an analysis."""
+    lines, names = [], []
+    for index, device in enumerate(sorted(gates)):
+        lines.append(f"    let vgs_{index} = @{model_instance(device, 'sg13_hv_nmos')}[vgs]")
+        names.append(f"vgs_{index}")
+    lines.append(f"    wrdata {{$stage}}_gates_{{$tag}}.txt {' '.join(names)}")
+    return "\n".join(lines), names
+
+
+def settings_run(bench, where, codes, name=None, **values):
+    """Run benches/BENCH.sp over a fixed list of codes, checking every switch at each."""
+    search.write_plan(Path(where) / "settings.raw", codes)
+    gates = switch_gates()
+    probes, names = gate_probes(gates)
+    log = run(deck(bench, name, GATES=probes, **values), where, bench)
+    check_gates(where, "setting", codes, gates, names, corner(name)["vddh"])
+    return log
+
+
+def check_gates(where, stage, codes, gates, names, vddh):
+    """Every switch on or off as the code asks, from the VGS stored at each AC run.
+
+    An operating point that fell back to a transient can leave a level shifter in the wrong
+    state, so each code is checked rather than trusted.
+    """
+    devices = sorted(gates)
+    for index, code in enumerate(codes):
+        table = measure.read_vectors(Path(where) / f"{stage}_gates_{index}.txt", names)
+        pins = code.pins()
+        for device, name in zip(devices, names):
+            line, inverted = gates[device]
+            on = bool(pins[line]) != inverted
+            vgs = float(table[name][0])
+            if (on and vgs < 0.25 * vddh) or (not on and vgs > 0.1 * vddh):
+                raise BenchError(f"{stage} run {index} ({code}): {device} has VGS {vgs:.2f} V, "
+                                 f"want it {'on' if on else 'off'}")
+
+
+def model_instance(device, kind):
+    """OSDI instance inside a kit MOS subcircuit, for @...[vth] and friends."""
+    return f"n.{device}.n{kind}"
+
+
+# code search
+
+def search_run(bench, where, name=None, leaks=None, extra=(), chosen=None, **values):
+    """Run the code search in one ngspice run of benches/BENCH.sp and read its result.
+
+    leaks maps a level name to the available leak power in dBm; extra codes are simulated
+    exactly too; chosen asks for the plan of later runs in the same deck.
+    """
+    where = Path(where)
+    for stage in ("probe", *search.STAGES, "chosen"):
+        for stale in [*where.glob(f"{stage}_*.txt"), where / f"{stage}.raw", where / f"{stage}.json"]:
+            stale.unlink(missing_ok=True)
+    settings = {"leaks": leaks or {"nominal": -18.0}, "extra": search.code_list(extra)}
+    if chosen:
+        settings["chosen"] = chosen
+    (where / "search.json").write_text(json.dumps(settings, indent=1))
+    search.write_plan(where / "probe.raw", search.probe_codes())
+    gates = switch_gates()
+    probes, names = gate_probes(gates)
+    log = run(deck(bench, name, PYTHON=python(), GATES=probes, **values), where, bench)
+    folder_state = search.Folder(where)
+    for stage in ("probe", *search.STAGES):
+        check_gates(where, stage, folder_state.plan_codes(stage), gates, names, corner(name)["vddh"])
+    return search.result(where), log
+
+
+def ticks(start, stop, spacing=10e-12):
+    """A source whose corners are breakpoints every spacing from start to stop.
+
+    The transient then takes steps of spacing at most while a tone is measured, and large steps
+    elsewhere. Steps chosen by truncation error alone left the residual of a cancelled tone
+    wrong by 10 % and 15 degrees.
+    """
+    count = int(round((stop - start) / spacing)) + 1
+    corners = " ".join(f"{start + k * spacing:.6e} {k % 2}" for k in range(count))
+    return f"Vtick tick 0 pwl(0 0 {corners})\nRtick tick 0 1k\n"
+
+
+# running a bench
+
+def report(figures):
+    """Print figures as name = number; a missing or non-finite one is an error."""
+    for name, value in figures.items():
+        if value is None or not isinstance(value, (int, float)) or value != value or \
+                value in (float("inf"), float("-inf")):
+            raise BenchError(f"figure {name} is {value!r}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(bench_function):
+    """Run a bench function that returns its figures; any failure exits non-zero."""
+    try:
+        figures = bench_function()
+        report(figures)
+    except Exception as exc:  # every failure of a bench is a failed bench
+        print(f"error: {type(exc).__name__}: {exc}", file=sys.stderr)
+        sys.exit(1)
+    sys.stdout.flush()
+
+
+def cpu_seconds():
+    """CPU time of this process and the simulators it ran."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+# cancellation
+
+FULL_SCALE_CODES = ([search.Code(q, 31, 0) for q in search.QUADRANTS]
+                    + [search.Code(q, 0, 31) for q in search.QUADRANTS])
+LEAKS = {"nominal": -18.0, "full": -15.0}
+
+
+def mismatch():
+    """True when signoff runs a mismatch sample: its header loads the mismatch models."""
+    given = os.environ.get("SIGNOFF_HEADER")
+    return bool(given) and "_mismatch" in Path(given).read_text()
+
+
+def cancel(name=None):
+    """Code search at the corner with a -18 dBm leak and each DAC at full scale alone.
+
+    The -15 dBm leak gets its own search at the typical corner only, where its row is held,
+    and not in mismatch samples, to keep the CI time.
+    """
+    where = folder("cancel", name)
+    leaks = dict(LEAKS)
+    if corner(name)["corner"] != "tt" or mismatch():
+        del leaks["full"]
+    found, _ = search_run("cancel", where, name, leaks=leaks, extra=FULL_SCALE_CODES)
+    return found
+
+
+def cancel_report(found):
+    """Table lines by SI phase, and the figures of the cancel bench."""
+    tables = found["tables"]
+    levels = [name for name in LEAKS if name in tables]
+    lines = ["SI phase" + "".join(f"  leak {LEAKS[name]:.0f} dBm: code  cancellation" for name in levels)]
+    for phase in search.PHASES:
+        lines.append(f"{phase:5d} deg" + "".join(
+            f"  {str(tables[name][phase]['code']):>17s}  {tables[name][phase]['cancellation_db']:8.1f} dB"
+            for name in levels))
+    figures = {"cancellation_db": min(row["cancellation_db"] for row in tables["nominal"].values())}
+    if "full" in tables:
+        figures["full_scale_cancellation_db"] = min(row["cancellation_db"] for row in tables["full"].values())
+    for dac, codes in (("r", FULL_SCALE_CODES[:4]), ("c", FULL_SCALE_CODES[4:])):
+        scales = {f"q{code.quadrant}": search.full_scale_dbm(found["exact"][code]) for code in codes}
+        weakest, level = measure.worst_min(scales)
+        lines.append(f"{dac.upper()}-DAC at 31 cancels exactly: "
+                     + ", ".join(f"{q.upper()} {value:.2f} dBm" for q, value in scales.items())
+                     + f"; weakest {weakest.upper()}")
+        figures[f"full_scale_{dac}_dbm"] = level
+    for name, table in (("", tables["nominal"]), ("full_scale_", tables.get("full"))):
+        if table is None:
+            continue
+        for phase in search.PHASES:
+            row = table[phase]
+            figures[f"{name}cancellation_{phase}_db"] = row["cancellation_db"]
+            figures[f"{name}code_{phase}_quadrant"] = row["code"].quadrant
+            figures[f"{name}code_{phase}_r"] = row["code"].r
+            figures[f"{name}code_{phase}_c"] = row["code"].c
+    return lines, figures

@@ -1,0 +1,111 @@
+"""Runs ngspice in batch on a deck in its own folder, with the IHP SG13G2 models."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
+OSDI = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
+
+CORNERS = {
+    "tt": dict(process="tt", res="typ", cap="typ", vdd=1.2, temp=27, vddh=3.3),
+    "ss_cold": dict(process="ss", res="wcs", cap="wcs", vdd=1.08, temp=-40, vddh=3.0),
+    "ss_hot": dict(process="ss", res="wcs", cap="wcs", vdd=1.08, temp=125, vddh=3.0),
+    "ff_cold": dict(process="ff", res="bcs", cap="bcs", vdd=1.32, temp=-40, vddh=3.6),
+}
+
+# ngspice prints these on a run that must not be trusted
+FAILURES = re.compile(
+    r"(?im)^.*(error|timestep too small|singular matrix|simulation interrupted|"
+    r"no such vector|could not find|unknown subckt|doAnalyses|aborted).*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def header(corner="tt"):
+    """Model and corner lines: signoff's header when a bench runs under it, else our own."""
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given:
+        return f".include {given}\n"
+    c = CORNERS[corner]
+    lines = [
+        f".lib {MODELS}/cornerMOSlv.lib mos_{c['process']}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{c['process']}",
+        f".lib {MODELS}/cornerRES.lib res_{c['res']}",
+        f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}",
+        f".temp {c['temp']}",
+        f".param vdd={c['vdd']} vddh={c['vddh']}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def corner_values():
+    """Supply and temperature of the corner in force, from signoff's variables or tt."""
+    if "SIGNOFF_VDD" in os.environ:
+        return dict(vdd=float(os.environ["SIGNOFF_VDD"]),
+                    temp=float(os.environ["SIGNOFF_TEMP"]),
+                    vddh=float(os.environ["SIGNOFF_VDDH"]),
+                    corner=os.environ.get("SIGNOFF_CORNER", "tt"))
+    c = CORNERS["tt"]
+    return dict(vdd=c["vdd"], temp=c["temp"], vddh=c["vddh"], corner="tt")
+
+
+def spiceinit(folder):
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {OSDI / name}" for name in
+              ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck, folder, name="run", timeout=1800):
+    """Write deck to folder/name.sp, run it, return the log text.
+
+    Raises SimulationError on a non-zero exit, a time-out or a failure line in the log.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, timeout=timeout,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{path}: time-out after {timeout} s") from exc
+    text = done.stdout
+    log.write_text(text)
+    bad = [m.group(0) for m in FAILURES.finditer(text)
+           if "warning" not in m.group(0).lower()]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"{path}: exit {done.returncode}; " + "; ".join(bad[:5]))
+    return text
+
+
+def read_table(path, columns):
+    """Read an ngspice wrdata file: rows of numbers, columns counted from the first.
+
+    Fails on a missing, empty or short file or one with a non-number in it.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) < columns:
+            raise SimulationError(f"{path}:{number}: {len(fields)} columns, want {columns}")
+        try:
+            rows.append([float(f) for f in fields[:columns]])
+        except ValueError as exc:
+            raise SimulationError(f"{path}:{number}: not a number") from exc
+    if not rows:
+        raise SimulationError(f"{path}: empty")
+    return rows
