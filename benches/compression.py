@@ -13,7 +13,7 @@ from microcanceller import bench, measure, search  # noqa: E402
 from microcanceller.search import Code  # noqa: E402
 
 CODE = Code(2, 31, 31)
-TAP_DBM = list(range(0, 19, 2))
+TAP_DBM = list(range(0, 13))
 RF_START = 3e-6
 # each step: the envelope ramps, the tones settle, then 4 periods are measured
 RAMP, SETTLE, PERIODS = 0.5e-9, 2.5e-9, 4
@@ -116,36 +116,42 @@ def run():
         print(f"the residual stays under {measure.COMPRESSED:.3f} of the leak up to {TAP_DBM[-1]} dBm; "
               f"p1db_dbm is printed as that lower bound")
 
-    # device voltages over the step at the compression point
+    # device voltages, step by step
     vectors = {}
     for index, group in enumerate(groups):
         table = measure.read_vectors(where / f"stress_{index}.txt", group)
         grid = table["scale"]
         vectors.update({name: table[name] for name in group})
-    start = RF_START + step * STEP
-    window = (grid >= start) & (grid <= start + STEP)
-    if np.count_nonzero(window) < 10:
-        raise bench.BenchError("too few points in the compression step")
-
-    def wave(node):
-        return np.zeros(np.count_nonzero(window)) if node == "0" else vectors[f"v({node})"][window]
-
+    vectors["v(0)"] = np.zeros(grid.size)
     stress = {device: (f"v({d})", f"v({g})", f"v({s})") for device, (d, g, s, b) in devices.items()}
-    windowed = {name: values[window] for name, values in vectors.items()}
-    windowed["v(0)"] = np.zeros(np.count_nonzero(window))
-    (vgs_device, vgs), (vds_device, vds) = measure.device_stress(windowed, stress)
-    gate_drain = {device: float(np.max(np.abs(wave(g) - wave(d)))) for device, (d, g, s, b) in devices.items()}
-    vgd_device, vgd = measure.worst_max(gate_drain)
 
-    fabric = {device: float(np.min(np.minimum(wave(d), wave(s)) - wave(b)))
-              for device, (d, g, s, b) in devices.items() if device in gates}
-    fabric_device, lowest = measure.worst_min(fabric)
-    overdrive = {}
-    for device in on:
-        instance = bench.model_instance(device, "sg13_hv_nmos")
-        overdrive[device] = float(np.min(vectors[f"@{instance}[vgs]"][window]
-                                         - vectors[f"@{instance}[vth]"][window]))
-    overdrive_device, least = measure.worst_min(overdrive)
+    def at_step(index):
+        start = RF_START + index * STEP
+        window = (grid >= start) & (grid <= start + STEP)
+        if np.count_nonzero(window) < 10:
+            raise bench.BenchError(f"too few points in the {TAP_DBM[index]} dBm step")
+        windowed = {name: values[window] for name, values in vectors.items()}
+        (vgs_device, vgs), (vds_device, vds) = measure.device_stress(windowed, stress)
+        gate_drain = {device: float(np.max(np.abs(windowed[f"v({g})"] - windowed[f"v({d})"])))
+                      for device, (d, g, s, b) in devices.items()}
+        junction = {device: float(np.min(np.minimum(windowed[f"v({d})"], windowed[f"v({s})"])
+                                         - windowed[f"v({b})"]))
+                    for device, (d, g, s, b) in devices.items() if device in gates}
+        overdrive = {}
+        for device in on:
+            instance = bench.model_instance(device, "sg13_hv_nmos")
+            overdrive[device] = float(np.min(windowed[f"@{instance}[vgs]"] - windowed[f"@{instance}[vth]"]))
+        return dict(vgs=(vgs_device, vgs), vds=(vds_device, vds), vgd=measure.worst_max(gate_drain),
+                    fabric=measure.worst_min(junction), overdrive=measure.worst_min(overdrive))
+
+    print(" tap dBm  max VGS  max VDS  max VGD  lowest junction  least overdrive")
+    steps = [at_step(index) for index in range(len(TAP_DBM))]
+    for dbm, found in zip(TAP_DBM, steps):
+        print(f"{dbm:8.1f}  {found['vgs'][1]:7.3f}  {found['vds'][1]:7.3f}  {found['vgd'][1]:7.3f}"
+              f"  {found['fabric'][1]:15.3f}  {found['overdrive'][1]:15.3f}")
+    found = steps[step]
+    (vgs_device, vgs), (vds_device, vds), (vgd_device, vgd) = found["vgs"], found["vds"], found["vgd"]
+    (fabric_device, lowest), (overdrive_device, least) = found["fabric"], found["overdrive"]
 
     print(f"over the {TAP_DBM[step]} dBm step: largest abs(VGS) {vgs:.3f} V ({vgs_device}), "
           f"abs(VDS) {vds:.3f} V ({vds_device}), abs(VGD) {vgd:.3f} V ({vgd_device})")

@@ -16,6 +16,9 @@ LEAD = 0.2e-6        # s before the first ramp
 WINDOW = 12e-6       # s after the later ramp
 HOLD = 1e-6          # s that the current must stay in its band at the end
 CHUNK = 40           # node voltages a wrdata file
+# reference kick into the bias mirror gate, released long before the end
+KICK_START, KICK_END, KICK_CURRENT = 0.2e-6, 0.7e-6, 20e-6
+REFERENCE_STOP = 4e-6
 
 
 def supply_top():
@@ -93,11 +96,12 @@ def timing():
 
 
 def reference_deck(netlist, vdd):
-    """LNTA and bias alone, as the top connects them, in their on state.
+    """LNTA and bias alone, as the top connects them, kicked into their on state.
 
-    The canceller reaches the LNTA only through capacitors, so it carries no DC here. The
-    whole circuit's operating point also failed to converge at ss_cold and fell back to the
-    off state, which the check after it would reject.
+    The canceller reaches the LNTA only through capacitors, so it carries no DC here. An
+    operating point may land in the off state (the whole circuit's did at ss_cold), and a
+    broken start-up would leave it there, so a current pulse into the bias mirror gate starts
+    the core, which then holds its own on state until the end of the run.
     """
     cards = []
     for line in supply_top().splitlines():
@@ -106,12 +110,15 @@ def reference_deck(netlist, vdd):
             nodes = ["0" if node == "vss" else node for node in fields[1:-1]]
             cards.append(" ".join([fields[0], *nodes, fields[-1]]))
     return "\n".join([
-        "* on-state operating point of the LNTA and the bias",
+        "* on-state reference of the LNTA and the bias",
         bench.header(), netlist, ".options method=gear reltol=1e-4",
         f"Vvdd vdd 0 dc {vdd}", "Vlnta vdd vdd_lnta dc 0", "Vbias vdd vdd_bias dc 0",
         "Rant rf_in 0 50", *cards, "Xmixer out 0 mixer",
-        f".nodeset v(xbias.n)={0.5 * vdd:.3f} v(xbias.p)={0.5 * vdd:.3f} v(xbias.s)=0",
-        ".control", "op", "let op_lnta = i(vlnta)", "let op_bias = i(vbias)", "let op_sense = v(xbias.s)",
+        f"Ikick xbias.p 0 pwl(0 0 {KICK_START:.3e} 0 {KICK_START + 0.1e-6:.3e} {KICK_CURRENT:.3e} "
+        f"{KICK_END:.3e} {KICK_CURRENT:.3e} {KICK_END + 0.1e-6:.3e} 0)",
+        ".control", f"tran 10n {REFERENCE_STOP:.3e}",
+        "let op_lnta = i(vlnta)[length(i(vlnta)) - 1]", "let op_bias = i(vbias)[length(i(vbias)) - 1]",
+        "let op_sense = v(xbias.s)[length(v(xbias.s)) - 1]",
         "print op_lnta op_bias op_sense", ".endc", ".end", ""])
 
 
@@ -159,9 +166,9 @@ def run():
         STEP=f"{min(times['ramp'] / 50, 0.5e-6):.3e}", STOP=f"{times['stop']:.6e}"))
     bench.run(text, where, "startup")
 
-    # reference: the operating point with the bias held on
+    # reference: the bias kicked into its on state
     reference = read_op(bench.run(reference_deck(bench.netlist(), vdd), where, "reference"))
-    # an operating point that fell back to the off state draws only leakage from the bias
+    # a kick that failed leaves the bias drawing only leakage
     if reference["op_bias"] < 10e-6:
         raise bench.BenchError(f"operating point is not the on state: bias {reference['op_bias']:.3g} A")
 
@@ -193,7 +200,7 @@ def run():
         waves, {name: terminals[:3] for name, terminals in devices.items()})
 
     print(f"LNTA supply {lnta[-1] * 1e3:.4f} mA at the end, {reference['op_lnta'] * 1e3:.4f} mA "
-          f"in the on-state operating point (start-up sense {reference['op_sense']:.3g} V); "
+          f"in the kicked on-state reference (start-up sense {reference['op_sense']:.3g} V); "
           f"bias supply {supplies['i(vbias)'][-1] * 1e6:.2f} uA")
     print(f"largest hv VGS in {vgs_device}, VDS in {vds_device}")
     print(f"CPU {bench.cpu_seconds():.0f} s")

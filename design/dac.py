@@ -14,9 +14,11 @@ BITS = 5
 WEIGHTS = {bit: 2 ** bit for bit in reversed(range(BITS))}
 UNITS = sum(WEIGHTS.values())
 
-# unit elements at scale 1, from the full-code runs against the -15.3 dBm target
-R_UNIT = 3050.0               # ohm
-C_UNIT = 28.3e-15             # F
+# Unit elements at scale 1, from a search over the DAC and switch sizes that keeps the noise
+# figure degradation at full code under 0.95 dB at tt and still cancels the -18 dBm leak at
+# ss_hot. A larger DAC trades that margin for full scale.
+R_UNIT = 3600.0               # ohm
+C_UNIT = 22.0e-15             # F
 RPPD_WIDTH = 1.0              # um
 
 # fabric level as a fraction of vddh, from the swing runs at ss_cold and ss_hot

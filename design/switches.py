@@ -21,13 +21,13 @@ MODEL = "sg13_hv_nmos"
 
 @dataclass(frozen=True)
 class Sizing:
-    steering: float = 0.10        # on-resistance over its rung
+    steering: float = 0.12        # on-resistance over its rung
     polarity: float = 0.10        # on-resistance over the whole R-DAC
-    steering_c: float = 0.10      # on-resistance over the reactance of its plate
-    polarity_c: float = 0.10      # on-resistance over the reactance of the whole C-DAC
-    cdc: float = 1.7e-12          # F, series resonant with each half
-    cout: float = 2.0e-12         # F, sum to inj
-    dump: float = 4.0e-12         # F, dump to vss
+    steering_c: float = 0.07      # on-resistance over the reactance of its plate
+    polarity_c: float = 0.065     # on-resistance over the reactance of the whole C-DAC
+    cdc: float = 1.4e-12          # F, a little below resonance with each half
+    cout: float = 1.95e-12        # F, sum to inj
+    dump: float = 4.2e-12         # F, dump to vss
     divider: float = 200e3        # ohm, vddh to vss
     feed: float = 100e3           # ohm, fabric level to fp, fn and sum
     gate: float = 100e3           # ohm, gate line to each gate
@@ -83,7 +83,8 @@ def netlist(scale=dac.SCALE, sizing=Sizing()):
         "* canceller switch array: coupling capacitors, fabric level, polarity and steering switches",
         f".subckt switches {' '.join(ports())}",
         "",
-        "* coupling, each series resonant with the +j47 ohm of its half at 2 GHz",
+        "* coupling, -j57 ohm against the +j47 ohm of each half at 2 GHz: the net -j10 ohm, shared by",
+        "* both DACs, lowers the real admittance that they show at inj at full code",
         dac.cmim("XCdcp", "fp", "sec_p", sizing.cdc),
         dac.cmim("XCdcn", "fn", "sec_n", sizing.cdc),
         "* output coupling to the LNTA input, bottom plate on the low-impedance side",
@@ -112,21 +113,23 @@ def netlist(scale=dac.SCALE, sizing=Sizing()):
         return [f"* {reason}, {ronw / drawn:.1f} ohm", device,
                 dac.rhigh(f"XRg{name[2:]}", gate, line, sizing.gate)]
 
-    lines += ["", f"* polarity, Ron {sizing.polarity:.0%} of the R-DAC and {sizing.polarity_c:.0%} of the C-DAC"
-              " reactance at tt, sized for the peak swing"]
+    lines += ["", f"* polarity, Ron {100 * sizing.polarity:g}% of the R-DAC and "
+              f"{100 * sizing.polarity_c:g}% of the C-DAC reactance at tt, sized for the peak swing"]
     lines += switch("XMrp", "rdac_in", "fp", "g_rpolb", size["rpol"], "R-DAC on sec_p")
     lines += switch("XMrn", "rdac_in", "fn", "g_rpol", size["rpol"], "R-DAC on sec_n")
     lines += switch("XMcp", "cdac_in", "fp", "g_cpolb", size["cpol"], "C-DAC on sec_p")
     lines += switch("XMcn", "cdac_in", "fn", "g_cpol", size["cpol"], "C-DAC on sec_n")
 
-    lines += ["", f"* R-DAC steering, Ron {sizing.steering:.0%} of its rung at tt, sum on the inner diffusion"]
+    lines += ["", f"* R-DAC steering, Ron {100 * sizing.steering:g}% of its rung at tt, "
+              "sum on the inner diffusion"]
     for bit, weight in dac.WEIGHTS.items():
         lines += switch(f"XMr{bit}s", "sum", f"rung{bit}", f"g_r{bit}", size["rung"][bit],
                         f"rung {bit} to sum", 2 * weight)
         lines += switch(f"XMr{bit}d", "dump", f"rung{bit}", f"g_r{bit}b", size["rung"][bit],
                         f"rung {bit} to dump", 2 * weight)
 
-    lines += ["", f"* C-DAC steering, Ron {sizing.steering_c:.0%} of its plate reactance at 2 GHz and tt"]
+    lines += ["", f"* C-DAC steering, Ron {100 * sizing.steering_c:g}% of its plate reactance "
+              "at 2 GHz and tt"]
     for bit, weight in dac.WEIGHTS.items():
         lines += switch(f"XMc{bit}s", "sum", f"plate{bit}", f"g_c{bit}", size["plate"][bit],
                         f"plate {bit} to sum", 2 * weight)

@@ -19,8 +19,13 @@ Antenna resistor temperature
 
 S11 at the slow corners
    With the canceller at full code in Q2 and Q4 (4.4 mS and 0.97 pF at inj) S11 reached -7.09 dB at ss_cold and
-   -7.37 dB at ss_hot (sparam bench), against -8 dB. A sweep of the LNTA alone found nothing better than -9.9 dB at
-   tt, and that point cost 0.8 dB of noise figure, so the capacitance has to come down on the canceller side.
+   -7.37 dB at ss_hot (sparam bench), against -8 dB, while tt met it at -8.10 dB. The first LNTA above was the first
+   attempt. The second was a sweep of the LNTA with the real canceller at tt, which found nothing better than
+   -9.9 dB, and that point raised the noise figure at code 0 to 3.9 dB at tt. The third was the canceller sizing of
+   attempt 4 below, which lowered the canceller's load at inj and gave -7.53 dB at ss_cold and -7.65 dB at ss_hot.
+   The row stays unmet at the slow corners. The slow corners lose LNTA current (4.6 mA at ss_cold against 7.6 mA at
+   tt), because the rppd corner moves the bias resistor and Rf the same way, and the input conductance at code 0
+   falls from 18 to 14 mS.
 
 Bias
 ----
@@ -42,6 +47,12 @@ Whole-circuit operating point at ss_cold
    gmin and source stepping fail on the whole circuit at ss_cold, and ngspice then falls back to the off state. The
    startup bench takes its on-state reference from the LNTA and bias alone, which have no DC path to the canceller,
    and the stability bench checks the supply current of each operating point.
+
+Start-up reference in an operating point
+   The startup bench first took its on-state reference from an operating point with the bias nodes set by
+   ``.nodeset``. With the start-up branch cut, that operating point fell to the off state at ss_cold, so the bench
+   stopped with an error instead of reporting the dead bias. The reference is now a short transient in which a
+   20 uA pulse into the bias mirror gate starts the core, which then holds its own on state to the end of the run.
 
 Canceller
 ---------
@@ -73,3 +84,59 @@ Fabric level at 0.42 vddh
 
 Full scale at ss_hot
    The R-DAC reached only -17.13 dBm at ss_hot with a 3200 ohm unit, so the unit went to 3050 ohm.
+
+Noise figure degradation against full scale
+-------------------------------------------
+
+The noise row (at most 1.0 dB at tt, full code, worst quadrant) and the project's full-scale row (a -15 dBm leak
+cancelled by 20 dB at every 45 degree SI phase at tt) pull the DAC size in opposite directions. An R-DAC fed from a
+voltage V shows a real admittance at inj of about its current over V. With 0 dBm into the primary the coupling node
+sits at only 0.36 to 0.45 V, and a -15 dBm leak needs about 2.25 mA at inj, so the R-DAC alone shows about 5 mS.
+A noise model fitted to the noise bench at tt (within 0.04 dB) puts about 60 % of the degradation in the LNTA's own
+noise, referred through the admittance that the canceller adds at inj, and 40 % in the canceller's thermal noise.
+The attempts below are in order. The first two sizings are from the noise and cancel benches at tt, the others from
+AC runs of the canceller alone (Norton current at inj, tap set for 0 dBm delivered), checked on the benches where
+stated.
+
+First sizing (unit 3050 ohm and 28.3 fF, Cdc 1.7 pF, Cout 2 pF)
+   NF degradation 1.07 dB with 4.25 mS at inj at full code, and the full-scale row at 15.0 to 15.6 dB. The C axis
+   sits 68 degrees from the R axis when both DACs share a half and 118 degrees across halves, and in a 118 degree
+   sector one DAC must reach 1/sin(118) = 1.13 times the leak. The misses were at SI phases 0, 135, 180 and 315.
+
+Attempt 1: separate coupling for each DAC
+   With its own Cdc and polarity switches for each DAC, 1.7 pF on both gave 54 degrees in Q1 and 5.74 mS. With 8 to
+   16 pF on the R side Q2 came to 88 to 99 degrees, but a gap of 13 to 16 degrees opened between the C axes of Q1 and
+   Q2, so some SI phases had no code at all. The R-DAC load turns its half's voltage through the transformer's
+   leakage impedance (8.4 + j30 ohm) by about -14 degrees, and only a shared resonant Cdc cancels that for both
+   DACs. Dropped.
+
+Attempt 2: own sum node and Cout for each DAC
+   The axes became clean (76 to 79 degrees in Q1, 105 to 111 in Q2, no gaps), but the full-code admittance became the
+   sum of the two DACs, 8.2 to 12.2 mS, about 7.5 mS once scaled to a -15 dBm reach, for an estimated NF degradation
+   above 1.4 dB. With a shared sum node the C-DAC current through Cout lowers the R-DAC's in-phase current at full
+   code, which is what holds the first sizing at 4.25 mS against 5.10 mS for the R-DAC alone. Dropped.
+
+Attempt 3: a higher voltage at the DAC inputs
+   Shunt capacitors of 0.5 to 2 pF on each half lost 1.3 to 7 dB of full scale, because the circulating current
+   raises the power delivered to the primary and the tap drive falls for 0 dBm. A 9000 ohm unit raised the Thevenin
+   voltage at the coupling node only from 0.36 to 0.40 V. A shared Cdc of 4 to 8 pF was no better than 1.7 pF.
+   Dropped.
+
+Attempt 4: sizing search on the first topology
+   About 430 points over Cdc, Cout, both units, four switch ratios and the dump, at tt and then at tt and ss_hot
+   together. The front at tt runs from NF degradation 0.96 dB at a 20 dB reach of -16.0 dBm to 1.02 dB at -15.4 dBm,
+   and a -14.6 dBm reach needs about 6 mS (about 1.45 dB). On the benches, one point gave 0.978 dB with the
+   full-scale figure at 15.7 dB but reached only -18.17 dBm at ss_hot, which fails the -18 dBm row there. The chosen
+   point (unit 3600 ohm and 22 fF, Cdc 1.4 pF, Cout 1.95 pF, dump 4.2 pF, steering 12 % for R and 7 % for C,
+   C polarity 6.5 %) gives 0.934 dB at tt with 3.51 mS, and the full-scale figure falls to 12.5 dB.
+
+We keep the binding noise row and leave the full-scale row unmet, with these attempts as its record. By the fitted
+model, 1.5 times the LNTA transconductance would still leave about 1.25 dB at the full scale needed (an estimate,
+not simulated). Only a higher voltage at the DAC inputs, from the tap level or the transformer ratio, would meet both,
+and both are fixed by the specification.
+
+The DAC size follows from ``make sweep-dac`` (doc/sweep_dac.rst, schematic, tt). From 0.8 to 1.1 of the chosen
+size the NF degradation runs from 0.87 to 0.96 dB and the full-scale figure stays between 11.8 and 12.6 dB, so no
+size meets both rows. A smaller DAC buys noise and S11 margin at tt but loses reach at ss_hot, where the -18 dBm row
+has the least margin, and 1.1 would gain 0.1 dB of full scale for 0.03 dB of noise figure and 0.26 dB of S11. We
+keep 1.0.

@@ -20,8 +20,9 @@ PINS = ("r4", "r3", "r2", "r1", "r0", "c4", "c3", "c2", "c1", "c0", "rpol", "cpo
 PHASES = tuple(range(0, 360, 45))
 KEEP = 3
 TAP_WATTS = 1e-3
-# simulated stages after the probes: the predicted best codes, then the corrected prediction
-STAGES = ("exact", "refine")
+# simulated stages after the probes: the predicted best codes, then twice the best codes of
+# the prediction corrected by what was simulated
+STAGES = ("exact", "refine", "polish")
 
 
 class SearchError(RuntimeError):
@@ -94,32 +95,82 @@ def _superpose(base, r_bits, c_bits):
     return base + r_part[:, None] + c_part[None, :]
 
 
-def predict(probes):
+def _probe_runs(probes, quadrant):
+    runs = [probes[Code(quadrant, 0, 0)]]
+    runs += [probes[Code(quadrant, 1 << bit, 0)] for bit in range(BITS)]
+    runs += [probes[Code(quadrant, 0, 1 << bit)] for bit in range(BITS)]
+    if any(run.leak == 0 for run in runs):
+        raise SearchError(f"Q{quadrant}: a probe run has no leak gain")
+    return runs
+
+
+def predict(probes, loading=None):
     """Predicted (leak, tap) gains of every code, indexed [quadrant - 1, r, c].
 
     The canceller loads inj, so the gains themselves do not add: a bit that adds 15 % of full
-    scale also lowers the leak and every other bit by a few per cent. We superpose instead the
-    two quantities that are linear in the rungs, the ratio tap/leak (the canceller's Norton
-    current against the leak's) and 1/leak (the admittance at inj), and map them back.
+    scale also lowers the leak and every other bit by a few per cent. We superpose instead
+    the ratio tap/leak (the canceller's Norton current against the leak's) and 1/leak (the
+    admittance at inj), which are linear in the rungs, and map them back. loading maps a
+    quadrant to (dr, dc), the load that each unit of R and C puts on the summing node; the
+    ratio is then a superposed numerator over 1 + dr r + dc c, and 0 gives plain superposition.
     """
     missing = [code for code in probe_codes() if code not in probes]
     if missing:
         raise SearchError(f"no probe result for {', '.join(map(str, missing[:4]))}")
+    weights = np.array([1 << bit for bit in range(BITS)])
+    levels = np.arange(LEVELS)
     leak = np.empty((len(QUADRANTS), LEVELS, LEVELS), dtype=complex)
     tap = np.empty_like(leak)
     for index, quadrant in enumerate(QUADRANTS):
-        runs = [probes[Code(quadrant, 0, 0)]]
-        runs += [probes[Code(quadrant, 1 << bit, 0)] for bit in range(BITS)]
-        runs += [probes[Code(quadrant, 0, 1 << bit)] for bit in range(BITS)]
-        if any(run.leak == 0 for run in runs):
-            raise SearchError(f"Q{quadrant}: a probe run has no leak gain")
-        ratio = [run.tap / run.leak for run in runs]
-        load = [runs[0].leak / run.leak for run in runs]
-        ratios = _superpose(ratio[0], ratio[1:1 + BITS], ratio[1 + BITS:])
-        loads = _superpose(load[0], load[1:1 + BITS], load[1 + BITS:])
+        runs = _probe_runs(probes, quadrant)
+        load_r, load_c = (loading or {}).get(quadrant, (0.0, 0.0))
+        ratio = np.array([run.tap / run.leak for run in runs])
+        inverse = np.array([runs[0].leak / run.leak for run in runs])
+        numerator = _superpose(ratio[0], ratio[1:1 + BITS] * (1 + load_r * weights),
+                               ratio[1 + BITS:] * (1 + load_c * weights))
+        ratios = numerator / (1 + load_r * levels[:, None] + load_c * levels[None, :])
+        loads = _superpose(inverse[0], inverse[1:1 + BITS], inverse[1 + BITS:])
         leak[index] = runs[0].leak / loads
         tap[index] = ratios * leak[index]
     return leak, tap
+
+
+def fit_loading(probes, exact):
+    """Summing-node load (dr, dc) of each quadrant, fitted to the simulated codes of several bits.
+
+    With r_k the ratio of bit k alone and w_k its weight, a code obeys
+    dr (ratio r - sum r_k w_k) + dc (ratio c - sum c_k w_k) = superposed ratio - ratio,
+    which is linear in the loads. A quadrant with too few codes takes the fit over all of them.
+    """
+    weights = [1 << bit for bit in range(BITS)]
+    rows = {quadrant: ([], []) for quadrant in QUADRANTS}
+    for code, response in exact.items():
+        if bin(code.r).count("1") + bin(code.c).count("1") < 2 or response.leak == 0:
+            continue
+        runs = _probe_runs(probes, code.quadrant)
+        ratio = [run.tap / run.leak for run in runs]
+        actual = response.tap / response.leak
+        plain, r_sum, c_sum = ratio[0], 0, 0
+        for bit in range(BITS):
+            if code.r >> bit & 1:
+                plain += ratio[1 + bit] - ratio[0]
+                r_sum += ratio[1 + bit] * weights[bit]
+            if code.c >> bit & 1:
+                plain += ratio[1 + BITS + bit] - ratio[0]
+                c_sum += ratio[1 + BITS + bit] * weights[bit]
+        rows[code.quadrant][0].append([actual * code.r - r_sum, actual * code.c - c_sum])
+        rows[code.quadrant][1].append(plain - actual)
+
+    def solve(matrix, vector):
+        solution, *_ = np.linalg.lstsq(np.array(matrix, dtype=complex),
+                                       np.array(vector, dtype=complex), rcond=None)
+        return complex(solution[0]), complex(solution[1])
+
+    every = ([row for matrix, _ in rows.values() for row in matrix],
+             [value for _, vector in rows.values() for value in vector])
+    shared = solve(*every) if len(every[1]) >= 2 else (0.0, 0.0)
+    return {quadrant: solve(*rows[quadrant]) if len(rows[quadrant][1]) >= 4 else shared
+            for quadrant in QUADRANTS}
 
 
 def candidates(prediction, leak_emf, keep=KEEP, skip=()):
@@ -171,8 +222,10 @@ def plan_exact(prediction, leaks, keep=KEEP):
             for name, phasors in leaks.items()}
 
 
-def plan_refine(prediction, exact, leaks, keep=KEEP):
-    """Best codes of the prediction corrected at the best simulated code, for each phase."""
+def plan_refine(probes, exact, leaks, keep=KEEP):
+    """Best codes not yet simulated, from the prediction with the fitted summing-node load and
+    scaled at the best simulated code, for each leak level and phase."""
+    prediction = predict(probes, fit_loading(probes, exact))
     chosen = {}
     for name, phasors in leaks.items():
         chosen[name] = {}
@@ -338,14 +391,20 @@ def after_probe(path):
     folder.write_stage("exact", plan_exact(prediction, folder.leaks), extra)
 
 
-def after_exact(path):
-    folder = Folder(path)
-    probes = folder.simulated(["probe"])
-    exact = folder.simulated(["probe", "exact"])
-    folder.write_stage("refine", plan_refine(predict(probes), exact, folder.leaks))
+def refine_step(stage, done):
+    def step(path):
+        folder = Folder(path)
+        probes = folder.simulated(["probe"])
+        exact = folder.simulated(["probe", *done])
+        folder.write_stage(stage, plan_refine(probes, exact, folder.leaks))
+    return step
 
 
-def after_refine(path):
+after_exact = refine_step("refine", ["exact"])
+after_refine = refine_step("polish", ["exact", "refine"])
+
+
+def after_polish(path):
     """Code 0 and the chosen code at each asked SI phase, with the tap EMF that delivers 0 dBm at
     each, as the plan of the runs that follow in the same deck."""
     folder = Folder(path)
@@ -375,12 +434,12 @@ def result(path):
     return dict(exact=exact, tables=tables, tap_emf=emfs)
 
 
-STEPS = {"probe": after_probe, "exact": after_exact, "refine": after_refine}
+STEPS = {"probe": after_probe, "exact": after_exact, "refine": after_refine, "polish": after_polish}
 
 
 def main(arguments):
     if len(arguments) != 3 or arguments[0] != "after" or arguments[1] not in STEPS:
-        print("error: usage: python3 -m microcanceller.search after probe|exact|refine FOLDER",
+        print("error: usage: python3 -m microcanceller.search after STAGE FOLDER",
               file=sys.stderr)
         return 2
     try:

@@ -22,13 +22,21 @@ C_WEIGHT = [1.0, 1.97, 4.05, 7.8, 15.6]
 LEAK = 0.42 - 0.31j
 
 
-def model(code, bend=0.0):
-    """Gains of a code as the canceller makes them: a Norton current into a node that the code
-    loads. bend adds a compression at the summing node that superposition cannot see."""
+SUM_LOAD = {1: (0.004 - 0.009j, 0.014 - 0.004j), 2: (0.005 - 0.008j, 0.012 - 0.005j),
+            3: (0.004 - 0.009j, 0.014 - 0.004j), 4: (0.005 - 0.008j, 0.012 - 0.005j)}
+
+
+def model(code, bend=0.0, loaded=True):
+    """Gains of a code as the canceller makes them: a Norton current, lowered by the load that
+    the steered rungs put on the summing node, into inj, which the code loads too. bend adds a
+    compression that neither superposition nor that load can describe."""
     r = sum(w for bit, w in enumerate(R_WEIGHT) if code.r >> bit & 1)
     c = sum(w for bit, w in enumerate(C_WEIGHT) if code.c >> bit & 1)
     current = 0.004 * (0.02 + R_AXIS[code.quadrant] * r + 0.8 * C_AXIS[code.quadrant] * c)
-    current *= 1 - bend * 0.12 * (r + c) / 62 * rotate(25)
+    if loaded:
+        load_r, load_c = SUM_LOAD[code.quadrant]
+        current /= 1 + load_r * code.r + load_c * code.c
+    current *= 1 - bend * 0.06 * ((r + c) / 62) ** 2 * rotate(25)
     load = 1 + (0.004 * r + 0.003j * c)
     return Response(leak=LEAK / load, tap=current * LEAK / load)
 
@@ -37,8 +45,8 @@ def every_code():
     return [Code(q, r, c) for q in search.QUADRANTS for r in range(32) for c in range(32)]
 
 
-def sweep(emf, bend):
-    return min(every_code(), key=lambda code: abs(model(code, bend).output(emf)))
+def sweep(emf, bend, loaded=True):
+    return min(every_code(), key=lambda code: abs(model(code, bend, loaded).output(emf)))
 
 
 def test_code_pins_and_quadrants():
@@ -68,13 +76,43 @@ def test_index_code_covers_every_code_once():
     assert codes[1024 + 32 * 5 + 7] == Code(2, 5, 7)
 
 
-def test_superposition_reproduces_a_loaded_linear_canceller():
-    probes = {code: model(code) for code in search.probe_codes()}
+def test_superposition_reproduces_a_canceller_without_summing_load():
+    probes = {code: model(code, loaded=False) for code in search.probe_codes()}
     leak, tap = search.predict(probes)
     for code in (Code(1, 31, 31), Code(2, 17, 5), Code(3, 0, 22), Code(4, 9, 0)):
-        expected = model(code)
+        expected = model(code, loaded=False)
         assert tap[code.quadrant - 1, code.r, code.c] == pytest.approx(expected.tap, rel=1e-12)
         assert leak[code.quadrant - 1, code.r, code.c] == pytest.approx(expected.leak, rel=1e-12)
+
+
+def test_fitted_load_reproduces_a_loaded_canceller():
+    probes = {code: model(code) for code in search.probe_codes()}
+    simulated = dict(probes)
+    for q in search.QUADRANTS:
+        simulated.update({code: model(code) for code in (Code(q, 31, 31), Code(q, 5, 18), Code(q, 20, 3),
+                                                         Code(q, 9, 9))})
+    loading = search.fit_loading(probes, simulated)
+    for q in search.QUADRANTS:
+        assert loading[q][0] == pytest.approx(SUM_LOAD[q][0], rel=1e-9)
+        assert loading[q][1] == pytest.approx(SUM_LOAD[q][1], rel=1e-9)
+    leak, tap = search.predict(probes, loading)
+    plain = search.predict(probes)[1]
+    for code in (Code(1, 30, 29), Code(2, 17, 5), Code(3, 0, 22), Code(4, 13, 27)):
+        expected = model(code)
+        assert tap[code.quadrant - 1, code.r, code.c] == pytest.approx(expected.tap, rel=1e-9)
+        # the load is what plain superposition misses
+        assert abs(plain[code.quadrant - 1, code.r, code.c] / expected.tap - 1) > 0.03
+
+
+def test_fitted_load_falls_back_to_the_shared_fit():
+    probes = {code: model(code) for code in search.probe_codes()}
+    simulated = dict(probes)
+    simulated.update({code: model(code) for code in (Code(1, 31, 31), Code(1, 5, 18), Code(1, 20, 3),
+                                                     Code(1, 9, 9), Code(2, 7, 7))})
+    loading = search.fit_loading(probes, simulated)
+    assert loading[1][0] == pytest.approx(SUM_LOAD[1][0], rel=1e-9)
+    assert loading[3] == loading[4]
+    assert search.fit_loading(probes, probes) == {q: (0.0, 0.0) for q in search.QUADRANTS}
 
 
 def test_predict_needs_every_probe():
@@ -85,40 +123,41 @@ def test_predict_needs_every_probe():
 
 @pytest.mark.parametrize("target", [Code(2, 19, 7), Code(4, 31, 30), Code(1, 1, 0), Code(3, 12, 25)])
 def test_known_best_code_is_found(target):
-    probes = {code: model(code) for code in search.probe_codes()}
-    response = model(target)
+    probes = {code: model(code, loaded=False) for code in search.probe_codes()}
+    response = model(target, loaded=False)
     emf = -response.tap / response.leak
     found = search.candidates(search.predict(probes), emf)
     assert found[0] == target
-    code, residual = search.best({code: model(code) for code in found}, emf)
+    code, residual = search.best({code: model(code, loaded=False) for code in found}, emf)
     assert code == target and residual < 1e-15
 
 
 def test_best_code_agrees_with_a_full_sweep():
-    probes = {code: model(code) for code in search.probe_codes()}
+    probes = {code: model(code, loaded=False) for code in search.probe_codes()}
     prediction = search.predict(probes)
     for phase, emf in search.leak_phasors(-18.0).items():
-        assert search.candidates(prediction, emf)[0] == sweep(emf, 0.0), phase
+        assert search.candidates(prediction, emf)[0] == sweep(emf, 0.0, loaded=False), phase
 
 
 def run_search(bend, level):
-    """The search's stages against the model: probes, predicted best, corrected best."""
-    phasors = search.leak_phasors(level)
+    """The search's stages against the model: probes, predicted best, then two corrections."""
+    phasors = {"level": search.leak_phasors(level)}
     probes = {code: model(code, bend) for code in search.probe_codes()}
-    prediction = search.predict(probes)
-    first = search.plan_exact(prediction, {"level": phasors})
     exact = dict(probes)
+    first = search.plan_exact(search.predict(probes), phasors)
     exact.update({code: model(code, bend) for codes in first["level"].values() for code in codes})
-    after_first = {phase: search.best(exact, emf)[0] for phase, emf in phasors.items()}
-    second = search.plan_refine(prediction, exact, {"level": phasors})
-    exact.update({code: model(code, bend) for codes in second["level"].values() for code in codes})
-    return phasors, after_first, search.choose(exact, phasors, exact[search.ZERO])
+    after_first = {phase: search.best(exact, emf)[0] for phase, emf in phasors["level"].items()}
+    for _ in range(2):
+        chosen = search.plan_refine(probes, exact, phasors)
+        exact.update({code: model(code, bend) for codes in chosen["level"].values() for code in codes})
+    return phasors["level"], after_first, search.choose(exact, phasors["level"], exact[search.ZERO])
 
 
 @pytest.mark.parametrize("level", [-18.0, -15.0])
-def test_refinement_finds_the_best_code_of_a_compressing_canceller(level):
-    phasors, after_first, table = run_search(1.0, level)
-    truth = {phase: sweep(emf, 1.0) for phase, emf in phasors.items()}
+@pytest.mark.parametrize("bend", [0.0, 1.0])
+def test_refinement_finds_the_best_code_of_a_loaded_canceller(level, bend):
+    phasors, after_first, table = run_search(bend, level)
+    truth = {phase: sweep(emf, bend) for phase, emf in phasors.items()}
     # the prediction alone misses at some phases, so the case tests the refinement
     assert any(after_first[phase] != truth[phase] for phase in phasors)
     for phase in phasors:
@@ -235,6 +274,9 @@ def test_search_through_files(tmp_path):
     refine_codes = simulate_stage(tmp_path, "refine", 1.0)
     assert not set(refine_codes) & set(exact_codes)
     assert search.main(["after", "refine", str(tmp_path)]) == 0
+    polish_codes = simulate_stage(tmp_path, "polish", 1.0)
+    assert not set(polish_codes) & (set(exact_codes) | set(refine_codes))
+    assert search.main(["after", "polish", str(tmp_path)]) == 0
 
     found = search.result(tmp_path)
     for name, level in (("nominal", -18.0), ("full", -15.0)):
