@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from microcanceller import bench, measure, search  # noqa: E402
+from microcanceller import bench, measure  # noqa: E402
 from microcanceller.search import Code  # noqa: E402
 
 SETTINGS = {"off": Code(1, 0, 0), "q1": Code(1, 31, 31), "q2": Code(2, 31, 31),

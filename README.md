@@ -25,7 +25,54 @@ design follows the passive canceller of Self-interference Cancellation Technique
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (estimated wire loads, no layout extracted yet), from one run of
+`.ci/run` (`make ci`) in a clean clone of commit bafed2e, whose circuits and benches are the ones here. The worst corner is the one that
+gave the value shown. `signoff/pending` lists every row that is not met, and the rows of the Python model, which
+is not built yet.
+
+| Figure | Limit | Value | Worst corner | From | Status |
+|---|---|---|---|---|---|
+| Cancellation, -18 dBm CW leak, best code, worst of 8 SI phases, 3 mismatch seeds | at least 20 dB | 21.8 dB | ss_hot, seed 2 | schematic | met |
+| Whole circuit in a transient from power-up, SI phase 135 degrees, tt | at least 20 dB | 41.9 dB | tt | schematic | met |
+| Whole circuit in a transient from power-up, every corner | at least 20 dB | 25.1 dB | ff_cold | schematic | met |
+| LNTA noise figure, canceller at code 0 | at most 5 dB | 4.18 dB | ss_hot | schematic | met |
+| NF degradation at full code, worst quadrant, tt | at most 1.0 dB | 0.93 dB | tt | schematic | met |
+| S11, 1.8 to 2.2 GHz, code 0 and full code in each quadrant | at most -8 dB | -7.53 dB | ss_cold | schematic | unmet |
+| Canceller-path P1dB at the primary, full code | at least +6 dBm | above +12 dBm | every corner | schematic | met |
+| Power of both rails, tt | at most 16 mW | 9.38 mW | tt | schematic | met |
+| Phase margin, antenna open, code 0 and full code | at least 45 deg | 84.0 deg | ff_cold | schematic | met |
+| Start-up settling after the later ramp | at most 10 us | 0.35 us | tt | schematic | met |
+| LNTA current after power-up over its on-state reference | 0.95 to 1.05 | 1.000 | every corner | schematic | met |
+| Start-up branch current after power-up | at most 1 uA | 0.066 uA | ff_cold | schematic | met |
+| Full scale: -15 dBm leak, worst of 8 SI phases, tt (project row) | at least 20 dB | 12.5 dB | tt | schematic | unmet |
+| Largest sg13_hv abs(VGS), abs(VDS) over power-up, both rail orders (project rows) | at most 3.3 V | 2.26 V, 2.74 V | ff_cold | schematic | met |
+| Largest sg13_hv abs(VGS), abs(VDS) at the compression point (project rows) | at most 3.3 V | 3.05 V, 2.65 V | ff_cold, ss_hot | schematic | met |
+| Model band cancellation, IIP3 gain, and its agreement with the transistors | rows of the specification | not built | | model | pending |
+
+The compression bench raises the tap to +12 dBm delivered in 1 dB steps, and the residual stays under 10.9 % of the
+leak at every step and corner, so +12 dBm is printed as a lower bound of the P1dB. At that top step the lowest
+fabric voltage is -0.085 V at ss_cold and -0.067 V at ss_hot, so the switch junctions just reach forward bias
+there, 6 dB above the specification's P1dB. At +6 dBm delivered the lowest fabric voltage is 0.59 V at ss_cold and
+0.63 V at ss_hot, with at least 0.70 V of on-switch overdrive.
+
+The figures by corner (same run, schematic):
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Cancellation, -18 dBm leak, worst of 3 seeds (dB) | 35.9 | 34.1 | 21.8 | 24.8 |
+| R-DAC full scale, weakest quadrant (dBm) | -15.8 | -16.2 | -17.8 | -14.8 |
+| C-DAC full scale, weakest quadrant (dBm) | -16.5 | -15.6 | -15.8 | -17.6 |
+| NF at code 0 (dB) | 3.11 | 2.83 | 4.18 | 2.39 |
+| NF degradation, worst quadrant (dB) | 0.93 | 0.99 | 1.30 | 0.68 |
+| Canceller real admittance at inj, full code, worst quadrant (mS) | 3.51 | 3.81 | 4.05 | 3.24 |
+| S11 worst, code 0 and full code (dB) | -8.69 | -7.53 | -7.65 | -9.39 |
+| Net capacitance at inj at code 0, 2.2 GHz (pF) | 0.48 | 0.52 | 0.53 | 0.44 |
+| Phase margin, worst of code 0 and full code (deg) | 84.7 | 85.1 | 86.9 | 84.0 |
+| Least on-switch overdrive at +12 dBm (V) | 0.79 | 0.64 | 0.64 | 0.96 |
+| Lowest fabric voltage at +6 dBm (V) | 0.81 | 0.59 | 0.63 | 1.01 |
+
+The whole `make ci` took 1648 s on 8 cores, pip install included, and the sign-off part 1474 s for the benches and
+158 s for the two planted faults.
 
 ## Use
 
