@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from microcanceller.measure import checked
+
 
 class LoopError(ValueError):
     pass
@@ -14,31 +16,11 @@ class NotSettled(LoopError):
 
 
 def _real(values, name, length=None):
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as exc:
-        raise LoopError(f"{name}: not numbers") from exc
-    if array.ndim != 1 or array.size == 0:
-        raise LoopError(f"{name}: want a non-empty list of numbers")
-    if not np.all(np.isfinite(array)):
-        raise LoopError(f"{name}: not finite")
-    if length is not None and array.size != length:
-        raise LoopError(f"{name}: {array.size} values, want {length}")
-    return array
+    return checked(values, name, float, LoopError, length)
 
 
 def _complex(values, name, length=None):
-    try:
-        array = np.atleast_1d(np.asarray(values, dtype=complex))
-    except (TypeError, ValueError) as exc:
-        raise LoopError(f"{name}: not numbers") from exc
-    if array.ndim != 1 or array.size == 0:
-        raise LoopError(f"{name}: want a non-empty list of numbers")
-    if not np.all(np.isfinite(array)):
-        raise LoopError(f"{name}: not finite")
-    if length is not None and array.size != length:
-        raise LoopError(f"{name}: {array.size} values, want {length}")
-    return array
+    return checked(values, name, complex, LoopError, length)
 
 
 # double injection

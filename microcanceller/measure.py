@@ -21,32 +21,29 @@ class NotReached(MeasureError):
     """The sweep ended before the residual reached its threshold."""
 
 
-def _real(values, name, length=None):
+def checked(values, name, kind, error, length=None):
+    """A finite, non-empty 1-D array of kind (float, or complex, where a lone number is taken too)."""
     try:
-        array = np.asarray(values, dtype=float)
+        array = np.asarray(values, dtype=kind)
     except (TypeError, ValueError) as exc:
-        raise MeasureError(f"{name}: not numbers") from exc
+        raise error(f"{name}: not numbers") from exc
+    if kind is complex:
+        array = np.atleast_1d(array)
     if array.ndim != 1 or array.size == 0:
-        raise MeasureError(f"{name}: want a non-empty list of numbers")
+        raise error(f"{name}: want a non-empty list of numbers")
     if not np.all(np.isfinite(array)):
-        raise MeasureError(f"{name}: not finite")
+        raise error(f"{name}: not finite")
     if length is not None and array.size != length:
-        raise MeasureError(f"{name}: {array.size} values, want {length}")
+        raise error(f"{name}: {array.size} values, want {length}")
     return array
+
+
+def _real(values, name, length=None):
+    return checked(values, name, float, MeasureError, length)
 
 
 def _complex(values, name, length=None):
-    try:
-        array = np.atleast_1d(np.asarray(values, dtype=complex))
-    except (TypeError, ValueError) as exc:
-        raise MeasureError(f"{name}: not numbers") from exc
-    if array.ndim != 1 or array.size == 0:
-        raise MeasureError(f"{name}: want a non-empty list of numbers")
-    if not np.all(np.isfinite(array)):
-        raise MeasureError(f"{name}: not finite")
-    if length is not None and array.size != length:
-        raise MeasureError(f"{name}: {array.size} values, want {length}")
-    return array
+    return checked(values, name, complex, MeasureError, length)
 
 
 # wrdata files
