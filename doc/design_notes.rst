@@ -140,3 +140,32 @@ size the NF degradation runs from 0.87 to 0.96 dB and the full-scale figure stay
 size meets both rows. A smaller DAC buys noise and S11 margin at tt but loses reach at ss_hot, where the -18 dBm row
 has the least margin, and 1.1 would gain 0.1 dB of full scale for 0.03 dB of noise figure and 0.26 dB of S11. We
 keep 1.0.
+
+Code search and benches
+-----------------------
+
+Superposition of the raw gains
+   The canceller loads inj and the sum node, so gains predicted by adding each bit's gain to code 0 were 10 to 34 %
+   off, and the search missed the best code by up to 10 dB in 10 of 16 cases at tt. The search now superposes the
+   tap-to-leak ratio, models the sum-node load as a denominator fitted to the simulated multi-bit codes, and adds two
+   stages that simulate the best untried codes from the corrected prediction. The chosen code was then the best of a
+   +/-2 LSB window (340 codes, simulated) in all 16 cases checked at tt.
+
+Operating points with the canceller
+   Each level shifter needs gmin stepping on its own, and with six or more of them under the mismatch models Newton,
+   gmin stepping and source stepping all fail, so ngspice falls back to a 9 s transient operating point. In one
+   sequence of altered codes at tt the fallback itself failed ("timestep too small"). The benches now ``reset``
+   before each code and read the VGS of all 24 switches after every operating point, failing the run if one
+   disagrees with its code. A level shifter that converges by plain Newton would remove the reset, which costs about
+   0.8 s a code.
+
+Transient step in the function bench
+   Steps chosen by truncation error alone left the residual of a cancelled tone 10 % and 15 degrees off. Breakpoints
+   every 10 ps over the measured window fixed it, and 2.5 ps agrees within 0.6 %.
+
+Fabric settling
+   At 3 us, when RF starts, the dump node at tt is still 43 mV and the coupling node 69 mV below their operating
+   point and moving, against the 2 us budget for bias nets. This is the likely cause of the 3 to 5 % small-signal
+   residual in the compression bench at the slow corners and of the 6 to 12 dB gap between the transient and AC
+   cancellation at ss_cold and ss_hot (function bench). It stays open: the rhigh feed of the fabric needs a faster
+   charge path at power-up.

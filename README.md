@@ -71,8 +71,8 @@ The figures by corner (same run, schematic):
 | Least on-switch overdrive at +12 dBm (V) | 0.79 | 0.64 | 0.64 | 0.96 |
 | Lowest fabric voltage at +6 dBm (V) | 0.81 | 0.59 | 0.63 | 1.01 |
 
-The whole `make ci` took 1648 s on 8 cores, pip install included, and the sign-off part 1474 s for the benches and
-158 s for the two planted faults.
+The whole `.ci/run` took 1648 s on 8 cores, pip install included, of which the sign-off took 1474 s for the benches
+and 158 s for the two planted faults. A second run on commit 5c5c903 gave the same figures in 1784 s.
 
 ## Use
 
