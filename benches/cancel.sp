@@ -24,7 +24,7 @@ Xmixer out 0 mixer
 set wr_singlescale
 set wr_vecnames
 * code search: the port impedances at 2 GHz at each code of each plan
-foreach stage probe exact refine polish
+foreach stage @STAGES@
   load {$stage}.raw
   set plan = $curplot
   let n = 0

@@ -170,7 +170,7 @@ def run():
     reference = read_op(bench.run(reference_deck(bench.netlist(), vdd), where, "reference"))
     # a kick that failed leaves the bias drawing only leakage
     if reference["op_bias"] < 10e-6:
-        raise bench.BenchError(f"operating point is not the on state: bias {reference['op_bias']:.3g} A")
+        raise bench.BenchError(f"the kicked reference is not in the on state: bias {reference['op_bias']:.3g} A")
 
     supplies = measure.read_vectors(where / "supplies.txt", ["i(vlnta)", "i(vbias)", "i(vvdd)", "i(vvddh)"])
     time = supplies["scale"]

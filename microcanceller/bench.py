@@ -309,7 +309,8 @@ def search_run(bench, where, name=None, leaks=None, extra=(), chosen=None, **val
     search.write_plan(where / "probe.raw", search.probe_codes())
     gates = switch_gates()
     probes, names = gate_probes(gates)
-    log = run(deck(bench, name, PYTHON=python(), GATES=probes, **values), where, bench)
+    log = run(deck(bench, name, PYTHON=python(), GATES=probes, STAGES=" ".join(("probe", *search.STAGES)),
+                   **values), where, bench)
     folder_state = search.Folder(where)
     for stage in ("probe", *search.STAGES):
         check_gates(where, stage, folder_state.plan_codes(stage), gates, names, corner(name)["vddh"])
