@@ -6,9 +6,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from design import dac  # noqa: E402
+from design import devices  # noqa: E402
 
-OUTPUT = dac.ROOT / "spice" / "levelshift.sp"
+OUTPUT = devices.ROOT / "spice" / "levelshift.sp"
 
 
 @dataclass(frozen=True)
@@ -30,18 +30,18 @@ def half(sizing, side, gate, high, low):
     reference, diode = f"r{side}", f"g{side}"
     return [
         f"* {high} up and {low} down when {gate} is high",
-        dac.single(f"XM{side}1", f"{reference}1", gate, "vss", "vss", "sg13_lv_nmos", *sizing.pulldown),
-        dac.rhigh(f"XR{side}", f"{reference}2", f"{reference}1", sizing.degeneration),
-        dac.single(f"XM{side}2", f"{reference}3", "vdd", f"{reference}2", "vss", "sg13_hv_nmos",
+        devices.single(f"XM{side}1", f"{reference}1", gate, "vss", "vss", "sg13_lv_nmos", *sizing.pulldown),
+        devices.rhigh(f"XR{side}", f"{reference}2", f"{reference}1", sizing.degeneration),
+        devices.single(f"XM{side}2", f"{reference}3", "vdd", f"{reference}2", "vss", "sg13_hv_nmos",
                    *sizing.ncascode),
-        dac.single(f"XM{side}3", diode, "mid", f"{reference}3", "vss", "sg13_hv_nmos", *sizing.ncascode),
-        dac.single(f"XM{side}4", diode, diode, "vddh", "vddh", "sg13_hv_pmos", *sizing.diode),
-        dac.single(f"XM{side}5", f"u{side}", diode, "vddh", "vddh", "sg13_hv_pmos",
+        devices.single(f"XM{side}3", diode, "mid", f"{reference}3", "vss", "sg13_hv_nmos", *sizing.ncascode),
+        devices.single(f"XM{side}4", diode, diode, "vddh", "vddh", "sg13_hv_pmos", *sizing.diode),
+        devices.single(f"XM{side}5", f"u{side}", diode, "vddh", "vddh", "sg13_hv_pmos",
                    sizing.diode[0] * sizing.mirror, sizing.diode[1]),
-        dac.single(f"XM{side}6", high, "mid", f"u{side}", f"u{side}", "sg13_hv_pmos", *sizing.pcascode),
-        dac.single(f"XM{side}7", low, "mid", f"d{side}2", "vss", "sg13_hv_nmos", *sizing.ncascode),
-        dac.single(f"XM{side}8", f"d{side}2", "vdd", f"d{side}1", "vss", "sg13_hv_nmos", *sizing.ncascode),
-        dac.single(f"XM{side}9", f"d{side}1", gate, "vss", "vss", "sg13_lv_nmos", *sizing.pulldown),
+        devices.single(f"XM{side}6", high, "mid", f"u{side}", f"u{side}", "sg13_hv_pmos", *sizing.pcascode),
+        devices.single(f"XM{side}7", low, "mid", f"d{side}2", "vss", "sg13_hv_nmos", *sizing.ncascode),
+        devices.single(f"XM{side}8", f"d{side}2", "vdd", f"d{side}1", "vss", "sg13_hv_nmos", *sizing.ncascode),
+        devices.single(f"XM{side}9", f"d{side}1", gate, "vss", "vss", "sg13_lv_nmos", *sizing.pulldown),
     ]
 
 
@@ -59,12 +59,12 @@ def netlist(sizing=Sizing()):
         "",
         f"* cascode rail at {ratio:g} of vddh, {sizing.divider / 1e6:g} Mohm in all; it follows a 1 us"
         " vddh ramp",
-        dac.rhigh("XRtop", "vddh", "mid", sizing.divider * (1 - ratio)),
-        dac.rhigh("XRbottom", "mid", "vss", sizing.divider * ratio),
+        devices.rhigh("XRtop", "vddh", "mid", sizing.divider * (1 - ratio)),
+        devices.rhigh("XRbottom", "mid", "vss", sizing.divider * ratio),
         "",
         "* input inverter on vdd, minimum size",
-        dac.single("XMip", "inb", "in", "vdd", "vdd", "sg13_lv_pmos", *sizing.inverter[0]),
-        dac.single("XMin", "inb", "in", "vss", "vss", "sg13_lv_nmos", *sizing.inverter[1]),
+        devices.single("XMip", "inb", "in", "vdd", "vdd", "sg13_lv_pmos", *sizing.inverter[0]),
+        devices.single("XMin", "inb", "in", "vss", "vss", "sg13_lv_nmos", *sizing.inverter[1]),
         "",
         "* In each half the vdd-gated hv NMOS over its rhigh sets a fraction of a uA that the 1:"
         f"{sizing.mirror}",
@@ -90,8 +90,8 @@ def netlist(sizing=Sizing()):
 
 
 def main():
-    args = dac.options(__doc__, OUTPUT)
-    dac.write(args.output, netlist())
+    args = devices.options(__doc__, OUTPUT)
+    devices.write(args.output, netlist())
 
 
 if __name__ == "__main__":

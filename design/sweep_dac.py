@@ -79,7 +79,7 @@ def report(rows):
         "DAC size sweep",
         "==============",
         "",
-        "Each column is one DAC size, as a multiple of the size in design/dac.py, with the unit resistor, the unit",
+        "Each column is one DAC size, as a multiple of the size in design/devices.py, with the unit resistor, the unit",
         "capacitor and the switch widths scaled together. Every figure is from the schematic at tt, from one run of",
         "the noise, sparam and cancel benches on netlists written at that size. A failed run is shown as failed.",
         "",

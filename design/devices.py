@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""DAC size and kit geometry shared by the R-DAC, C-DAC, switch array and level shifter scripts."""
+"""Kit device lines and geometry for the sizing scripts, and the DAC unit sizes that the canceller scripts share."""
 
 import argparse
 import sys
