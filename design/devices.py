@@ -67,6 +67,17 @@ def cmim_side(capacitance):
     return side
 
 
+def cmim_bottom(width, length=None, feed=2.0):
+    """Bottom plate to substrate in F for a cap_cmim of width x length um.
+
+    cap_cmim has no such capacitance, so we take the oxide term of the kit's cap_rfcmim
+    (32 fF for a 57.7 um square) and count it in the wire estimate of the bottom-plate net.
+    """
+    length = width if length is None else length
+    return (0.48922 + 0.0965145 * (width + length) + 0.00610947 * width * length
+            + 0.017 * feed * 5) * 1e-15
+
+
 def grid(value):
     """Round a drawn dimension in um to the 10 nm grid."""
     return round(value / FINGER_GRID) * FINGER_GRID
