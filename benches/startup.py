@@ -16,8 +16,11 @@ LEAD = 0.2e-6        # s before the first ramp
 WINDOW = 12e-6       # s after the later ramp
 HOLD = 1e-6          # s that the current must stay in its band at the end
 CHUNK = 40           # node voltages a wrdata file
-# reference kick into the bias mirror gate, released long before the end
+# reference kicks into the bias mirror gate and the servo output, released long before the end
 KICK_START, KICK_END, KICK_CURRENT = 0.2e-6, 0.7e-6, 20e-6
+SERVO_KICK = 5e-6
+# LNTA current that a reference with the servo off cannot reach; 8.2 mA is the lowest corner
+FLOOR = 6e-3
 REFERENCE_STOP = 4e-6
 
 
@@ -101,8 +104,13 @@ def reference_deck(netlist, vdd):
     The canceller reaches the LNTA only through capacitors, so it carries no DC here. An
     operating point may land in the off state (the whole circuit's did at ss_cold), and a
     broken start-up would leave it there, so a current pulse into the bias mirror gate starts
-    the core, which then holds its own on state until the end of the run.
+    the core and a second one into the servo output lifts the replica gate. Both then hold
+    their own on state until the end of the run.
     """
+    def kick(name, node, current):
+        return (f"{name} {node} pwl(0 0 {KICK_START:.3e} 0 {KICK_START + 0.1e-6:.3e} {current:.3e} "
+                f"{KICK_END:.3e} {current:.3e} {KICK_END + 0.1e-6:.3e} 0)")
+
     cards = []
     for line in supply_top().splitlines():
         fields = line.split()
@@ -114,17 +122,17 @@ def reference_deck(netlist, vdd):
         bench.header(), netlist, ".options method=gear reltol=1e-4",
         f"Vvdd vdd 0 dc {vdd}", "Vlnta vdd vdd_lnta dc 0", "Vbias vdd vdd_bias dc 0",
         "Rant rf_in 0 50", *cards, "Xmixer out 0 mixer",
-        f"Ikick xbias.p 0 pwl(0 0 {KICK_START:.3e} 0 {KICK_START + 0.1e-6:.3e} {KICK_CURRENT:.3e} "
-        f"{KICK_END:.3e} {KICK_CURRENT:.3e} {KICK_END + 0.1e-6:.3e} 0)",
+        kick("Ikick", "xbias.p 0", KICK_CURRENT), kick("Iservo", "0 xlnta.gr", SERVO_KICK),
         ".control", f"tran 10n {REFERENCE_STOP:.3e}",
         "let op_lnta = i(vlnta)[length(i(vlnta)) - 1]", "let op_bias = i(vbias)[length(i(vbias)) - 1]",
         "let op_sense = v(xbias.s)[length(v(xbias.s)) - 1]",
-        "print op_lnta op_bias op_sense", ".endc", ".end", ""])
+        "let op_servo = v(xlnta.outr)[length(time) - 1] - v(ibias)[length(time) - 1]",
+        "print op_lnta op_bias op_sense op_servo", ".endc", ".end", ""])
 
 
 def read_op(log):
     values = {}
-    for name in ("op_lnta", "op_bias", "op_sense"):
+    for name in ("op_lnta", "op_bias", "op_sense", "op_servo"):
         found = re.findall(rf"^{name} = (\S+)", log, re.M)
         if len(found) != 1:
             raise bench.BenchError(f"operating point: {name} printed {len(found)} times")
@@ -171,6 +179,9 @@ def run():
     # a kick that failed leaves the bias drawing only leakage
     if reference["op_bias"] < 10e-6:
         raise bench.BenchError(f"the kicked reference is not in the on state: bias {reference['op_bias']:.3g} A")
+    if reference["op_lnta"] < FLOOR:
+        raise bench.BenchError(f"the kicked reference is not in the on state: LNTA {reference['op_lnta']:.3g} A, "
+                               f"servo inputs {reference['op_servo'] * 1e3:.1f} mV apart")
 
     supplies = measure.read_vectors(where / "supplies.txt", ["i(vlnta)", "i(vbias)", "i(vvdd)", "i(vvddh)"])
     time = supplies["scale"]
@@ -200,7 +211,8 @@ def run():
         waves, {name: terminals[:3] for name, terminals in devices.items()})
 
     print(f"LNTA supply {lnta[-1] * 1e3:.4f} mA at the end, {reference['op_lnta'] * 1e3:.4f} mA "
-          f"in the kicked on-state reference (start-up sense {reference['op_sense']:.3g} V); "
+          f"in the kicked on-state reference (start-up sense {reference['op_sense']:.3g} V, servo inputs "
+          f"{reference['op_servo'] * 1e3:.1f} mV apart); "
           f"bias supply {supplies['i(vbias)'][-1] * 1e6:.2f} uA")
     print(f"largest hv VGS in {vgs_device}, VDS in {vds_device}")
     print(f"CPU {bench.cpu_seconds():.0f} s")
