@@ -172,6 +172,7 @@ def netlist(sizing=Sizing()):
         "* PMOS pair for the low common mode (0.3 to 0.7 V)",
         mos("XMa", "x", "outr", "tail", "vdd", "sg13_lv_pmos", p.pair[0], p.pair[1], p.pair[2]),
         mos("XMb", "gr", "ibias", "tail", "vdd", "sg13_lv_pmos", p.pair[0], p.pair[1], p.pair[2]),
+        "* long mirror load: its diode sits near the output level, which keeps the offset to a few mV",
         mos("XMla", "x", "x", "vss", "vss", "sg13_lv_nmos", p.load[0], p.load[1], p.load[2]),
         mos("XMlb", "gr", "x", "vss", "vss", "sg13_lv_nmos", p.load[0], p.load[1], p.load[2]),
         "* tail resistor: the servo runs whenever vdd is up and needs no bias of its own",

@@ -23,25 +23,89 @@ S11 at the slow corners
    attempt. The second was a sweep of the LNTA with the real canceller at tt, which found nothing better than
    -9.9 dB, and that point raised the noise figure at code 0 to 3.9 dB at tt. The third was the canceller sizing of
    attempt 4 below, which lowered the canceller's load at inj and gave -7.53 dB at ss_cold and -7.65 dB at ss_hot.
-   The row stays unmet at the slow corners. The slow corners lose LNTA current (4.6 mA at ss_cold against 7.6 mA at
-   tt), because the rppd corner moves the bias resistor and Rf the same way, and the input conductance at code 0
-   falls from 18 to 14 mS.
+   The slow corners lost LNTA current (4.6 mA at ss_cold against 7.6 mA at tt), because the constant-gm reference
+   fell at cold and the mirror diode sat at 0.77 V against 0.33 V at out, and the input conductance at code 0 fell
+   from 18 to 14 mS. The replica servo and the bias below, with the sizing in the next notes, now meet the row at
+   every corner (-9.08, -8.58, -8.17 and -9.01 dB at tt, ss_cold, ss_hot and ff_cold, sparam bench).
+
+MIM bottom plates and Cin
+   The kit's cap_cmim has no plate-to-substrate capacitance, so every MIM's bottom plate is now counted in the wire
+   estimate of the net it sits on (the cap_rfcmim oxide term, 32 fF for a 57.7 um square). On the 40 pF Cin they put
+   0.26 pF on rf_in and S11 at tt fell to -7.31 dB. With the servo and an ideal 119 uA reference in a throwaway copy,
+   S11 at tt was -7.01, -7.47 and -7.23 dB for 40, 20 and 10 pF, because a smaller Cin trades bottom plate for series
+   reactance. Cin is now 20 pF (four 5 pF squares, 0.13 pF on rf_in). The bottom plates sit on rf_in, where they are
+   a shunt at the port, and not on inj, which is the canceller's sum node and already carries the gate capacitance.
+   The coupling capacitor to the NMOS gate turned round so that its plate (21 fF) sits on gn, and the mixer model's
+   four plates (75 fF) sit on its 50 ohm side. The sparam bench's capacitance at inj now includes the plates on
+   rf_in, because it takes the current through Cin from the port current.
+
+Match against noise at ss_hot
+   Once the current held, ss_hot was the worst corner for both S11 and the noise figure at code 0, and the two pull
+   Rf and the gm/ID apart (sparam and noise benches, ss_hot, bias of the next section). Rf 150 ohm and Cout 2 pF gave
+   -7.34 dB with an ideal 133 uA reference. gm/ID 7 and 6 at Rf 120 ohm gave -8.48 dB but 5.39 dB of noise figure, 9 and 8 gave
+   4.59 dB but -7.29 dB, and 7 and 6 at Rf 140 ohm gave -7.72 dB and 5.00 dB. We keep gm/ID 8 and 7 with Rf 120 ohm,
+   Cout 2.5 pF and widths for 8.5 mA: -8.17 dB and 4.81 dB at ss_hot, margins of 0.17 and 0.19 dB. The noise figure
+   at code 0 at tt rose from 3.11 to 3.71 dB with the lower Rf, while the degradation at full code fell from 0.93 to
+   0.86 dB. A larger coupling capacitor (6 pF) gained only 0.05 dB of noise figure and was not kept.
+
+Servo offset
+   The servo amplifier first had a 2/0.5 um mirror load, whose two sides sat at 0.4 and 0.67 V. The replica then ran
+   12 to 16 mV above the reference diode and the LNTA about 8 % under its ratio (operating points at every corner,
+   ideal reference). A 1/2 um load brings its diode close to the output level: 3.1 mV at tt and 7.6 mV at ss_cold
+   (servo bench), where the loop gain is lowest (19.6 dB).
 
 Bias
 ----
 
+The bias is a threshold-referenced source: a follower copies the VGS of M1 onto an rppd, and a PMOS mirror feeds
+that current back to M1. Its output goes through a long NMOS mirror (l = 1 um) that sinks 140 uA from the LNTA's
+reference diode. In the LNTA a 1:64 replica of the inverter and a PMOS-input amplifier hold the replica's PMOS
+diode at the voltage of that reference diode, so the inverter carries 64 times the bias current at the VDS of its
+own output. The LNTA current is 9.51, 8.38, 8.16 and 10.87 mA at tt, ss_cold, ss_hot and ff_cold (servo bench,
+operating point), and the servo's phase margin is 108 to 122 degrees.
+
+Constant-gm reference with a servo
+   The beta multiplier with a long output mirror and the servo held the LNTA at 8.68 mA at tt but 5.24 mA at
+   ss_cold, and S11 missed at -7.84 dB (ss_cold) and -7.97 dB (ss_hot). Into a fixed 0.45 V load the core gave 0.65,
+   0.87 and 1.24 of its tt current at ss_cold, ss_hot and ff_cold, and at gm/ID 5 and 12 or a ratio of 2 it still
+   gave 0.57 to 0.59 at ss_cold, because it holds the gm of its own device against a colder, faster mobility.
+
+Weak-inversion beta multiplier
+   With M1 at gm/ID 18 and l = 0.5 um the narrow start-up pull-down no longer pulled the sense node low, the kick
+   stayed on and the LNTA drew 14 to 25 mA. With a wider pull-down the core gave 0.55 of its tt current at ss_cold.
+   Dropped.
+
+Resistor across the diode of the beta multiplier
+   An rppd across M1 to add a VGS-over-R share gave the core a second state at a few uA at three corners. Dropped.
+
+Threshold-referenced core
+   VGS over an rppd gave 0.98, 0.90 and 1.10 of its tt current at ss_cold, ss_hot and ff_cold, because the VGS of M1
+   rises about as fast as the rppd toward the slow and cold corners. An rppd and rhigh in series would lift ss_hot
+   to 0.97 but drop ss_cold to 0.83 (rhigh rises 45 % at ss_cold), which is a worse trade for the S11 margins.
+
+Keeper on the follower gate
+   With the keeper on n, as in the beta multiplier, the core started by itself at tt after a 1 us ramp with the kick
+   cut (startup bench on a patched copy), which would hide a broken start-up. Holding n low turns the follower fully
+   on once its gate rises with vdd. The keeper now holds the follower gate b, and the cut kick leaves the LNTA at
+   3.7 uA (current ratio 0.0004 at tt). With the sense pull-down gate on vss the start-up branch draws 199 uA.
+
 Start-up sense current
    With the sense pull-up gate on vss the sense branch drew 0.3 to 1.06 uA after start-up. Its gate now sits on the
-   core node, which brings it to between 0.02 and 66 nA over the corners.
+   core node, which brings it to between 0.02 and 66 nA over the corners. The threshold-referenced core holds that
+   node lower (about 0.4 V), and the branch draws 0.017 uA at ss_cold to 0.22 uA at ff_cold (startup bench).
 
 Core creeping up halfway at ss_cold
-   During the supply ramp the core node followed vdd through a PMOS drain junction, so the kick never fired and the
-   core took 2.6 us to rise. A 150 fF capacitor on that node, a narrow copy of M1 as the sense pull-down and a keeper
-   fixed it.
+   During the supply ramp the core node of the beta multiplier followed vdd through a PMOS drain junction, so the
+   kick never fired and the core took 2.6 us to rise. A 150 fF capacitor on that node, a narrow copy of M1 as the
+   sense pull-down and a keeper fixed it. The threshold-referenced core keeps the capacitor and the keeper on its
+   follower gate.
 
 Core starting without its kick
    Leakage and ramp coupling started the core at tt, ss_hot and ff_cold, which would hide a broken start-up. With
-   the keeper a 1 us ramp now leaves the core off at every corner unless the kick fires.
+   the keeper a 1 us ramp left the beta multiplier off at every corner unless the kick fired. With the kick cut, the
+   threshold-referenced core stays off after both ramps at ss_cold and ff_cold and after the 1 us ramp at tt, and
+   starts by itself at ss_hot through leakage (startup bench on a patched copy), so the cut kick is caught at three
+   corners.
 
 Whole-circuit operating point at ss_cold
    gmin and source stepping fail on the whole circuit at ss_cold, and ngspice then falls back to the off state. The
@@ -52,7 +116,9 @@ Start-up reference in an operating point
    The startup bench first took its on-state reference from an operating point with the bias nodes set by
    ``.nodeset``. With the start-up branch cut, that operating point fell to the off state at ss_cold, so the bench
    stopped with an error instead of reporting the dead bias. The reference is now a short transient in which a
-   20 uA pulse into the bias mirror gate starts the core, which then holds its own on state to the end of the run.
+   20 uA pulse into the bias mirror gate starts the core and a 5 uA pulse into the servo output lifts the replica
+   gate, and both then hold their own on state to the end of the run. The bench fails a reference under 6 mA of
+   LNTA current, which is 0.74 of the lowest on-state current (ss_hot) and above half of the highest (ff_cold).
 
 Canceller
 ---------

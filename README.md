@@ -19,7 +19,7 @@ design follows the passive canceller of Self-interference Cancellation Technique
    +-----------------------------------------------|---------------------------+
  antenna -- 50 ohm -- rf_in -- Cin --------------- inj -- LNTA (inverter, Rf) -- out -- mixer
                                                            |
-                                          bias: beta multiplier with start-up
+                                  bias: VGS over rppd, start-up; replica servo in the LNTA
  r[4:0] c[4:0] rpol cpol (vdd levels) -- 12 level shifters -- vddh gate lines -- rhigh -- switch gates
 ```
 
