@@ -2,26 +2,17 @@
 """Phase margin of the LNTA feedback loop, antenna open, canceller at code 0 and at full code."""
 
 import math
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from microcanceller import bench, loop, measure, search  # noqa: E402
+from microcanceller import bench, loop, measure  # noqa: E402
 from microcanceller.search import Code  # noqa: E402
 
 SETTINGS = {"off": Code(1, 0, 0), "q1": Code(1, 31, 31), "q2": Code(2, 31, 31),
             "q3": Code(3, 31, 31), "q4": Code(4, 31, 31)}
 START, STOP, POINTS = 1e6, 100e9, 40
-
-
-def supply_current(log, index):
-    """Current drawn from vdd in the operating point before setting index (i(vvdd) is negative)."""
-    found = re.findall(rf"^op_supply_{index} = (\S+)", log, re.M)
-    if len(found) != 1:
-        raise bench.BenchError(f"operating point {index}: supply printed {len(found)} times")
-    return -float(found[0])
 
 
 def run():
@@ -30,18 +21,15 @@ def run():
     where = bench.folder("stability")
     for stale in [*where.glob("voltage_*.txt"), *where.glob("current_*.txt")]:
         stale.unlink()
-    search.write_plan(where / "settings.raw", list(SETTINGS.values()))
-    text = bench.deck("stability", HALF=f"{levels['vdd'] / 2:.3f}", POINTS=POINTS,
-                      START=f"{START:g}", STOP=f"{STOP:g}")
-    log = bench.run(text, where, "stability")
+    # the deck places the blocks itself, the canceller as xcanceller and the LNTA as xlnta
+    gates = bench.switch_gates(top="canceller", instance="xcanceller", canceller="xcanceller")
+    supply = bench.lnta_supply(instance="xlnta")
+    bench.settings_run("stability", where, list(SETTINGS.values()), gates=gates, supply=supply,
+                       HALF=f"{levels['vdd'] / 2:.3f}", POINTS=POINTS, START=f"{START:g}", STOP=f"{STOP:g}")
 
     margins = {}
     figures = {}
     for index, (name, code) in enumerate(SETTINGS.items()):
-        # an operating point that fell back to the off state draws only leakage
-        supply = supply_current(log, index)
-        if supply < 1e-3:
-            raise bench.BenchError(f"{name}: operating point is not the on state, supply {supply:.3g} A")
         voltage = measure.read_vectors(where / f"voltage_{index}.txt", ["v(inj)", "v(fb)"],
                                        complex_values=True)
         current = measure.read_vectors(where / f"current_{index}.txt", ["i(vbreak)"], complex_values=True)

@@ -31,19 +31,19 @@ set wr_singlescale
 set wr_vecnames
 load settings.raw
 set plan = $curplot
+set stage = setting
 let n = 0
 while n < length(rpol)
   set tag = $&n
+* a fresh circuit for each code, as in the other AC benches
+  reset
   foreach pin r4 r3 r2 r1 r0 c4 c3 c2 c1 c0 rpol cpol
     let level = {$pin}[n]
     alter e{$pin} gain = $&level
   end
-  op
-  echo "op_supply_$tag = $&i(vvdd)"
-  destroy $curplot
-  setplot $plan
   ac dec @POINTS@ @START@ @STOP@
   wrdata voltage_{$tag}.txt v(inj) v(fb)
+@GATES@
   destroy $curplot
   setplot $plan
   alter vbreak acmag = 0

@@ -1,6 +1,7 @@
 """Testbench plumbing: decks from the templates in benches/, the corner in force, runs and devices."""
 
 import json
+import math
 import os
 import re
 import sys
@@ -174,10 +175,7 @@ def instances(paths=None, top="microcanceller", instance=TOP, ports=None):
     Names follow ngspice's flattening (xdut.xcanceller.xls_r4.xmna2), and a node that is a port
     of the top takes the name the bench gives it in ports (default: its own, vss as 0).
     """
-    if paths is None:
-        given = os.environ.get("SIGNOFF_NETLIST")
-        paths = [Path(given)] if given else [ROOT / "spice" / f"{cell}.sp" for cell in LEAVES]
-        paths += [ROOT / path for path in HIERARCHY]
+    paths = _paths(paths)
     cells = subcircuits(paths)
     if top not in cells:
         raise BenchError(f"no subcircuit {top}")
@@ -221,14 +219,15 @@ def hv_devices(paths=None, **where):
     return devices
 
 
-def switch_gates(paths=None, **where):
+def switch_gates(paths=None, canceller=f"{TOP}.xcanceller", **where):
     """Switches whose gate is fed by a resistor from a level-shifted gate line.
 
     Returns {device: (line, inverted)}, line being a code pin (r4 .. c0, rpol, cpol) and
-    inverted true for its complement (g_r4b). The lines are the canceller's g_* nets.
+    inverted true for its complement (g_r4b). The lines are the g_* nets of the canceller
+    instance named by canceller.
     """
     found = instances(paths, **where)
-    line_pattern = re.compile(rf"^{TOP}\.xcanceller\.g_(r[0-4]|c[0-4]|rpol|cpol)(b?)$")
+    line_pattern = re.compile(rf"^{re.escape(canceller)}\.g_(r[0-4]|c[0-4]|rpol|cpol)(b?)$")
     feeds = {}
     for name, model, nodes in found:
         if model in ("rhigh", "rppd"):
@@ -246,31 +245,40 @@ def switch_gates(paths=None, **where):
     return gates
 
 
-def gate_probes(gates):
-    """Control lines that store the operating-point VGS of every switch after an analysis."""
+def gate_probes(gates, supply=None):
+    """Control lines that store the operating point of each run: the VGS of every switch and
+    the LNTA supply current, summed over the devices in supply (see lnta_supply)."""
     lines, names = [], []
     for index, device in enumerate(sorted(gates)):
         lines.append(f"    let vgs_{index} = @{model_instance(device, 'sg13_hv_nmos')}[vgs]")
         names.append(f"vgs_{index}")
+    supply = lnta_supply() if supply is None else supply
+    lines.append(f"    let {LNTA_CURRENT} = {current_sum(supply)}")
+    names.append(LNTA_CURRENT)
     lines.append(f"    wrdata {{$stage}}_gates_{{$tag}}.txt {' '.join(names)}")
     return "\n".join(lines), names
 
 
-def settings_run(bench, where, codes, name=None, **values):
-    """Run benches/BENCH.sp over a fixed list of codes, checking every switch at each."""
-    search.write_plan(Path(where) / "settings.raw", codes)
-    gates = switch_gates()
-    probes, names = gate_probes(gates)
+def settings_run(bench, where, codes, name=None, gates=None, supply=None, **values):
+    """Run benches/BENCH.sp over a fixed list of codes, checking every switch and the LNTA
+    current at each against an on-state reference made first."""
+    where = Path(where)
+    for stale in where.glob("setting_gates_*.txt"):
+        stale.unlink()
+    reference = lnta_reference(where, name)
+    search.write_plan(where / "settings.raw", codes)
+    gates = switch_gates() if gates is None else gates
+    probes, names = gate_probes(gates, supply)
     log = run(deck(bench, name, GATES=probes, **values), where, bench)
-    check_gates(where, "setting", codes, gates, names, corner(name)["vddh"])
+    check_gates(where, "setting", codes, gates, names, corner(name)["vddh"], reference)
     return log
 
 
-def check_gates(where, stage, codes, gates, names, vddh):
-    """Every switch on or off as the code asks, from the VGS stored at each AC run.
+def check_gates(where, stage, codes, gates, names, vddh, reference):
+    """Every switch on or off as the code asks, and the LNTA on, at each AC run.
 
     An operating point that fell back to a transient can leave a level shifter in the wrong
-    state, so each code is checked rather than trusted.
+    state, or the bias in its off state, so each code is checked rather than trusted.
     """
     devices = sorted(gates)
     for index, code in enumerate(codes):
@@ -283,11 +291,180 @@ def check_gates(where, stage, codes, gates, names, vddh):
             if (on and vgs < 0.25 * vddh) or (not on and vgs > 0.1 * vddh):
                 raise BenchError(f"{stage} run {index} ({code}): {device} has VGS {vgs:.2f} V, "
                                  f"want it {'on' if on else 'off'}")
+        try:
+            lnta_check(float(table[LNTA_CURRENT][0]), reference)
+        except BenchError as exc:
+            raise BenchError(f"{stage} run {index} ({code}): {exc}") from exc
 
 
 def model_instance(device, kind):
     """OSDI instance inside a kit MOS subcircuit, for @...[vth] and friends."""
     return f"n.{device}.n{kind}"
+
+
+# LNTA current
+
+LNTA_CURRENT = "lnta_current"
+MOS_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", *HV_DEVICES)
+CAPACITORS = ("cap_cmim", "cap_rfcmim", "cparasitic")
+# An AC run's LNTA current over the on-state reference must fall inside this window. The two
+# agree within 0.01 % at tt, nominal and in mismatch seeds 1 to 6, because both decks draw the
+# same mismatch; the current itself moved from 6.4 to 8.1 mA over those seeds, so no fixed
+# current could stand in. A bias stuck halfway gives 0.5.
+LNTA_WINDOW = (0.95, 1.05)
+REFERENCE_RAMP = (0.1e-6, 1.1e-6)
+REFERENCE_STOP = 6e-6
+REFERENCE_EARLY = 5e-6
+# the reference must have stopped moving between REFERENCE_EARLY and REFERENCE_STOP
+REFERENCE_SETTLED = 2e-3
+
+
+def lnta_supply(paths=None, instance=f"{TOP}.xlnta"):
+    """[(device, model)] of the LNTA's kit MOS devices with drain or source on its vdd pin.
+
+    Their drain currents add up to the LNTA supply current; a resistor or any other device on
+    vdd would carry current that the sum misses, so it is an error.
+    """
+    pin = "supply_pin"
+    cells = subcircuits(_paths(paths))
+    if "lnta" not in cells or "vdd" not in cells["lnta"][0]:
+        raise BenchError("no lnta subcircuit with a vdd pin")
+    ports = {port: pin if port == "vdd" else ("0" if port == "vss" else f"{instance}.{port}")
+             for port in cells["lnta"][0]}
+    devices = []
+    for name, model, nodes in instances(paths, top="lnta", instance=instance, ports=ports):
+        if pin not in nodes:
+            continue
+        if model in MOS_DEVICES:
+            if len(nodes) != 4:
+                raise BenchError(f"{name}: {len(nodes)} terminals")
+            if pin in (nodes[0], nodes[2]):
+                devices.append((name, model))
+        elif model not in CAPACITORS:
+            raise BenchError(f"{name} ({model}) on the LNTA supply is not counted in its current")
+    if not devices:
+        raise BenchError("no LNTA device on vdd")
+    return devices
+
+
+def current_sum(devices):
+    """Control expression: the summed drain currents of devices at the last operating point."""
+    return " + ".join(f"abs(@{model_instance(name, model)}[ids])" for name, model in devices)
+
+
+def lnta_check(current, reference, window=LNTA_WINDOW):
+    """Ratio of an AC run's LNTA current to the on-state reference; outside window is an error."""
+    for label, value in (("LNTA current", current), ("reference", reference)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"{label} is {value!r}")
+    if not reference > 0:
+        raise BenchError(f"reference LNTA current {reference!r} is not positive")
+    ratio = current / reference
+    if not window[0] <= ratio <= window[1]:
+        raise BenchError(f"LNTA current {current * 1e3:.4g} mA is {ratio:.3f} of the on-state reference "
+                         f"{reference * 1e3:.4g} mA, outside {window[0]} to {window[1]}")
+    return ratio
+
+
+def reference_top(paths=None):
+    """The microcanceller top without its canceller, the LNTA's vdd pin brought out as vdd_lnta."""
+    cells = subcircuits(_paths(paths))
+    if "lnta" not in cells:
+        raise BenchError("no lnta subcircuit")
+    position = cells["lnta"][0].index("vdd")
+    text = (ROOT / "spice" / "microcanceller.sp").read_text()
+    lines, found = [], {"lnta": 0, "canceller": 0}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("+"):
+            raise BenchError("continuation line in the top")
+        if fields and fields[0].lower() == ".subckt" and fields[1].lower() == "microcanceller":
+            line = line.replace(fields[1], "microcanceller_reference", 1) + " vdd_lnta"
+        elif fields and fields[0].lower() == ".ends":
+            line = ".ends microcanceller_reference"
+        elif fields and fields[0].lower().startswith("x") and fields[-1].lower() in found:
+            found[fields[-1].lower()] += 1
+            if fields[-1].lower() == "canceller":
+                continue
+            fields[1 + position] = "vdd_lnta"
+            line = " ".join(fields)
+        lines.append(line)
+    if found != {"lnta": 1, "canceller": 1}:
+        raise BenchError(f"top has {found} LNTA and canceller instances, want one each")
+    return "\n".join(lines) + "\n"
+
+
+def reference_deck(name=None):
+    """Every block of the top but the canceller, which reaches the LNTA through capacitors only,
+    from power-up: the bias starts by its own start-up, as on the board."""
+    levels = corner(name)
+    start, end = REFERENCE_RAMP
+    supply = lnta_supply()
+    return "\n".join([
+        "* on-state reference of the LNTA current, from power-up",
+        header(name), netlist(), reference_top(), ".options method=gear reltol=1e-4",
+        f"Vvdd vdd 0 dc 0 pwl(0 0 {start:.3e} 0 {end:.3e} {levels['vdd']})",
+        f"Vvddh vddh 0 dc 0 pwl(0 0 {start:.3e} 0 {end:.3e} {levels['vddh']})",
+        "Vlnta vdd vdd_lnta dc 0", "Rant rf_in 0 50",
+        "Vtap tap 0 dc 0", "Rtap tap pri 50", "Xtap pri sec_p sec_n 0 transformer",
+        code_drivers(),
+        "Xdut rf_in sec_p sec_n out r4 r3 r2 r1 r0 c4 c3 c2 c1 c0 rpol cpol vdd vddh 0 vdd_lnta "
+        "microcanceller_reference",
+        "Xmixer out 0 mixer",
+        ".control",
+        "save i(vlnta)",
+        f"tran 10n {REFERENCE_STOP:.3e}",
+        f"meas tran lnta_early find i(vlnta) at={REFERENCE_EARLY:.3e}",
+        "let lnta_supply = i(vlnta)[length(i(vlnta)) - 1]",
+        f"let lnta_devices = {current_sum(supply)}",
+        "print lnta_supply lnta_devices",
+        ".endc", ".end", ""])
+
+
+def read_reference(log):
+    """(supply, devices, early) currents printed by the reference deck; each exactly once."""
+    values = {}
+    for label in ("lnta_supply", "lnta_devices", "lnta_early"):
+        found = re.findall(rf"^{label}\s*=\s*(\S+)", log, re.M)
+        if len(found) != 1:
+            raise BenchError(f"reference: {label} printed {len(found)} times")
+        try:
+            values[label] = float(found[0])
+        except ValueError as exc:
+            raise BenchError(f"reference: {label} = {found[0]!r}") from exc
+        if not math.isfinite(values[label]):
+            raise BenchError(f"reference: {label} = {found[0]!r}")
+    return values["lnta_supply"], values["lnta_devices"], values["lnta_early"]
+
+
+def reference_current(supply, devices, early):
+    """The reference current, once the device sum accounts for the supply and it has settled."""
+    if not supply > 0:
+        raise BenchError(f"reference LNTA supply current {supply!r} is not positive")
+    if abs(devices - supply) > 0.01 * supply:
+        raise BenchError(f"LNTA devices on vdd carry {devices * 1e3:.4g} mA of its "
+                         f"{supply * 1e3:.4g} mA supply current")
+    if abs(early - supply) > REFERENCE_SETTLED * supply:
+        raise BenchError(f"reference LNTA current still moving: {early * 1e3:.5g} mA at "
+                         f"{REFERENCE_EARLY * 1e6:g} us, {supply * 1e3:.5g} mA at {REFERENCE_STOP * 1e6:g} us")
+    return supply
+
+
+def lnta_reference(where, name=None):
+    """LNTA supply current of the on-state reference, from its own run in the bench's folder."""
+    log = run(reference_deck(name), where, "lnta_reference")
+    current = reference_current(*read_reference(log))
+    print(f"LNTA on-state reference {current * 1e3:.4f} mA; every AC run must be within "
+          f"{LNTA_WINDOW[0]} to {LNTA_WINDOW[1]} of it")
+    return current
+
+
+def _paths(paths):
+    if paths is not None:
+        return paths
+    given = os.environ.get("SIGNOFF_NETLIST")
+    paths = [Path(given)] if given else [ROOT / "spice" / f"{cell}.sp" for cell in LEAVES]
+    return paths + [ROOT / path for path in HIERARCHY]
 
 
 # code search
@@ -307,13 +484,15 @@ def search_run(bench, where, name=None, leaks=None, extra=(), chosen=None, **val
         settings["chosen"] = chosen
     (where / "search.json").write_text(json.dumps(settings, indent=1))
     search.write_plan(where / "probe.raw", search.probe_codes())
+    reference = lnta_reference(where, name)
     gates = switch_gates()
     probes, names = gate_probes(gates)
     log = run(deck(bench, name, PYTHON=python(), GATES=probes, STAGES=" ".join(("probe", *search.STAGES)),
                    **values), where, bench)
     folder_state = search.Folder(where)
     for stage in ("probe", *search.STAGES):
-        check_gates(where, stage, folder_state.plan_codes(stage), gates, names, corner(name)["vddh"])
+        check_gates(where, stage, folder_state.plan_codes(stage), gates, names, corner(name)["vddh"],
+                    reference)
     return search.result(where), log
 
 

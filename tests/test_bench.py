@@ -1,0 +1,83 @@
+import math
+
+import pytest
+
+from microcanceller import bench
+
+from test_measure import CASES
+
+
+# LNTA current against its on-state reference
+
+def test_lnta_check_passes_a_current_near_the_reference():
+    assert bench.lnta_check(7.5e-3, 7.5e-3) == pytest.approx(1.0)
+    assert bench.lnta_check(7.8e-3, 7.5e-3) == pytest.approx(1.04)
+    assert bench.lnta_check(7.2e-3, 7.5e-3) == pytest.approx(0.96)
+
+
+def test_lnta_check_fails_a_bias_stuck_halfway_or_doubled():
+    # a halfway-stuck bias, and the two currents the other way round
+    for current, reference in ((3.75e-3, 7.5e-3), (7.5e-3, 3.75e-3), (1e-9, 7.5e-3), (8.0e-3, 7.5e-3),
+                               (7.0e-3, 7.5e-3)):
+        with pytest.raises(bench.BenchError):
+            bench.lnta_check(current, reference)
+
+
+def test_lnta_check_fails_garbled_input():
+    for current, reference in ((None, 7.5e-3), (7.5e-3, None), (math.nan, 7.5e-3), (7.5e-3, math.inf),
+                               ("7.5e-3", 7.5e-3), (7.5e-3, 0.0), (-7.5e-3, -7.5e-3), (True, 1.0)):
+        with pytest.raises(bench.BenchError):
+            bench.lnta_check(current, reference)
+
+
+REFERENCE_LOG = """Doing analysis at TEMP = 27.000000
+lnta_early          =  7.567320e-03
+lnta_supply = 7.5673235705e-03
+lnta_devices = 7.5673232605e-03
+"""
+
+
+def test_read_reference_in_either_order():
+    assert bench.read_reference(REFERENCE_LOG) == pytest.approx((7.5673235705e-03, 7.5673232605e-03, 7.56732e-03))
+    lines = REFERENCE_LOG.splitlines()
+    reordered = "\n".join([lines[0], lines[3], lines[2], lines[1]])
+    assert bench.read_reference(reordered) == bench.read_reference(REFERENCE_LOG)
+
+
+def test_read_reference_fails_a_missing_repeated_or_garbled_line():
+    for log in (REFERENCE_LOG.replace("lnta_supply", "lnta_other"),
+                REFERENCE_LOG + "lnta_devices = 7.5e-3\n",
+                REFERENCE_LOG.replace("7.5673235705e-03", "nan"),
+                REFERENCE_LOG.replace("7.5673235705e-03", "7.56x"),
+                ""):
+        with pytest.raises(bench.BenchError):
+            bench.read_reference(log)
+
+
+def test_reference_current_is_the_settled_supply():
+    assert bench.reference_current(7.5e-3, 7.5e-3, 7.5e-3) == 7.5e-3
+    assert bench.reference_current(7.5e-3, 7.49e-3, 7.51e-3) == 7.5e-3
+
+
+def test_reference_current_fails_a_missed_device_a_drift_or_a_dead_supply():
+    for values in ((7.5e-3, 7.0e-3, 7.5e-3), (7.0e-3, 7.5e-3, 7.0e-3), (7.5e-3, 7.5e-3, 7.4e-3),
+                   (7.4e-3, 7.4e-3, 7.5e-3), (0.0, 0.0, 0.0), (-7.5e-3, -7.5e-3, -7.5e-3)):
+        with pytest.raises(bench.BenchError):
+            bench.reference_current(*values)
+
+
+def test_lnta_supply_lists_the_devices_on_vdd():
+    devices = bench.lnta_supply([CASES / "supply.sp"], instance="xdut.xlnta")
+    assert devices == [("xdut.xlnta.xmp", "sg13_lv_pmos"), ("xdut.xlnta.xmr", "sg13_lv_nmos")]
+    assert bench.current_sum(devices) == ("abs(@n.xdut.xlnta.xmp.nsg13_lv_pmos[ids]) + "
+                                          "abs(@n.xdut.xlnta.xmr.nsg13_lv_nmos[ids])")
+
+
+def test_lnta_supply_fails_a_resistor_on_vdd_or_no_lnta(tmp_path):
+    leaky = tmp_path / "leaky.sp"
+    leaky.write_text((CASES / "supply.sp").read_text().replace(".subckt lnta rf_in", ".subckt lnta_plain rf_in")
+                     .replace(".ends lnta\n", ".ends lnta_plain\n").replace("lnta_leaky", "lnta"))
+    with pytest.raises(bench.BenchError):
+        bench.lnta_supply([leaky])
+    with pytest.raises(bench.BenchError):
+        bench.lnta_supply([CASES / "hierarchy.sp"])
