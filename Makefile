@@ -1,9 +1,12 @@
 # Microcanceller build, tests and sign-off
 PYTHON ?= python3
+SIGNOFF ?= signoff
 SIGNOFF_CONFIG = signoff/microcanceller.toml
+# every sign-off configuration, the included limits files aside
+SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS = lnta bias rdac cdac switches levelshift canceller
 
-.PHONY: all netlists check-netlists tables test signoff pending ci cancel sweep-dac clean
+.PHONY: all netlists check-netlists tables test signoff signoff-all pending ci cancel sweep-dac held-cw mismatch clean
 
 all: netlists
 
@@ -28,15 +31,44 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# The configurations run side by side, each into build/ci/NAME.log; the target fails when any
+# of them fails, after all have finished.
+signoff-all:
+	@test -n "$(SIGNOFF_CONFIGS)" || { echo "no sign-off configuration in signoff/"; exit 1; }
+	@mkdir -p build/ci
+	@jobs=""; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "$(SIGNOFF) run $$config > build/ci/$$name.log"; \
+	  $(SIGNOFF) run $$config > build/ci/$$name.log 2>&1 & jobs="$$jobs $$!:$$name"; \
+	done; \
+	status=0; \
+	for job in $$jobs; do \
+	  name=$${job#*:}; \
+	  wait $${job%%:*}; code=$$?; \
+	  test $$code -eq 0 || status=1; \
+	  echo "$$name: exit $$code, $$(tail -n 1 build/ci/$$name.log)"; \
+	done; \
+	exit $$status
+
 ci: test check-netlists
 	$(MAKE) pending
-	signoff run $(SIGNOFF_CONFIG)
+	$(MAKE) signoff-all
 
 cancel:
 	$(PYTHON) -m microcanceller cancel --corner tt
 
 sweep-dac:
 	$(PYTHON) design/sweep_dac.py
+
+# compression staircase against a held +6 dBm CW run at every corner, 2 at once; writes doc/held_cw.rst
+held-cw:
+	$(PYTHON) benches/held_cw.py
+
+# cancel bench over 20 mismatch seeds at tt and ss_hot, 6 at once; writes doc/mismatch.rst
+MISMATCH_OPTIONS ?=
+mismatch:
+	$(PYTHON) benches/mismatch.py $(MISMATCH_OPTIONS)
 
 clean:
 	rm -rf build

@@ -22,16 +22,23 @@ STOP = RF_START + len(TAP_DBM) * STEP
 GRID = 10e-12
 CHUNK = 6
 
+# held CW run: +6 dBm for three time constants of the rhigh gate feed (0.13 us) and more
+HELD_DBM = 6
+HELD = 0.4e-6
+HELD_STOP = RF_START + HELD
+# largest difference of canceller gain between the staircase step and the held run
+HELD_TOLERANCE_DB = 0.1
 
-def envelope():
-    """PWL of the tap EMF in units of escale: sqrt of the delivered power in mW."""
-    points, level = [(0.0, 0.0), (RF_START, 0.0)], 0.0
-    for index, power in enumerate(TAP_DBM):
-        start = RF_START + index * STEP
+
+def envelope(steps, stop):
+    """PWL of the tap EMF in units of escale (sqrt of the delivered power in mW), one step of
+    each (dBm, length) from RF_START."""
+    points, level, start = [(0.0, 0.0), (RF_START, 0.0)], 0.0, RF_START
+    for power, length in steps:
         target = math.sqrt(10 ** (power / 10))
         points += [(start, level), (start + RAMP, target)]
-        level = target
-    points.append((STOP + 1e-9, level))
+        level, start = target, start + length
+    points.append((stop + 1e-9, level))
     return " ".join(f"{time:.12g} {value:.9g}" for time, value in points)
 
 
@@ -55,11 +62,11 @@ def chunks(names):
     return [names[index:index + CHUNK] for index in range(0, len(names), CHUNK)]
 
 
-def run():
-    levels = bench.corner()
+def run(name=None, held=False):
+    levels = bench.corner(name)
     print(f"corner {levels['corner']}, vdd {levels['vdd']} V, vddh {levels['vddh']} V, "
           f"{levels['temp']} C")
-    where = bench.folder("compression")
+    where = bench.folder("compression", name)
     for stale in [*where.glob("stress_*.txt"), where / "tones.txt", where / "scale.raw",
                   where / "small_z.txt"]:
         stale.unlink(missing_ok=True)
@@ -80,12 +87,14 @@ def run():
                        for index, group in enumerate(groups))
     probes, names = bench.gate_probes(gates)
 
-    text = bench.deck("compression", PYTHON=bench.python(), SCRIPT=Path(__file__).resolve(),
-                      ENVELOPE=envelope(), TICKS=bench.ticks(RF_START - 0.5e-9, STOP), GATES=probes,
+    reference = bench.lnta_reference(where, name)
+    text = bench.deck("compression", name, PYTHON=bench.python(), SCRIPT=Path(__file__).resolve(),
+                      ENVELOPE=envelope([(dbm, STEP) for dbm in TAP_DBM], STOP),
+                      TICKS=bench.ticks(RF_START - 0.5e-9, STOP), GATES=probes,
                       SAVES=saves, WRITES=writes, STEP=f"{GRID:.6g}", STOP=f"{STOP:.12g}",
                       START=f"{RF_START - 1e-9:.12g}", MAXSTEP="10n")
     bench.run(text, where, "compression")
-    bench.check_gates(where, "small", [CODE], gates, names, levels["vddh"])
+    bench.check_gates(where, "small", [CODE], gates, names, levels["vddh"], reference)
 
     # residual against the leak at each step
     leak_gain, tap_gain, power = small_signal(where)
@@ -94,8 +103,8 @@ def run():
     time = tones["scale"]
     if time[-1] < STOP * (1 - 1e-9):
         raise bench.BenchError(f"transient ends at {time[-1]} s")
-    residual, leak, at_inj = [], [], []
-    print(" tap dBm  leak at out  residual  residual/leak  at inj")
+    residual, leak, at_inj, gains = [], [], [], []
+    print(" tap dBm  leak at out  residual  residual/leak  at inj  canceller gain")
     for index, dbm in enumerate(TAP_DBM):
         end = RF_START + (index + 1) * STEP
         inside = time <= end + 1e-15
@@ -105,16 +114,19 @@ def run():
         residual.append(abs(out))
         leak.append(abs(tap_gain) * emf)
         at_inj.append(abs(inj))
+        gains.append(measure.gain_db(measure.canceller_gain(out, tap_gain * emf)))
         print(f"{dbm:8.1f}  {leak[-1] * 1e3:8.3f} mV  {residual[-1] * 1e3:7.3f} mV  {residual[-1] / leak[-1]:10.4f}"
-              f"  {at_inj[-1] * 1e3:7.3f} mV")
+              f"  {at_inj[-1] * 1e3:7.3f} mV  {gains[-1]:+8.3f} dB")
     try:
         p1db = measure.compression_point(TAP_DBM, residual, leak)
         step = next(index for index, dbm in enumerate(TAP_DBM) if dbm >= p1db)
-        print(f"P1dB {p1db:.2f} dBm delivered into the primary")
+        reached = 1
+        print(f"P1dB {p1db:.2f} dBm delivered into the primary, a compression point of the staircase")
     except measure.NotReached:
-        p1db, step = float(TAP_DBM[-1]), len(TAP_DBM) - 1
-        print(f"the residual stays under {measure.COMPRESSED:.3f} of the leak up to {TAP_DBM[-1]} dBm; "
-              f"p1db_dbm is printed as that lower bound")
+        p1db, step, reached = float(TAP_DBM[-1]), len(TAP_DBM) - 1, 0
+        print(f"p1db_dbm is a lower bound, not a compression point: the residual stays under "
+              f"{measure.COMPRESSED:.3f} of the leak (a canceller gain above -1 dB) up to the last step, "
+              f"{TAP_DBM[-1]} dBm")
 
     # device voltages, step by step
     vectors = {}
@@ -158,10 +170,42 @@ def run():
     print(f"lowest fabric junction {lowest:.3f} V ({fabric_device}), least on-switch overdrive "
           f"{least:.3f} V ({overdrive_device})")
     print(f"{len(devices)} sg13_hv devices, {len(on)} switches on")
+    figures = {"p1db_dbm": p1db, "p1db_reached": reached, "fabric_min_v": lowest, "overdrive_min_v": least,
+               "hv_vgs_max_v": vgs, "hv_vds_max_v": vds, "hv_vgd_max_v": vgd,
+               "small_signal_residual": residual[0] / leak[0],
+               f"staircase_gain_{HELD_DBM}dbm_db": gains[TAP_DBM.index(HELD_DBM)]}
+    if held:
+        held_gain = held_run(where, name, escale, tap_gain, gates)
+        difference = held_gain - gains[TAP_DBM.index(HELD_DBM)]
+        print(f"canceller gain at {HELD_DBM:+d} dBm: {held_gain:+.3f} dB held for {HELD * 1e6:g} us, "
+              f"{gains[TAP_DBM.index(HELD_DBM)]:+.3f} dB in the {STEP * 1e9:g} ns staircase step, "
+              f"{difference:+.3f} dB apart (at most {HELD_TOLERANCE_DB} dB wanted)")
+        figures.update({f"held_gain_{HELD_DBM}dbm_db": held_gain, "held_difference_db": difference})
     print(f"CPU {bench.cpu_seconds():.0f} s")
-    return {"p1db_dbm": p1db, "fabric_min_v": lowest, "overdrive_min_v": least,
-            "hv_vgs_max_v": vgs, "hv_vds_max_v": vds, "hv_vgd_max_v": vgd,
-            "small_signal_residual": residual[0] / leak[0]}
+    return figures
+
+
+def held_run(where, name, escale, tap_gain, gates):
+    """Canceller gain in dB with the tap held at HELD_DBM from RF_START for HELD, from the
+    tone over the last periods; its own deck in the folder held/."""
+    held = Path(where) / "held"
+    held.mkdir(exist_ok=True)
+    for stale in [held / "tones.txt", held / "scale.raw", held / "small_z.txt"]:
+        stale.unlink(missing_ok=True)
+    probes, names = bench.gate_probes(gates)
+    text = bench.deck("compression", name, PYTHON=bench.python(), SCRIPT=Path(__file__).resolve(),
+                      ENVELOPE=envelope([(HELD_DBM, HELD)], HELD_STOP),
+                      TICKS=bench.ticks(HELD_STOP - 3e-9, HELD_STOP), GATES=probes,
+                      SAVES="save v(out) v(xdut.inj) v(env)", WRITES="", STEP=f"{GRID:.6g}",
+                      STOP=f"{HELD_STOP:.12g}", START=f"{HELD_STOP - 5e-9:.12g}", MAXSTEP="10n")
+    bench.run(text, held, "held")
+    bench.check_gates(held, "small", [CODE], gates, names, bench.corner(name)["vddh"],
+                      bench.lnta_reference(held, name))
+    tones = measure.read_vectors(held / "tones.txt", ["v(out)", "v(xdut.inj)", "v(env)"])
+    if tones["scale"][-1] < HELD_STOP * (1 - 1e-9):
+        raise bench.BenchError(f"held transient ends at {tones['scale'][-1]} s")
+    out = measure.tone(tones["scale"], tones["v(out)"], search.FREQUENCY, PERIODS)
+    return measure.gain_db(measure.canceller_gain(out, tap_gain * escale * math.sqrt(10 ** (HELD_DBM / 10))))
 
 
 if __name__ == "__main__":
@@ -171,5 +215,7 @@ if __name__ == "__main__":
         except Exception as exc:  # the deck reads the failure from its log
             print(f"error: compression scale step failed: {exc}", file=sys.stderr)
             sys.exit(1)
+    elif len(sys.argv) == 4 and sys.argv[1] == "--held" and sys.argv[2] == "--corner":
+        bench.main(lambda: run(sys.argv[3], held=True))
     else:
         bench.main(run)

@@ -49,7 +49,8 @@ foreach stage @STAGES@
   shell @PYTHON@ -m microcanceller.search after $stage .
 end
 
-* code 0, then the chosen code, each from power-up with 0 dBm into the primary
+* code 0, then the chosen code, at each SI phase of the plan, each from power-up with 0 dBm
+* into the primary
 load chosen.raw
 set plan = $curplot
 save v(out)
@@ -63,6 +64,8 @@ while n < length(rpol)
   end
   let level = tap[n]
   alter @vtap[sin] = [ 0 $&level 2e9 3u 0 0 ]
+  let angle = phase[n]
+  alter @vant[sin] = [ 0 @LEAK@ 2e9 3u 0 $&angle ]
   tran @STEP@ @STOP@ @START@ @MAXSTEP@
   wrdata tran_{$tag}.txt v(out)
   destroy $curplot

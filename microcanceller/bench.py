@@ -34,8 +34,28 @@ def corner(name=None):
     return dict(corner=name, vdd=values["vdd"], vddh=values["vddh"], temp=values["temp"])
 
 
+def seed():
+    """Mismatch seed of a run outside signoff (MICROCANCELLER_SEED), or None for nominal models."""
+    given = os.environ.get("MICROCANCELLER_SEED")
+    if given is None:
+        return None
+    if not given.isdigit() or int(given) < 1:
+        raise BenchError(f"MICROCANCELLER_SEED={given!r} is not a seed (1 or more)")
+    return int(given)
+
+
 def header(name=None):
-    return ngspice.header(corner(name)["corner"])
+    return ngspice.header(corner(name)["corner"], seed())
+
+
+def models():
+    """Nominal or mismatch models, as words for a bench's first line."""
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given:
+        if "_mismatch" in Path(given).read_text():
+            return f"mismatch models, signoff's seed {os.environ.get('SIGNOFF_SEED', '(not given)')}"
+        return "nominal models"
+    return "nominal models" if seed() is None else f"mismatch models, seed {seed()}"
 
 
 def netlist():
@@ -52,7 +72,8 @@ def netlist():
 def folder(bench, name=None):
     """Run folder: signoff's own, or build/benches/BENCH/CORNER."""
     given = os.environ.get("SIGNOFF_DIR")
-    path = Path(given) if given else ROOT / "build" / "benches" / bench / corner(name)["corner"]
+    sample = "" if seed() is None else f"_seed{seed()}"
+    path = Path(given) if given else ROOT / "build" / "benches" / bench / (corner(name)["corner"] + sample)
     path.mkdir(parents=True, exist_ok=True)
     return path
 
@@ -487,6 +508,8 @@ def search_run(bench, where, name=None, leaks=None, extra=(), chosen=None, **val
     reference = lnta_reference(where, name)
     gates = switch_gates()
     probes, names = gate_probes(gates)
+    print(f"{ngspice.PROGRESS} search stage probe next, {len(search.probe_codes())} codes", file=sys.stderr,
+          flush=True)
     log = run(deck(bench, name, PYTHON=python(), GATES=probes, STAGES=" ".join(("probe", *search.STAGES)),
                    **values), where, bench)
     folder_state = search.Folder(where)
@@ -542,23 +565,19 @@ def cpu_seconds():
 FULL_SCALE_CODES = ([search.Code(q, 31, 0) for q in search.QUADRANTS]
                     + [search.Code(q, 0, 31) for q in search.QUADRANTS])
 LEAKS = {"nominal": -18.0, "full": -15.0}
-
-
-def mismatch():
-    """True when signoff runs a mismatch sample: its header loads the mismatch models."""
-    given = os.environ.get("SIGNOFF_HEADER")
-    return bool(given) and "_mismatch" in Path(given).read_text()
+# quadrants whose full scale agrees to the printed 0.01 dB are all named as the weakest
+TIE_DB = 0.005
 
 
 def cancel(name=None):
     """Code search at the corner with a -18 dBm leak and each DAC at full scale alone.
 
-    The -15 dBm leak gets its own search at the typical corner only, where its row is held,
-    and not in mismatch samples, to keep the CI time.
+    The -15 dBm leak gets its own search at the typical corner only, where its row is held;
+    that row takes the mismatch samples of the cancellation row, so no nominal run is needed.
     """
     where = folder("cancel", name)
     leaks = dict(LEAKS)
-    if corner(name)["corner"] != "tt" or mismatch():
+    if corner(name)["corner"] != "tt":
         del leaks["full"]
     found, _ = search_run("cancel", where, name, leaks=leaks, extra=FULL_SCALE_CODES)
     return found
@@ -578,10 +597,10 @@ def cancel_report(found):
         figures["full_scale_cancellation_db"] = min(row["cancellation_db"] for row in tables["full"].values())
     for dac, codes in (("r", FULL_SCALE_CODES[:4]), ("c", FULL_SCALE_CODES[4:])):
         scales = {f"q{code.quadrant}": search.full_scale_dbm(found["exact"][code]) for code in codes}
-        weakest, level = measure.worst_min(scales)
+        weakest, level = measure.worst_tied(scales, TIE_DB)
         lines.append(f"{dac.upper()}-DAC at 31 cancels exactly: "
                      + ", ".join(f"{q.upper()} {value:.2f} dBm" for q, value in scales.items())
-                     + f"; weakest {weakest.upper()}")
+                     + f"; weakest {' and '.join(q.upper() for q in weakest)}")
         figures[f"full_scale_{dac}_dbm"] = level
     for name, table in (("", tables["nominal"]), ("full_scale_", tables.get("full"))):
         if table is None:

@@ -149,6 +149,18 @@ def tone(time, values, frequency, periods=4, points=64, harmonics=3):
     return complex(solution[2], -solution[3])
 
 
+def residual_gap_pct(tone, predicted, leak):
+    """How far a transient tone is from its AC prediction, in per cent of the leak.
+
+    tone is a cosine phasor, as tone() gives it; predicted and leak are phasors against sine
+    sources (ngspice's sin), as the AC search gives them, so they turn by -90 degrees first.
+    """
+    values = _complex([tone, predicted, leak], "tone, prediction and leak", 3)
+    if not abs(values[2]) > 0:
+        raise MeasureError("residual gap: no leak")
+    return float(100 * abs(values[0] - (-1j) * values[1]) / abs(values[2]))
+
+
 def cancellation_db(reference, residual):
     """20 log of the reference amplitude over the residual amplitude."""
     reference, residual = abs(complex(reference)), abs(complex(residual))
@@ -233,6 +245,26 @@ def compression_point(tap_dbm, residual, leak, threshold=COMPRESSED):
     return float(tap_dbm[first - 1] + share * (tap_dbm[first] - tap_dbm[first - 1]))
 
 
+def canceller_gain(tone, canceller):
+    """Large-signal over small-signal gain of the canceller path, from a tone at the output.
+
+    The leak is set to null the canceller at small signal, so the output is canceller times
+    (gain - 1). canceller is the small-signal canceller output against a sine source (as the
+    AC runs give it) and tone the measured cosine phasor, which turns it by -90 degrees.
+    """
+    values = _complex([tone, canceller], "tone and canceller", 2)
+    if not abs(values[1]) > 0:
+        raise MeasureError("canceller gain: no small-signal canceller output")
+    return complex(1 + 1j * values[0] / values[1])
+
+
+def gain_db(gain):
+    value = abs(_complex(gain, "gain", 1)[0])
+    if not value > 0:
+        raise MeasureError("gain: zero")
+    return 20 * math.log10(value)
+
+
 # worst cases
 
 def _named(values):
@@ -254,6 +286,16 @@ def worst_min(values):
     """(name, value) of the smallest value in a dict."""
     name = min(_named(values), key=lambda key: values[key])
     return name, float(values[name])
+
+
+def worst_tied(values, tolerance, lowest=True):
+    """(names, value): every name whose value is within tolerance of the worst, in sorted order,
+    and the worst value. A tie at the printed resolution then names every tied entry."""
+    if not (isinstance(tolerance, (int, float)) and math.isfinite(tolerance) and tolerance >= 0):
+        raise MeasureError(f"worst: tolerance {tolerance!r}")
+    name, value = (worst_min if lowest else worst_max)(values)
+    tied = sorted(key for key in values if abs(values[key] - value) <= tolerance)
+    return tied, value
 
 
 # device voltages in a transient

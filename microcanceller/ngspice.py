@@ -3,6 +3,8 @@
 import os
 import re
 import subprocess
+import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,20 +29,24 @@ class SimulationError(RuntimeError):
     pass
 
 
-def header(corner="tt"):
-    """Model and corner lines: signoff's header when a bench runs under it, else our own."""
+def header(corner="tt", seed=None):
+    """Model and corner lines: signoff's header when a bench runs under it, else our own, with
+    the kit's mismatch models and a fixed seed when seed is given."""
     given = os.environ.get("SIGNOFF_HEADER")
     if given:
         return f".include {given}\n"
     c = CORNERS[corner]
+    end = "" if seed is None else "_mismatch"
     lines = [
-        f".lib {MODELS}/cornerMOSlv.lib mos_{c['process']}",
-        f".lib {MODELS}/cornerMOShv.lib mos_{c['process']}",
-        f".lib {MODELS}/cornerRES.lib res_{c['res']}",
-        f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{c['process']}{end}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{c['process']}{end}",
+        f".lib {MODELS}/cornerRES.lib res_{c['res']}{end}",
+        f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}{end}",
         f".temp {c['temp']}",
         f".param vdd={c['vdd']} vddh={c['vddh']}",
     ]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
     return "\n".join(lines) + "\n"
 
 
@@ -62,10 +68,15 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+PROGRESS = "progress:"
+
+
 def run(deck, folder, name="run", timeout=1800):
     """Write deck to folder/name.sp, run it, return the log text.
 
-    Raises SimulationError on a non-zero exit, a time-out or a failure line in the log.
+    Lines of the log that start with "progress:" (written by the search steps that the deck
+    runs) go to stderr as they come. Raises SimulationError on a non-zero exit, a time-out or
+    a failure line in the log.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -73,18 +84,38 @@ def run(deck, folder, name="run", timeout=1800):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, timeout=timeout,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except subprocess.TimeoutExpired as exc:
-        raise SimulationError(f"{path}: time-out after {timeout} s") from exc
-    text = done.stdout
-    log.write_text(text)
+    deadline = time.monotonic() + timeout
+    shown = 0
+    with open(log, "w") as sink:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=sink,
+                                   stderr=subprocess.STDOUT, text=True)
+        while True:
+            try:
+                process.wait(timeout=2)
+                finished = True
+            except subprocess.TimeoutExpired:
+                finished = False
+            shown = echo_progress(log.read_text(errors="replace"), shown)
+            if finished:
+                break
+            if time.monotonic() > deadline:
+                process.kill()
+                process.wait()
+                raise SimulationError(f"{path}: time-out after {timeout} s")
+    text = log.read_text(errors="replace")
     bad = [m.group(0) for m in FAILURES.finditer(text)
            if "warning" not in m.group(0).lower()]
-    if done.returncode != 0 or bad:
-        raise SimulationError(f"{path}: exit {done.returncode}; " + "; ".join(bad[:5]))
+    if process.returncode != 0 or bad:
+        raise SimulationError(f"{path}: exit {process.returncode}; " + "; ".join(bad[:5]))
     return text
+
+
+def echo_progress(text, shown):
+    """Print the progress lines of a log after the first shown; returns how many there are."""
+    lines = [line for line in text.splitlines() if line.startswith(PROGRESS)]
+    for line in lines[shown:]:
+        print(line, file=sys.stderr, flush=True)
+    return len(lines)
 
 
 def read_table(path, columns):

@@ -404,21 +404,40 @@ after_exact = refine_step("refine", ["exact"])
 after_refine = refine_step("polish", ["exact", "refine"])
 
 
+def worst_phase(table):
+    """SI phase of the least cancellation in a table from choose; a tie goes to the lowest phase."""
+    if not table:
+        raise SearchError("no SI phases")
+    for phase, row in table.items():
+        if not math.isfinite(row["cancellation_db"]):
+            raise SearchError(f"cancellation at {phase} degrees is {row['cancellation_db']}")
+    return min(sorted(table), key=lambda phase: table[phase]["cancellation_db"])
+
+
 def after_polish(path):
-    """Code 0 and the chosen code at each asked SI phase, with the tap EMF that delivers 0 dBm at
-    each, as the plan of the runs that follow in the same deck."""
+    """The transient runs that follow in the same deck: code 0 and the chosen code at each asked
+    SI phase ("worst" for the phase that the search cancels least), with the tap EMF that
+    delivers 0 dBm at each code."""
     folder = Folder(path)
     asked = folder.settings.get("chosen")
     if not asked:
         return
     found = result(path)
     table = found["tables"][asked["leak"]]
-    codes, emfs = [ZERO], [found["tap_emf"][ZERO]]
+    phases = []
     for phase in asked["phases"]:
-        codes.append(table[phase]["code"])
-        emfs.append(found["tap_emf"][table[phase]["code"]])
-    write_plan(folder.path / "chosen.raw", codes, {"tap": emfs})
-    (folder.path / "chosen.json").write_text(json.dumps({"codes": code_list(codes), "tap": emfs}))
+        phase = worst_phase(table) if phase == "worst" else phase
+        if phase not in phases:
+            phases.append(phase)
+    runs = []
+    for phase in phases:
+        runs += [(phase, ZERO), (phase, table[phase]["code"])]
+    codes = [code for _, code in runs]
+    emfs = [found["tap_emf"][code] for code in codes]
+    write_plan(folder.path / "chosen.raw", codes, {"tap": emfs, "phase": [phase for phase, _ in runs]})
+    record = {"codes": code_list(codes), "tap": emfs, "phases": [phase for phase, _ in runs],
+              "asked": asked["phases"], "resolved": phases}
+    (folder.path / "chosen.json").write_text(json.dumps(record))
 
 
 def result(path):
@@ -444,10 +463,24 @@ def main(arguments):
         return 2
     try:
         STEPS[arguments[1]](arguments[2])
+        print(progress(arguments[1], arguments[2]), flush=True)
     except (SearchError, measure.MeasureError, OSError, ValueError, KeyError) as exc:
         print(f"error: search step after {arguments[1]} failed: {exc}", file=sys.stderr)
         return 1
     return 0
+
+
+def progress(stage, path):
+    """One line on the search so far, for the log and the terminal."""
+    folder = Folder(path)
+    done = ["probe", *STAGES]
+    done = done[:done.index(stage) + 1]
+    count = sum(len(folder.plan_codes(name)) for name in done)
+    line = f"progress: search stage {stage} done, {count} codes simulated"
+    following = {"probe": "exact", "exact": "refine", "refine": "polish"}.get(stage)
+    if following:
+        line += f"; stage {following} next, {len(folder.plan_codes(following))} codes"
+    return line
 
 
 if __name__ == "__main__":

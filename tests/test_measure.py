@@ -1,3 +1,4 @@
+import cmath
 import math
 from pathlib import Path
 
@@ -310,3 +311,57 @@ def test_hv_devices_fail_on_a_wrong_port_count():
         bench.hv_devices([CASES / "hierarchy.sp"], top="broken", instance="xdut")
     with pytest.raises(bench.BenchError):
         bench.hv_devices([CASES / "hierarchy.sp"], top="nothing", instance="xdut")
+
+
+def test_residual_gap_of_a_tone_against_its_sine_prediction():
+    # 2 mV at 30 degrees of a sine source is a cosine at -60 degrees
+    predicted = 2e-3 * cmath.exp(1j * math.radians(30))
+    tone = 2e-3 * cmath.exp(1j * math.radians(-60))
+    assert measure.residual_gap_pct(tone, predicted, 0.1) == pytest.approx(0.0, abs=1e-9)
+    assert measure.residual_gap_pct(tone + 1e-3, predicted, 0.1) == pytest.approx(1.0)
+    # twice the prediction, and the prediction with its sign swapped
+    assert measure.residual_gap_pct(2 * tone, predicted, 0.1) == pytest.approx(2.0)
+    assert measure.residual_gap_pct(-tone, predicted, 0.1j) == pytest.approx(4.0)
+    # the prediction taken as a cosine phasor is off by its own size times sqrt(2)
+    assert measure.residual_gap_pct(predicted, predicted, 0.1) == pytest.approx(200 * math.sqrt(2) * 1e-2)
+
+
+def test_residual_gap_fails_garbled_input():
+    for values in ((1e-3, 1e-3, 0.0), (math.nan, 1e-3, 0.1), (None, 1e-3, 0.1), ("x", 1e-3, 0.1)):
+        with pytest.raises(measure.MeasureError):
+            measure.residual_gap_pct(*values)
+
+
+def test_worst_tied_names_every_tied_entry_in_either_order():
+    scales = {"q1": -15.831, "q2": -14.2, "q3": -15.834, "q4": -15.1}
+    for values in (scales, dict(reversed(list(scales.items())))):
+        assert measure.worst_tied(values, 0.005) == (["q1", "q3"], pytest.approx(-15.834))
+        assert measure.worst_tied(values, 0.001) == (["q3"], pytest.approx(-15.834))
+        assert measure.worst_tied(values, 0.005, lowest=False) == (["q2"], pytest.approx(-14.2))
+
+
+def test_worst_tied_fails_garbled_input():
+    for values, tolerance in (({}, 0.01), ({"q1": math.nan}, 0.01), ({"q1": 1.0}, -0.1), ({"q1": 1.0}, None)):
+        with pytest.raises(MeasureError):
+            measure.worst_tied(values, tolerance)
+
+
+def test_canceller_gain_from_the_residual_tone():
+    canceller = 3e-3 * cmath.exp(1j * math.radians(70))
+    for gain in (1.0, 0.891 * cmath.exp(1j * math.radians(4)), 1.05):
+        # the output is canceller (gain - 1) against a sine source, read as a cosine phasor
+        tone = -1j * canceller * (gain - 1)
+        assert measure.canceller_gain(tone, canceller) == pytest.approx(gain)
+    assert measure.gain_db(0.891) == pytest.approx(-1.003, abs=1e-3)
+    assert measure.gain_db(2.0) == pytest.approx(6.0206, abs=1e-4)
+    # a tone taken as a sine phasor gives another gain
+    tone = canceller * (0.5 - 1)
+    assert abs(measure.canceller_gain(tone, canceller) - 0.5) > 0.3
+
+
+def test_canceller_gain_fails_garbled_input():
+    for values in ((1e-3, 0.0), (math.nan, 1e-3), (None, 1e-3)):
+        with pytest.raises(MeasureError):
+            measure.canceller_gain(*values)
+    with pytest.raises(MeasureError):
+        measure.gain_db(0.0)

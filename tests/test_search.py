@@ -287,6 +287,38 @@ def test_search_through_files(tmp_path):
     assert chosen["tap"] == pytest.approx([math.sqrt(1 / 2.5)] * 2)
     assert "No. Points: 2" in (tmp_path / "chosen.raw").read_text()
 
+    # the same search asked for the phase that it cancels least as well
+    settings["chosen"]["phases"] = [135, "worst"]
+    (tmp_path / "search.json").write_text(json.dumps(settings))
+    assert search.main(["after", "polish", str(tmp_path)]) == 0
+    chosen = json.loads((tmp_path / "chosen.json").read_text())
+    table = found["tables"]["nominal"]
+    worst = min(table, key=lambda phase: table[phase]["cancellation_db"])
+    assert worst != 135 and chosen["resolved"] == [135, worst]
+    assert chosen["phases"] == [135, 135, worst, worst]
+    assert chosen["codes"] == search.code_list([search.ZERO, table[135]["code"], search.ZERO, table[worst]["code"]])
+    assert "No. Points: 4" in (tmp_path / "chosen.raw").read_text()
+
+
+def test_worst_phase_in_either_order_and_on_a_tie():
+    rows = {0: 31.0, 45: 24.5, 90: 28.0, 135: 24.6}
+    table = {phase: {"cancellation_db": value} for phase, value in rows.items()}
+    assert search.worst_phase(table) == 45
+    assert search.worst_phase(dict(reversed(list(table.items())))) == 45
+    # a tie goes to the lowest phase, whatever the order
+    table[135]["cancellation_db"] = 24.5
+    assert search.worst_phase(table) == 45
+    assert search.worst_phase(dict(reversed(list(table.items())))) == 45
+
+
+def test_worst_phase_fails_an_empty_or_garbled_table():
+    with pytest.raises(SearchError):
+        search.worst_phase({})
+    with pytest.raises(SearchError):
+        search.worst_phase({0: {"cancellation_db": math.nan}, 45: {"cancellation_db": 20.0}})
+    with pytest.raises((SearchError, KeyError)):
+        search.worst_phase({0: {"code": None}})
+
 
 def test_step_fails_on_a_garbled_file(tmp_path):
     (tmp_path / "search.json").write_text(json.dumps({"leaks": {"nominal": -18.0}}))

@@ -76,23 +76,48 @@ and 158 s for the two planted faults. A second run on commit 5c5c903 gave the sa
 
 ## Use
 
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), the `signoff` command
+on the PATH and Python 3.11 with the packages of `requirements.txt`:
+
+    python3 -m pip install -r requirements.txt
+
 The main job searches the best code for each SI phase at the typical corner and prints the cancellation by phase:
 
     python3 -m microcanceller cancel --corner tt
+
+It takes 4 to 12 minutes on one core, depending on the corner. It prints the corner and its run folder first
+(`build/benches/cancel/tt`, which holds every deck, log and result file), one progress line after each stage of
+the search, the table by SI phase, and then each figure with the rows that hold it, marked `MISSES` where it
+misses one. The weakest quadrant of a DAC names every quadrant that ties it at the printed 0.01 dB.
 
 The tests, the netlist rebuild and the whole sign-off, as CI runs them:
 
     make ci
 
 `make ci` runs the unit tests (pytest), rebuilds every netlist from its sizing script and fails if a committed one
-differs, prints the open items of `signoff/pending`, and runs `signoff run signoff/microcanceller.toml`. Other
-targets: `make netlists`, `make test`, `make signoff`, `make cancel`, and `make sweep-dac`, which sweeps the DAC size
-and writes `doc/sweep_dac.rst`.
+differs, prints the open items of `signoff/pending`, and runs `signoff run` on every configuration in `signoff/`
+(each `*.toml` but the included `*.limits.toml`) side by side, each into its own log `build/ci/NAME.log`. It fails
+if any of them fails, and prints each one's verdict. It must stay within 30 minutes on 8 cores. `signoff run`
+leaves its report in `build/signoff/NAME/report.json`, and a single bench run by `signoff sim` leaves its run
+folders under `build/signoff/`.
+
+Other targets:
+
+| target | what it does | time |
+|---|---|---|
+| `make netlists`, `make test` | the netlists from their sizing scripts, the unit tests | seconds |
+| `make signoff` | `signoff run signoff/microcanceller.toml` alone | about 25 minutes on 8 cores |
+| `make cancel` | the main job above | 4 to 12 minutes |
+| `make sweep-dac` | sweeps the DAC size and writes `doc/sweep_dac.rst` | |
+| `make held-cw` | the compression bench with a held +6 dBm CW run at each corner, 2 at once; writes `doc/held_cw.rst` | about an hour |
+| `make mismatch` | the cancel bench at tt and ss_hot with 20 mismatch seeds each, 6 at once; writes `doc/mismatch.rst` | about an hour on 6 cores |
+
+`make mismatch MISMATCH_OPTIONS="--corners tt --seeds 2"` runs a short check. Each sample has its own run folder
+(`build/benches/cancel/tt_seed7`).
 
 ## Sign-off
 
-The project needs the `signoff` command on the PATH, with ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and
-Python 3.11 with the packages in `requirements.txt`. `signoff run` simulates every bench at the corners and mismatch
+`signoff run` simulates every bench at the corners and mismatch
 seeds of `signoff/microcanceller.limits.toml` and holds each figure to its row. Its last line is the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
 which is the one list of what is not met or not built yet.
@@ -108,4 +133,4 @@ which is the one list of what is not met or not built yet.
 | `microcanceller/` | ngspice runner, code search, measurements, bench plumbing |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, planted faults (`tests/faults/`) and test inputs (`tests/cases/`) |
-| `doc/` | design review, design notes, DAC sweep |
+| `doc/` | design review, design notes, DAC sweep, held CW and mismatch records |
