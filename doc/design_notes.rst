@@ -169,3 +169,23 @@ Fabric settling
    residual in the compression bench at the slow corners and of the 6 to 12 dB gap between the transient and AC
    cancellation at ss_cold and ss_hot (function bench). It stays open: the rhigh feed of the fabric needs a faster
    charge path at power-up.
+
+LNTA current in the AC benches
+   A bias in its off state still gives a plausible null at inj, so every AC bench (cancel, noise, sparam, stability,
+   compression and the search of the function bench) now reads the LNTA supply current at each operating point and
+   fails the run when it is outside 0.95 to 1.05 of an on-state reference. The reference is a 6 us transient of
+   the top without its canceller, from a supply ramp, in the same bench run, so it follows any redesign of the LNTA
+   and bias and no current is typed in. Our first probe, ``@vlnta[i]`` of a 0 V source read after ``sp`` or
+   ``ac``, returned the real part of the AC solution and not the DC current (1 mA before and after the supply was
+   altered, in a resistor test deck). The current is therefore the sum of the drain currents (``[ids]``) of the
+   LNTA devices on vdd, which hold their operating-point values after an AC analysis, and the reference checks that
+   this sum equals its supply current within 1 %. At tt the operating point and the reference agree within 0.01 %,
+   nominal and in mismatch seeds 1 to 6, because both decks draw the same mismatch for the same instance names,
+   while the current itself moved from 6.4 to 8.1 mA over those seeds.
+
+Transient against AC in the function bench
+   The function bench now compares each transient tone with the AC prediction for the same code and sources, as a
+   fraction of the code-0 output. The AC phasors are against sine sources and the fitted tone is a cosine phasor,
+   so the prediction is turned by -90 degrees first; a resistor test deck confirmed ngspice's sin phase convention
+   and that the port source keeps its 50 ohm in the transient. At tt (schematic, single bench run) the gap is
+   0.39 % at 135 degrees and 0.12 % at the AC-worst phase (270 degrees), and 0.20 and 0.67 % for code 0.

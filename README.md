@@ -49,6 +49,12 @@ is not built yet.
 | Largest sg13_hv abs(VGS), abs(VDS) at the compression point (project rows) | at most 3.3 V | 3.05 V, 2.65 V | ff_cold, ss_hot | schematic | met |
 | Model band cancellation, IIP3 gain, and its agreement with the transistors | rows of the specification | not built | | model | pending |
 
+Two project rows have been added since that run and were run as single benches only, at tt (schematic, commit
+6fd7de2). The function bench now also runs the transient at the SI phase that the AC search cancels least (270
+degrees at tt, 37.2 dB against at least 20 dB, row `function_worst_phase`), and compares every transient tone
+with the AC prediction for the same code and sources: the largest difference is 0.39 % of the leak, against at
+most 0.5 % (row `function_residual_gap`). The other corners of both rows have not been run yet.
+
 The compression bench raises the tap to +12 dBm delivered in 1 dB steps, and the residual stays under 10.9 % of the
 leak at every step and corner, so +12 dBm is printed as a lower bound of the P1dB. At that top step the lowest
 fabric voltage is -0.085 V at ss_cold and -0.067 V at ss_hot, so the switch junctions just reach forward bias
@@ -85,7 +91,7 @@ The main job searches the best code for each SI phase at the typical corner and 
 
     python3 -m microcanceller cancel --corner tt
 
-It takes 4 to 12 minutes on one core, depending on the corner. It prints the corner and its run folder first
+It runs on one core and took 235 s at tt on this machine (commit 6fd7de2); the other corners take longer. It prints the corner and its run folder first
 (`build/benches/cancel/tt`, which holds every deck, log and result file), one progress line after each stage of
 the search, the table by SI phase, and then each figure with the rows that hold it, marked `MISSES` where it
 misses one. The weakest quadrant of a DAC names every quadrant that ties it at the printed 0.01 dB.
@@ -107,7 +113,7 @@ Other targets:
 |---|---|---|
 | `make netlists`, `make test` | the netlists from their sizing scripts, the unit tests | seconds |
 | `make signoff` | `signoff run signoff/microcanceller.toml` alone | about 25 minutes on 8 cores |
-| `make cancel` | the main job above | 4 to 12 minutes |
+| `make cancel` | the main job above | 235 s at tt |
 | `make sweep-dac` | sweeps the DAC size and writes `doc/sweep_dac.rst` | |
 | `make held-cw` | the compression bench with a held +6 dBm CW run at each corner, 2 at once; writes `doc/held_cw.rst` | about an hour |
 | `make mismatch` | the cancel bench at tt and ss_hot with 20 mismatch seeds each, 6 at once; writes `doc/mismatch.rst` | about an hour on 6 cores |
