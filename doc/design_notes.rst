@@ -181,11 +181,24 @@ LNTA current in the AC benches
    LNTA devices on vdd, which hold their operating-point values after an AC analysis, and the reference checks that
    this sum equals its supply current within 1 %. At tt the operating point and the reference agree within 0.01 %,
    nominal and in mismatch seeds 1 to 6, because both decks draw the same mismatch for the same instance names,
-   while the current itself moved from 6.4 to 8.1 mA over those seeds.
+   while the current itself moved from 6.4 to 8.1 mA over those seeds. We could not provoke the off state at tt
+   to see the check fire in a whole deck: a ``.nodeset`` of the bias nodes at their off levels still gave the on
+   state (7.567 mA), because the start-up leaves the core one DC solution there. The window is therefore shown
+   only by its unit tests (a bias at half its current, or at twice it, fails).
 
 Transient against AC in the function bench
    The function bench now compares each transient tone with the AC prediction for the same code and sources, as a
    fraction of the code-0 output. The AC phasors are against sine sources and the fitted tone is a cosine phasor,
    so the prediction is turned by -90 degrees first; a resistor test deck confirmed ngspice's sin phase convention
    and that the port source keeps its 50 ohm in the transient. At tt (schematic, single bench run) the gap is
-   0.39 % at 135 degrees and 0.12 % at the AC-worst phase (270 degrees), and 0.20 and 0.67 % for code 0.
+   0.39 % at 135 degrees and 0.12 % at the AC-worst phase (270 degrees), and 0.20 and 0.67 % for code 0. At ss_hot
+   the cancelled tones miss their prediction by 1.97 % (135 degrees, 34.7 dB against 46.7 dB from AC) and 3.11 %
+   (0 degrees, the AC-worst phase, 25.6 dB against 22.3 dB), while code 0 stays within 0.4 %. The row
+   ``function_residual_gap`` (at most 0.5 %) is therefore unmet at ss_hot until the fabric settles in time (see
+   Fabric settling). RF still starts at 3 us.
+
+Held CW run against the compression staircase
+   The compression bench holds each 1 dB step for 5 ns, far shorter than the gate feed and the fabric. A held run
+   at +6 dBm delivered for 0.4 us gave the same canceller gain as the +6 dBm staircase step within 0.055 dB at every
+   corner (largest at ss_hot, schematic, ``make held-cw``, recorded in ``doc/held_cw.rst``), so the steps stay at
+   5 ns.

@@ -136,3 +136,25 @@ def test_run_jobs_keeps_failures(tmp_path):
     assert jobs[2].problem.startswith("figure a_db")
     with pytest.raises(record.RecordError):
         record.run_jobs([], 0)
+
+
+# models and seeds outside signoff
+
+def test_header_loads_mismatch_models_only_with_a_seed(monkeypatch):
+    from microcanceller import ngspice
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    nominal = ngspice.header("ss_hot")
+    sample = ngspice.header("ss_hot", 7)
+    assert "mos_ss\n" in nominal and "res_wcs\n" in nominal and "seed" not in nominal
+    assert "mos_ss_mismatch" in sample and "cap_wcs_mismatch" in sample and ".option seed=7" in sample
+
+
+def test_seed_from_the_environment(monkeypatch):
+    monkeypatch.delenv("MICROCANCELLER_SEED", raising=False)
+    assert bench.seed() is None
+    monkeypatch.setenv("MICROCANCELLER_SEED", "12")
+    assert bench.seed() == 12
+    for garbled in ("0", "-3", "1.5", "seven", ""):
+        monkeypatch.setenv("MICROCANCELLER_SEED", garbled)
+        with pytest.raises(bench.BenchError):
+            bench.seed()

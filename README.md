@@ -116,7 +116,7 @@ Other targets:
 | `make cancel` | the main job above | 235 s at tt |
 | `make sweep-dac` | sweeps the DAC size and writes `doc/sweep_dac.rst` | |
 | `make held-cw` | the compression bench with a held +6 dBm CW run at each corner, 2 at once; writes `doc/held_cw.rst` | about an hour |
-| `make mismatch` | the cancel bench at tt and ss_hot with 20 mismatch seeds each, 6 at once; writes `doc/mismatch.rst` | about an hour on 6 cores |
+| `make mismatch` | the cancel bench at tt and ss_hot with 20 mismatch seeds each, 6 at once; writes `doc/mismatch.rst` | 366 and 431 s a sample at tt; about an hour on 6 cores, estimated from those |
 
 `make mismatch MISMATCH_OPTIONS="--corners tt --seeds 2"` runs a short check. Each sample has its own run folder
 (`build/benches/cancel/tt_seed7`).
