@@ -193,9 +193,10 @@ Transient against AC in the function bench
    and that the port source keeps its 50 ohm in the transient. At tt (schematic, single bench run) the gap is
    0.39 % at 135 degrees and 0.12 % at the AC-worst phase (270 degrees), and 0.20 and 0.67 % for code 0. At ss_hot
    the cancelled tones miss their prediction by 1.97 % (135 degrees, 34.7 dB against 46.7 dB from AC) and 3.11 %
-   (0 degrees, the AC-worst phase, 25.6 dB against 22.3 dB), while code 0 stays within 0.4 %. The row
-   ``function_residual_gap`` (at most 0.5 %) is therefore unmet at ss_hot until the fabric settles in time (see
-   Fabric settling). RF still starts at 3 us.
+   (0 degrees, the AC-worst phase, 25.6 dB against 22.3 dB), while code 0 stays within 0.4 %. At ss_cold the gaps
+   are 2.24 % (135 degrees, 34.3 dB against 40.1 dB) and 0.93 % (270 degrees), and 1.61 % for code 0. The row
+   ``function_residual_gap`` (at most 0.5 %) is therefore unmet at both slow corners until the fabric settles in
+   time (see Fabric settling). RF still starts at 3 us.
 
 Held CW run against the compression staircase
    The compression bench holds each 1 dB step for 5 ns, far shorter than the gate feed and the fabric. A held run

@@ -49,11 +49,20 @@ is not built yet.
 | Largest sg13_hv abs(VGS), abs(VDS) at the compression point (project rows) | at most 3.3 V | 3.05 V, 2.65 V | ff_cold, ss_hot | schematic | met |
 | Model band cancellation, IIP3 gain, and its agreement with the transistors | rows of the specification | not built | | model | pending |
 
-Two project rows have been added since that run and were run as single benches only, at tt (schematic, commit
-6fd7de2). The function bench now also runs the transient at the SI phase that the AC search cancels least (270
-degrees at tt, 37.2 dB against at least 20 dB, row `function_worst_phase`), and compares every transient tone
-with the AC prediction for the same code and sources: the largest difference is 0.39 % of the leak, against at
-most 0.5 % (row `function_residual_gap`). The other corners of both rows have not been run yet.
+Two project rows have been added since that run and were run as single benches (`signoff sim`, schematic, commit
+65d5c19, nominal models). The function bench now also runs the transient at the SI phase that the AC search
+cancels least (row `function_worst_phase`, at least 20 dB), and compares every transient tone with the AC
+prediction for the same code and sources, as a fraction of the leak (row `function_residual_gap`, at most 0.5 %):
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| AC-worst SI phase (deg) | 270 | 270 | 0 | 315 |
+| Transient cancellation at that phase (dB) | 37.2 | 32.9 | 25.6 | 24.7 |
+| Largest transient-to-AC residual gap (% of the leak) | 0.39 | 2.24 | 3.11 | 0.13 |
+
+The gap misses its row at both slow corners, where the switch fabric is still settling when RF starts at 3 us
+(`signoff/pending`, fabric settling). A held +6 dBm CW run of 0.4 us gives the same canceller gain as the
+compression staircase within 0.055 dB at every corner (`doc/held_cw.rst`).
 
 The compression bench raises the tap to +12 dBm delivered in 1 dB steps, and the residual stays under 10.9 % of the
 leak at every step and corner, so +12 dBm is printed as a lower bound of the P1dB. At that top step the lowest
