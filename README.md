@@ -49,8 +49,9 @@ is not built yet.
 | Largest sg13_hv abs(VGS), abs(VDS) at the compression point (project rows) | at most 3.3 V | 3.05 V, 2.65 V | ff_cold, ss_hot | schematic | met |
 | Model band cancellation, IIP3 gain, and its agreement with the transistors | rows of the specification | not built | | model | pending |
 
-Two project rows have been added since that run and were run as single benches (`signoff sim`, schematic, commit
-65d5c19, nominal models). The function bench now also runs the transient at the SI phase that the AC search
+Two project rows have been added since that run and were run as single benches (`signoff sim`, schematic, nominal
+models) on commits 6fd7de2 to 65d5c19, whose benches and measurements are the same (the tt run was made on the
+working copy just before 6fd7de2). The function bench now also runs the transient at the SI phase that the AC search
 cancels least (row `function_worst_phase`, at least 20 dB), and compares every transient tone with the AC
 prediction for the same code and sources, as a fraction of the leak (row `function_residual_gap`, at most 0.5 %):
 
