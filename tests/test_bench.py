@@ -1,0 +1,160 @@
+import math
+
+import pytest
+
+from microcanceller import bench
+
+from test_measure import CASES
+
+
+# LNTA current against its on-state reference
+
+def test_lnta_check_passes_a_current_near_the_reference():
+    assert bench.lnta_check(7.5e-3, 7.5e-3) == pytest.approx(1.0)
+    assert bench.lnta_check(7.8e-3, 7.5e-3) == pytest.approx(1.04)
+    assert bench.lnta_check(7.2e-3, 7.5e-3) == pytest.approx(0.96)
+
+
+def test_lnta_check_fails_a_bias_stuck_halfway_or_doubled():
+    # a halfway-stuck bias, and the two currents the other way round
+    for current, reference in ((3.75e-3, 7.5e-3), (7.5e-3, 3.75e-3), (1e-9, 7.5e-3), (8.0e-3, 7.5e-3),
+                               (7.0e-3, 7.5e-3)):
+        with pytest.raises(bench.BenchError):
+            bench.lnta_check(current, reference)
+
+
+def test_lnta_check_fails_garbled_input():
+    for current, reference in ((None, 7.5e-3), (7.5e-3, None), (math.nan, 7.5e-3), (7.5e-3, math.inf),
+                               ("7.5e-3", 7.5e-3), (7.5e-3, 0.0), (-7.5e-3, -7.5e-3), (True, 1.0)):
+        with pytest.raises(bench.BenchError):
+            bench.lnta_check(current, reference)
+
+
+REFERENCE_LOG = """Doing analysis at TEMP = 27.000000
+lnta_early          =  7.567320e-03
+lnta_supply = 7.5673235705e-03
+lnta_devices = 7.5673232605e-03
+"""
+
+
+def test_read_reference_in_either_order():
+    assert bench.read_reference(REFERENCE_LOG) == pytest.approx((7.5673235705e-03, 7.5673232605e-03, 7.56732e-03))
+    lines = REFERENCE_LOG.splitlines()
+    reordered = "\n".join([lines[0], lines[3], lines[2], lines[1]])
+    assert bench.read_reference(reordered) == bench.read_reference(REFERENCE_LOG)
+
+
+def test_read_reference_fails_a_missing_repeated_or_garbled_line():
+    for log in (REFERENCE_LOG.replace("lnta_supply", "lnta_other"),
+                REFERENCE_LOG + "lnta_devices = 7.5e-3\n",
+                REFERENCE_LOG.replace("7.5673235705e-03", "nan"),
+                REFERENCE_LOG.replace("7.5673235705e-03", "7.56x"),
+                ""):
+        with pytest.raises(bench.BenchError):
+            bench.read_reference(log)
+
+
+def test_reference_current_is_the_settled_supply():
+    assert bench.reference_current(7.5e-3, 7.5e-3, 7.5e-3) == 7.5e-3
+    assert bench.reference_current(7.5e-3, 7.49e-3, 7.51e-3) == 7.5e-3
+
+
+def test_reference_current_fails_a_missed_device_a_drift_or_a_dead_supply():
+    for values in ((7.5e-3, 7.0e-3, 7.5e-3), (7.0e-3, 7.5e-3, 7.0e-3), (7.5e-3, 7.5e-3, 7.4e-3),
+                   (7.4e-3, 7.4e-3, 7.5e-3), (0.0, 0.0, 0.0), (-7.5e-3, -7.5e-3, -7.5e-3)):
+        with pytest.raises(bench.BenchError):
+            bench.reference_current(*values)
+
+
+def test_lnta_supply_lists_the_devices_on_vdd():
+    devices = bench.lnta_supply([CASES / "supply.sp"], instance="xdut.xlnta")
+    assert devices == [("xdut.xlnta.xmp", "sg13_lv_pmos"), ("xdut.xlnta.xmr", "sg13_lv_nmos")]
+    assert bench.current_sum(devices) == ("abs(@n.xdut.xlnta.xmp.nsg13_lv_pmos[ids]) + "
+                                          "abs(@n.xdut.xlnta.xmr.nsg13_lv_nmos[ids])")
+
+
+def test_lnta_supply_fails_a_resistor_on_vdd_or_no_lnta(tmp_path):
+    leaky = tmp_path / "leaky.sp"
+    leaky.write_text((CASES / "supply.sp").read_text().replace(".subckt lnta rf_in", ".subckt lnta_plain rf_in")
+                     .replace(".ends lnta\n", ".ends lnta_plain\n").replace("lnta_leaky", "lnta"))
+    with pytest.raises(bench.BenchError):
+        bench.lnta_supply([leaky])
+    with pytest.raises(bench.BenchError):
+        bench.lnta_supply([CASES / "hierarchy.sp"])
+
+
+# figures against their rows in the main command
+
+def test_mark_names_the_missed_row_on_either_side():
+    from microcanceller.__main__ import mark
+    low = {"name": "gain", "min": 20, "unit": "dB"}
+    high = {"name": "noise", "max": 5.0, "unit": "dB"}
+    assert mark(12.5, [low]) == "  MISSES gain: at least 20 dB"
+    assert mark(25.0, [low]) == "  meets gain"
+    assert mark(5.5, [high]) == "  MISSES noise: at most 5 dB"
+    assert mark(4.0, [high, low]) == "  MISSES gain: at least 20 dB"
+    assert mark(4.0, []) == "  (no row)"
+
+
+def test_rows_follow_includes_and_corners(tmp_path):
+    from microcanceller.__main__ import rows
+    (tmp_path / "limits.toml").write_text('[[spec]]\nname = "a"\nfigure = "cancel.x"\nmin = 1\n')
+    config = tmp_path / "config.toml"
+    config.write_text(f'include = "{tmp_path / "limits.toml"}"\n[[spec]]\nname = "b"\nfigure = "cancel.x"\n'
+                      'max = 2\ncorners = ["tt"]\n[[spec]]\nname = "c"\nfigure = "cancel.y"\nmin = 0\n')
+    assert sorted(row["name"] for row in rows("cancel.x", "tt", config)) == ["a", "b"]
+    assert [row["name"] for row in rows("cancel.x", "ss_hot", config)] == ["a"]
+    with pytest.raises(FileNotFoundError):
+        rows("cancel.x", "tt", tmp_path / "missing.toml")
+
+
+# records of bench runs
+
+def test_figures_from_a_bench_output():
+    from microcanceller import record
+    text = "corner tt\nSI phase 0 deg\ncancellation_db = 35.9\nfull_scale_r_dbm = -15.83\nCPU 3 s\n"
+    assert record.figures_from(text) == {"cancellation_db": 35.9, "full_scale_r_dbm": -15.83}
+    assert record.figures_from("") == {}
+
+
+def test_figures_from_fails_a_garbled_figure():
+    from microcanceller import record
+    for text in ("cancellation_db = 3x.9\n", "cancellation_db = nan\n", "cancellation_db = inf\n"):
+        with pytest.raises(record.RecordError):
+            record.figures_from(text)
+
+
+def test_run_jobs_keeps_failures(tmp_path):
+    import sys
+    from microcanceller import record
+    jobs = [record.Job("good", [sys.executable, "-c", "print('a_db = 1.5')"]),
+            record.Job("bad", [sys.executable, "-c", "import sys; print('a_db = 2'); sys.exit('error: broke')"]),
+            record.Job("garbled", [sys.executable, "-c", "print('a_db = x')"])]
+    record.run_jobs(jobs, 2)
+    assert (jobs[0].figures, jobs[0].problem) == ({"a_db": 1.5}, "")
+    assert jobs[1].problem == "exit 1: error: broke"
+    assert jobs[2].problem.startswith("figure a_db")
+    with pytest.raises(record.RecordError):
+        record.run_jobs([], 0)
+
+
+# models and seeds outside signoff
+
+def test_header_loads_mismatch_models_only_with_a_seed(monkeypatch):
+    from microcanceller import ngspice
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    nominal = ngspice.header("ss_hot")
+    sample = ngspice.header("ss_hot", 7)
+    assert "mos_ss\n" in nominal and "res_wcs\n" in nominal and "seed" not in nominal
+    assert "mos_ss_mismatch" in sample and "cap_wcs_mismatch" in sample and ".option seed=7" in sample
+
+
+def test_seed_from_the_environment(monkeypatch):
+    monkeypatch.delenv("MICROCANCELLER_SEED", raising=False)
+    assert bench.seed() is None
+    monkeypatch.setenv("MICROCANCELLER_SEED", "12")
+    assert bench.seed() == 12
+    for garbled in ("0", "-3", "1.5", "seven", ""):
+        monkeypatch.setenv("MICROCANCELLER_SEED", garbled)
+        with pytest.raises(bench.BenchError):
+            bench.seed()
