@@ -328,6 +328,7 @@ def model_instance(device, kind):
 LNTA_CURRENT = "lnta_current"
 MOS_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", *HV_DEVICES)
 CAPACITORS = ("cap_cmim", "cap_rfcmim", "cparasitic")
+RESISTORS = ("rppd", "rhigh", "rsil")
 # An AC run's LNTA current over the on-state reference must fall inside this window. The two
 # agree within 0.01 % at tt, nominal and in mismatch seeds 1 to 6, because both decks draw the
 # same mismatch; the current itself moved from 6.4 to 8.1 mA over those seeds, so no fixed
@@ -341,10 +342,11 @@ REFERENCE_SETTLED = 2e-3
 
 
 def lnta_supply(paths=None, instance=f"{TOP}.xlnta"):
-    """[(device, model)] of the LNTA's kit MOS devices with drain or source on its vdd pin.
+    """[(device, model)] of the LNTA's kit MOS devices that carry its supply current.
 
-    Their drain currents add up to the LNTA supply current; a resistor or any other device on
-    vdd would carry current that the sum misses, so it is an error.
+    Those are the devices with drain or source on its vdd pin, and those on the far node of a
+    resistor from vdd (a tail resistor), whose current they carry. Any other device on vdd or on
+    such a node would carry current that the sum misses, so it is an error.
     """
     pin = "supply_pin"
     cells = subcircuits(_paths(paths))
@@ -352,17 +354,32 @@ def lnta_supply(paths=None, instance=f"{TOP}.xlnta"):
         raise BenchError("no lnta subcircuit with a vdd pin")
     ports = {port: pin if port == "vdd" else ("0" if port == "vss" else f"{instance}.{port}")
              for port in cells["lnta"][0]}
+    listed = instances(paths, top="lnta", instance=instance, ports=ports)
+    tails = {}
+    for name, model, nodes in listed:
+        if model in RESISTORS and pin in nodes[:2]:
+            far = nodes[1] if nodes[0] == pin else nodes[0]
+            if far in ports.values() or far == pin:
+                raise BenchError(f"{name} ({model}) joins the LNTA supply to a port")
+            tails[far] = name
     devices = []
-    for name, model, nodes in instances(paths, top="lnta", instance=instance, ports=ports):
-        if pin not in nodes:
-            continue
-        if model in MOS_DEVICES:
-            if len(nodes) != 4:
-                raise BenchError(f"{name}: {len(nodes)} terminals")
-            if pin in (nodes[0], nodes[2]):
-                devices.append((name, model))
-        elif model not in CAPACITORS:
-            raise BenchError(f"{name} ({model}) on the LNTA supply is not counted in its current")
+    for node, label in [(pin, "supply")] + [(far, f"tail of {name}") for far, name in tails.items()]:
+        found = []
+        for name, model, nodes in listed:
+            if node not in nodes or (model in RESISTORS and name == tails.get(node)):
+                continue
+            if model in MOS_DEVICES:
+                if len(nodes) != 4:
+                    raise BenchError(f"{name}: {len(nodes)} terminals")
+                if node in (nodes[0], nodes[2]):
+                    found.append((name, model))
+            elif model in RESISTORS and node == pin:
+                continue
+            elif model not in CAPACITORS:
+                raise BenchError(f"{name} ({model}) on the LNTA {label} is not counted in its current")
+        if node != pin and not found:
+            raise BenchError(f"{tails[node]} on the LNTA supply feeds no MOS device")
+        devices += found
     if not devices:
         raise BenchError("no LNTA device on vdd")
     return devices

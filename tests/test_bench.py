@@ -73,6 +73,20 @@ def test_lnta_supply_lists_the_devices_on_vdd():
                                           "abs(@n.xdut.xlnta.xmr.nsg13_lv_nmos[ids])")
 
 
+def as_lnta(tmp_path, cell):
+    path = tmp_path / f"{cell}.sp"
+    path.write_text((CASES / "supply.sp").read_text().replace(".subckt lnta rf_in", ".subckt lnta_plain rf_in")
+                    .replace(".ends lnta\n", ".ends lnta_plain\n").replace(f"subckt {cell} ", "subckt lnta ")
+                    .replace(f".ends {cell}\n", ".ends lnta\n"))
+    return path
+
+
+def test_lnta_supply_counts_the_devices_on_a_tail_resistor(tmp_path):
+    devices = bench.lnta_supply([as_lnta(tmp_path, "lnta_tail")], instance="xdut.xlnta")
+    assert devices == [("xdut.xlnta.xmp", "sg13_lv_pmos"), ("xdut.xlnta.xma", "sg13_lv_pmos"),
+                       ("xdut.xlnta.xmb", "sg13_lv_pmos")]
+
+
 def test_lnta_supply_fails_a_resistor_on_vdd_or_no_lnta(tmp_path):
     leaky = tmp_path / "leaky.sp"
     leaky.write_text((CASES / "supply.sp").read_text().replace(".subckt lnta rf_in", ".subckt lnta_plain rf_in")
