@@ -3,41 +3,8 @@
 import argparse
 import sys
 import time
-import tomllib
 
 from microcanceller import bench, ngspice
-
-CONFIGURATION = bench.ROOT / "signoff" / "microcanceller.toml"
-
-
-def rows(figure, corner_name, path=CONFIGURATION):
-    """Rows of the sign-off configuration (and the files it includes) that hold figure at the corner."""
-    found, queue = [], [path]
-    while queue:
-        config = tomllib.loads(queue.pop().read_text())
-        included = config.get("include", [])
-        queue += [bench.ROOT / name for name in ([included] if isinstance(included, str) else included)]
-        for row in config.get("spec", []):
-            if row.get("figure") == figure and corner_name in row.get("corners", [corner_name]):
-                found.append(row)
-    return found
-
-
-def mark(value, found):
-    """Words after a figure: each row that it misses, with its limit, or the rows it meets."""
-    missed = []
-    for row in found:
-        unit = f" {row['unit']}" if "unit" in row else ""
-        if "min" in row and value < row["min"]:
-            missed.append(f"{row['name']}: at least {row['min']:g}{unit}")
-        if "max" in row and value > row["max"]:
-            missed.append(f"{row['name']}: at most {row['max']:g}{unit}")
-    if missed:
-        return "  MISSES " + "; ".join(missed)
-    if found:
-        return "  meets " + ", ".join(row["name"] for row in found)
-    return "  (no row)"
-
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m microcanceller")
@@ -59,8 +26,9 @@ def main(arguments=None):
     print("\n".join(lines))
     for name in ("cancellation_db", "full_scale_cancellation_db", "full_scale_r_dbm", "full_scale_c_dbm"):
         if name in figures:
-            print(f"{name} = {figures[name]:.2f}{mark(figures[name], rows(f'cancel.{name}', levels['corner']))}")
-    print(f"{time.monotonic() - start:.0f} s; the sign-off judges these rows on mismatch samples too")
+            print(f"{name} = {figures[name]:.2f}")
+    print(f"{time.monotonic() - start:.0f} s; `signoff sim signoff/microcanceller.toml cancel --corner "
+          f"{levels['corner']}` holds these figures to their rows")
     return 0
 
 

@@ -97,33 +97,6 @@ def test_lnta_supply_fails_a_resistor_on_vdd_or_no_lnta(tmp_path):
         bench.lnta_supply([CASES / "hierarchy.sp"])
 
 
-# figures against their rows in the main command
-
-def test_mark_names_the_missed_row_on_either_side():
-    from microcanceller.__main__ import mark
-    low = {"name": "gain", "min": 20, "unit": "dB"}
-    high = {"name": "noise", "max": 5.0, "unit": "dB"}
-    assert mark(12.5, [low]) == "  MISSES gain: at least 20 dB"
-    assert mark(25.0, [low]) == "  meets gain"
-    assert mark(5.5, [high]) == "  MISSES noise: at most 5 dB"
-    assert mark(4.0, [high, low]) == "  MISSES gain: at least 20 dB"
-    assert mark(4.0, []) == "  (no row)"
-
-
-def test_rows_follow_includes_and_corners(tmp_path):
-    from microcanceller.__main__ import rows
-    (tmp_path / "limits.toml").write_text('[[spec]]\nname = "a"\nfigure = "cancel.x"\nmin = 1\n')
-    config = tmp_path / "config.toml"
-    config.write_text(f'include = "{tmp_path / "limits.toml"}"\n[[spec]]\nname = "b"\nfigure = "cancel.x"\n'
-                      'max = 2\ncorners = ["tt"]\n[[spec]]\nname = "c"\nfigure = "cancel.y"\nmin = 0\n')
-    assert sorted(row["name"] for row in rows("cancel.x", "tt", config)) == ["a", "b"]
-    assert [row["name"] for row in rows("cancel.x", "ss_hot", config)] == ["a"]
-    with pytest.raises(FileNotFoundError):
-        rows("cancel.x", "tt", tmp_path / "missing.toml")
-
-
-# records of bench runs
-
 def test_figures_from_a_bench_output():
     from microcanceller import record
     text = "corner tt\nSI phase 0 deg\ncancellation_db = 35.9\nfull_scale_r_dbm = -15.83\nCPU 3 s\n"

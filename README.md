@@ -103,8 +103,12 @@ The main job searches the best code for each SI phase at the typical corner and 
 
 It runs on one core and took 235 s at tt on this machine (commit 6fd7de2); the other corners take longer. It prints the corner and its run folder first
 (`build/benches/cancel/tt`, which holds every deck, log and result file), one progress line after each stage of
-the search, the table by SI phase, and then each figure with the rows that hold it, marked `MISSES` where it
-misses one. The weakest quadrant of a DAC names every quadrant that ties it at the printed 0.01 dB.
+the search, the table by SI phase and the figures. The same bench under the sign-off command holds each figure
+to its row and names every row that it misses:
+
+    signoff sim signoff/microcanceller.toml cancel --corner tt
+
+The weakest quadrant of a DAC names every quadrant that ties it at the printed 0.01 dB.
 
 The tests, the netlist rebuild and the whole sign-off, as CI runs them:
 
