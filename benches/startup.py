@@ -61,9 +61,7 @@ def top_file(where):
 
 
 def cell_files(where):
-    given = os.environ.get("SIGNOFF_NETLIST")
-    paths = [Path(given)] if given else [bench.ROOT / "spice" / f"{cell}.sp" for cell in bench.LEAVES]
-    paths += [bench.ROOT / path for path in bench.HIERARCHY if "microcanceller.sp" not in path]
+    paths = [path for path in bench._paths(None) if path.name != "microcanceller.sp"]
     return paths + [top_file(where)]
 
 

@@ -60,9 +60,7 @@ def models():
 
 def netlist():
     """Include lines for the leaf cells and the hierarchy above them."""
-    given = os.environ.get("SIGNOFF_NETLIST")
-    files = [Path(given)] if given else [ROOT / "spice" / f"{cell}.sp" for cell in LEAVES]
-    files += [ROOT / path for path in HIERARCHY]
+    files = _paths(None)
     missing = [str(path) for path in files if not path.is_file()]
     if missing:
         raise BenchError(f"missing netlist files: {', '.join(missing)}")
@@ -229,12 +227,16 @@ def instances(paths=None, top="microcanceller", instance=TOP, ports=None):
 
 def hv_devices(paths=None, **where):
     """Every sg13_hv device under the top: {flat name: (drain, gate, source, body)}."""
-    devices = {}
+    devices, seen = {}, set()
     for name, model, nodes in instances(paths, **where):
         if model in HV_DEVICES:
             if len(nodes) != 4:
                 raise BenchError(f"{name}: {len(nodes)} terminals")
-            devices[name] = tuple(nodes)
+            # an extracted switch comes as one device a finger, all on the same nets
+            key = (nodes[1], nodes[3], frozenset((nodes[0], nodes[2])))
+            if key not in seen:
+                seen.add(key)
+                devices[name] = tuple(nodes)
     if not devices:
         raise BenchError("no sg13_hv devices found")
     return devices
@@ -256,9 +258,11 @@ def switch_gates(paths=None, canceller=f"{TOP}.xcanceller", **where):
                 match = line_pattern.match(there)
                 if match:
                     feeds[here] = (match.group(1), match.group(2) == "b")
-    gates = {}
+    gates, seen = {}, set()
     for name, model, nodes in found:
-        if model in HV_DEVICES and nodes[1] in feeds:
+        key = (nodes[1], frozenset((nodes[0], nodes[2])))
+        if model in HV_DEVICES and nodes[1] in feeds and key not in seen:
+            seen.add(key)
             gates[name] = feeds[nodes[1]]
     lines = {line for line, _ in gates.values()}
     if lines != set(search.PINS):
@@ -498,11 +502,17 @@ def lnta_reference(where, name=None):
 
 
 def _paths(paths):
+    """The netlist files: signoff's leaves, or our own schematics, and the hierarchy above them.
+
+    A drawn cell in signoff's netlist (canceller_core, extracted) takes the place of its
+    hierarchy file.
+    """
     if paths is not None:
         return paths
     given = os.environ.get("SIGNOFF_NETLIST")
     paths = [Path(given)] if given else [ROOT / "spice" / f"{cell}.sp" for cell in LEAVES]
-    return paths + [ROOT / path for path in HIERARCHY]
+    leaves = set(subcircuits(paths)) if given else set()
+    return paths + [ROOT / path for path in HIERARCHY if Path(path).stem not in leaves]
 
 
 # code search
