@@ -30,8 +30,6 @@ foreach stage @STAGES@
   let n = 0
   while n < length(rpol)
     set tag = $&n
-* a fresh circuit for each code: an operating point found from the last one can fail
-    reset
     foreach pin r4 r3 r2 r1 r0 c4 c3 c2 c1 c0 rpol cpol
       let level = {$pin}[n]
       alter e{$pin} gain = $&level

@@ -13,69 +13,91 @@ OUTPUT = devices.ROOT / "spice" / "levelshift.sp"
 
 @dataclass(frozen=True)
 class Sizing:
-    mid_ratio: float = 0.45           # cascode rail over vddh
-    divider: float = 6e6              # ohm, vddh to vss
-    degeneration: float = 1.8e6       # ohm, sets the reference with the vdd-gated hv NMOS
-    diode: tuple = (0.5, 2.0)
-    mirror: int = 20                  # pull-up over reference current
-    pcascode: tuple = (2.0, 0.4)
-    ncascode: tuple = (1.0, 0.45)
-    pulldown: tuple = (1.0, 0.13)     # um, w and l
+    mid_ratio: float = 0.5            # cascode rail over vddh
+    divider: float = 3e6              # ohm, vddh to vss
+    drive: float = 3e6                # ohm, vddh through the pull-up gate to the driver
+    drive_ratio: float = 0.55         # pull-up VGS over vddh
+    tie: float = 2e6                  # ohm, output stack nodes to mid
+    tie_drive: float = 4e6            # ohm, driver stack node to mid
+    mid_cap: float = 100e-15          # F, each half of the capacitive divider on mid
+    drive_cap: float = 100e-15        # F, vddh to the pull-up gate
+    pullup: tuple = (2.0, 0.45)       # um, w and l
+    pulldown: tuple = (2.0, 0.45)
+    driver: tuple = (1.0, 0.45)
     inverter: tuple = ((1.0, 0.13), (0.5, 0.13))
     wire_out: float = 10e-15          # F, gate line to the switch array
 
 
-def half(sizing, side, gate, high, low):
-    """Reference and pull-up of output high, pull-down of output low, all switched by gate."""
-    reference, diode = f"r{side}", f"g{side}"
+def stage(sizing, side, out, up, down):
+    """Output out, pulled up while up is high and down while down is high."""
+    p, z, w = f"p{side}", f"z{side}", f"w{side}"
+    y, x = f"y{side}", f"x{side}"
+    hv_n, hv_p = "sg13_hv_nmos", "sg13_hv_pmos"
     return [
-        f"* {high} up and {low} down when {gate} is high",
-        devices.single(f"XM{side}1", f"{reference}1", gate, "vss", "vss", "sg13_lv_nmos", *sizing.pulldown),
-        devices.rhigh(f"XR{side}", f"{reference}2", f"{reference}1", sizing.degeneration),
-        devices.single(f"XM{side}2", f"{reference}3", "vdd", f"{reference}2", "vss", "sg13_hv_nmos",
-                   *sizing.ncascode),
-        devices.single(f"XM{side}3", diode, "mid", f"{reference}3", "vss", "sg13_hv_nmos", *sizing.ncascode),
-        devices.single(f"XM{side}4", diode, diode, "vddh", "vddh", "sg13_hv_pmos", *sizing.diode),
-        devices.single(f"XM{side}5", f"u{side}", diode, "vddh", "vddh", "sg13_hv_pmos",
-                   sizing.diode[0] * sizing.mirror, sizing.diode[1]),
-        devices.single(f"XM{side}6", high, "mid", f"u{side}", f"u{side}", "sg13_hv_pmos", *sizing.pcascode),
-        devices.single(f"XM{side}7", low, "mid", f"d{side}2", "vss", "sg13_hv_nmos", *sizing.ncascode),
-        devices.single(f"XM{side}8", f"d{side}2", "vdd", f"d{side}1", "vss", "sg13_hv_nmos", *sizing.ncascode),
-        devices.single(f"XM{side}9", f"d{side}1", gate, "vss", "vss", "sg13_lv_nmos", *sizing.pulldown),
+        f"* {out} up while {up} is high, down while {down} is high",
+        devices.rhigh(f"XRp{side}", "vddh", p, sizing.drive * sizing.drive_ratio),
+        devices.cmim(f"XCp{side}", p, "vddh", sizing.drive_cap),
+        devices.rhigh(f"XRd{side}", p, z, sizing.drive * (1 - sizing.drive_ratio)),
+        devices.single(f"XMd{side}2", z, "mid", w, "vss", hv_n, *sizing.driver),
+        devices.single(f"XMd{side}1", w, up, "vss", "vss", hv_n, *sizing.driver),
+        devices.rhigh(f"XRw{side}", w, "mid", sizing.tie_drive),
+        devices.single(f"XMu{side}1", y, p, "vddh", "vddh", hv_p, *sizing.pullup),
+        devices.single(f"XMu{side}2", out, "mid", y, y, hv_p, *sizing.pullup),
+        devices.rhigh(f"XRy{side}", y, "mid", sizing.tie),
+        devices.single(f"XMn{side}2", out, "mid", x, "vss", hv_n, *sizing.pulldown),
+        devices.single(f"XMn{side}1", x, down, "vss", "vss", hv_n, *sizing.pulldown),
+        devices.rhigh(f"XRx{side}", x, "mid", sizing.tie),
     ]
+
+
+def divider(sizing):
+    """Top and bottom of the mid divider, so mid sits at mid_ratio of vddh with the ties loading it.
+
+    In either state one output tie sources (vddh - mid) / tie, one sinks mid / tie, and the
+    active driver's tie sinks mid / tie_drive, so the divider supplies the last.
+    """
+    ratio = sizing.mid_ratio
+    load = ratio / sizing.tie_drive + (2 * ratio - 1) / sizing.tie
+    # (1 - ratio) / top - ratio / bottom = load, top + bottom = divider
+    low, high = 1.0, sizing.divider - 1.0
+    for _ in range(200):
+        top = (low + high) / 2
+        excess = (1 - ratio) / top - ratio / (sizing.divider - top) - load
+        low, high = (top, high) if excess > 0 else (low, top)
+    return top, sizing.divider - top
 
 
 def netlist(sizing=Sizing()):
     ratio = sizing.mid_ratio
-    internal = [f"{kind}{side}{n}" for side in "ab"
-                for kind, n in (("r", 1), ("r", 2), ("r", 3), ("d", 1), ("d", 2))]
-    internal += ["ga", "gb", "ua", "ub"]
+    top, bottom = divider(sizing)
+    internal = [f"{kind}{side}" for side in "ab" for kind in "pzwyx"]
     lines = [
         "* generated by design/levelshift.py; edit the script, not this file",
         "* one bit from vdd to vddh levels; out follows in, outb is its complement",
-        "* A mirror pulls each output up and a stacked NMOS pulls it down. There is no latch, so",
-        "* the operating point is unique and a code change needs no transient to settle.",
         ".subckt levelshift in out outb vdd vddh vss",
         "",
-        f"* cascode rail at {ratio:g} of vddh, {sizing.divider / 1e6:g} Mohm in all; it follows a 1 us"
-        " vddh ramp",
-        devices.rhigh("XRtop", "vddh", "mid", sizing.divider * (1 - ratio)),
-        devices.rhigh("XRbottom", "mid", "vss", sizing.divider * ratio),
+        f"* cascode rail at {ratio:g} of vddh with the ties, {sizing.divider / 1e6:g} Mohm in all",
+        devices.rhigh("XRtop", "vddh", "mid", top),
+        devices.rhigh("XRbottom", "mid", "vss", bottom),
+        "* The rhigh bodies load mid and each pull-up gate with tens of fF to vss, so in a 1 us",
+        "* vddh ramp they would lag by a volt and turn the pull-ups on. Capacitors to vddh keep",
+        "* them in step, bottom plates on the rails.",
+        devices.cmim("XCtop", "mid", "vddh", sizing.mid_cap),
+        devices.cmim("XCbottom", "mid", "vss", sizing.mid_cap),
         "",
         "* input inverter on vdd, minimum size",
         devices.single("XMip", "inb", "in", "vdd", "vdd", "sg13_lv_pmos", *sizing.inverter[0]),
         devices.single("XMin", "inb", "in", "vss", "vss", "sg13_lv_nmos", *sizing.inverter[1]),
         "",
-        "* In each half the vdd-gated hv NMOS over its rhigh sets a fraction of a uA that the 1:"
-        f"{sizing.mirror}",
-        "* mirror copies into the pull-up; only the reference of the active half draws static",
-        "* current. A long MOS would set the same current in less area, but its channel charge",
-        "* kicks the small stack nodes by volts at every supply or input edge.",
-        "* Gates on vdd keep the thin-oxide drains below vdd, gates on mid hold every hv device",
-        "* under vddh less mid plus a threshold.",
+        "* Each output is a PMOS pair over an NMOS pair, the inner devices gated by mid, so no device",
+        f"* sees more than about {1 - ratio:g} of vddh in either rail order. An off pair parks its",
+        "* middle node on mid through an rhigh, and the pull-up gate is a resistive divider that a",
+        f"* stacked NMOS taps at {sizing.drive_ratio:g} of vddh below the rail. Every node then has a",
+        "* DC path stronger than leakage, so Newton converges without gmin stepping.",
+        "* The two halves share no node but mid, and nothing latches.",
     ]
-    lines += half(sizing, "a", "in", "out", "outb")
-    lines += half(sizing, "b", "inb", "outb", "out")
+    lines += stage(sizing, "a", "out", "in", "inb")
+    lines += stage(sizing, "b", "outb", "inb", "in")
     lines += [
         "",
         "* wire",
