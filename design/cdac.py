@@ -31,6 +31,8 @@ def netlist(scale=devices.SCALE):
     lines += ["", "* wire", f"XCw1 in vss cparasitic c={WIRE_IN * 1e15:g}f"]
     for n, bit in enumerate(devices.WEIGHTS, 2):
         lines.append(f"XCw{n} plate{bit} vss cparasitic c={WIRE_PLATE * 1e15:g}f")
+    lines += ["* bottom plates of every unit to substrate, which cap_cmim leaves out, until extraction",
+              devices.cmim_plate("XCb1", "in", unit, devices.UNITS)]
     lines += [".ends cdac", ""]
     return "\n".join(lines)
 

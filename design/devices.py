@@ -78,6 +78,12 @@ def cmim_bottom(width, length=None, feed=2.0):
             + 0.017 * feed * 5) * 1e-15
 
 
+def cmim_plate(name, net, capacitance, count=1):
+    """Wire-estimate line for the bottom plates of count square cap_cmim units on net."""
+    side = grid(cmim_side(capacitance))
+    return f"{name} {net} vss cparasitic c={count * cmim_bottom(side) * 1e15:.2f}f"
+
+
 def grid(value):
     """Round a drawn dimension in um to the 10 nm grid."""
     return round(value / FINGER_GRID) * FINGER_GRID

@@ -28,8 +28,8 @@ class Sizing:
     cdc: float = 1.4e-12          # F, a little below resonance with each half
     cout: float = 1.95e-12        # F, sum to inj
     dump: float = 4.2e-12         # F, dump to vss
-    divider: float = 200e3        # ohm, vddh to vss
-    feed: float = 100e3           # ohm, fabric level to fp, fn and sum
+    divider: float = 60e3         # ohm, vddh to vss
+    feed: float = 20e3            # ohm, fabric level to fp, fn and sum
     gate: float = 100e3           # ohm, gate line to each gate
     finger: float = 5.0           # um
 
@@ -87,9 +87,10 @@ def netlist(scale=devices.SCALE, sizing=Sizing()):
         "* both DACs, lowers the real admittance that they show at inj at full code",
         devices.cmim("XCdcp", "fp", "sec_p", sizing.cdc),
         devices.cmim("XCdcn", "fn", "sec_n", sizing.cdc),
-        "* output coupling to the LNTA input, bottom plate on the low-impedance side",
-        devices.cmim("XCout", "sum", "inj", sizing.cout),
-        "* dump, AC ground for the unselected rungs and plates",
+        "* output coupling, bottom plate on sum: at inj its substrate capacitance would add to the",
+        "* LNTA input capacitance that sets S11, while sum already carries about 1 pF of junctions",
+        devices.cmim("XCout", "inj", "sum", sizing.cout),
+        "* dump, AC ground for the unselected rungs and plates; its bottom plate sits on vss",
         devices.cmim("XCdump", "dump", "vss", sizing.dump),
         "",
         f"* fabric level {ratio:g} of vddh, held on the dump; at ss with a 1.3 V peak it keeps the",
@@ -138,12 +139,16 @@ def netlist(scale=devices.SCALE, sizing=Sizing()):
 
     wires = [("sec_p", 12), ("sec_n", 12), ("fp", 15), ("fn", 15), ("sum", 20), ("dump", 20),
              ("inj", 15), ("rdac_in", 5), ("cdac_in", 5)]
-    lines += ["", "* wire, with the bottom plates of Cdc and Cout on sec_p, sec_n and inj, and the gates"]
+    lines += ["", "* wire"]
     for n, (net, femto) in enumerate(wires, 1):
         lines.append(f"XCw{n} {net} vss cparasitic c={femto}f")
     start = len(wires) + 1
     for n, gate in enumerate(gates, start):
         lines.append(f"XCw{n} {gate} vss cparasitic c=1f")
+    lines += ["* MIM bottom plates to substrate, which cap_cmim leaves out, until the core is extracted",
+              devices.cmim_plate("XCb1", "sec_p", sizing.cdc),
+              devices.cmim_plate("XCb2", "sec_n", sizing.cdc),
+              devices.cmim_plate("XCb3", "sum", sizing.cout)]
     lines += [".ends switches", ""]
     return "\n".join(lines)
 
