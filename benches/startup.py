@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from microcanceller import bench, loop, measure  # noqa: E402
@@ -19,6 +21,9 @@ CHUNK = 40           # node voltages a wrdata file
 # reference kick into the bias mirror gate, released long before the end
 KICK_START, KICK_END, KICK_CURRENT = 0.2e-6, 0.7e-6, 20e-6
 REFERENCE_STOP = 4e-6
+# rhigh-fed nets of the switch array, read this long after the later ramp
+FABRIC = ("dump", "fp", "fn", "sum")
+SETTLE_AT = 2e-6
 
 
 def supply_top():
@@ -132,6 +137,34 @@ def read_op(log):
     return values
 
 
+def fabric_nodes(nodes):
+    """The fabric nets and the switch gates, each fed through an rhigh in the switch array."""
+    inside = [node for node in nodes if ".xswitches." in node]
+    chosen = [node for node in inside if node.rsplit(".", 1)[1] in FABRIC]
+    chosen += [node for node in inside if node.rsplit(".", 1)[1].startswith("g")]
+    missing = set(FABRIC) - {node.rsplit(".", 1)[1] for node in chosen}
+    if missing or len(chosen) < len(FABRIC) + 1:
+        raise bench.BenchError(f"switch array nets not found: {sorted(missing) or 'gates'}")
+    return chosen
+
+
+def settle_error(time, waves, at):
+    """Worst abs(v(at) - v(end)) over the waves, and the net that gave it.
+
+    The end of the record stands for the operating point, so the record must run well past at.
+    """
+    time = measure.checked(time, "time", float, bench.BenchError)
+    if not time[0] < at < time[-1] or not (time[1:] > time[:-1]).all():
+        raise bench.BenchError(f"settling read at {at:.3g} s outside a record of {time[0]:.3g} to {time[-1]:.3g} s")
+    if not waves:
+        raise bench.BenchError("no nets to read settling on")
+    errors = {}
+    for name, wave in waves.items():
+        wave = measure.checked(wave, name, float, bench.BenchError, time.size)
+        errors[name] = abs(float(np.interp(at, time, wave)) - float(wave[-1]))
+    return measure.worst_max(errors)
+
+
 def chunks(names):
     return [names[k:k + CHUNK] for k in range(0, len(names), CHUNK)]
 
@@ -199,6 +232,12 @@ def run():
     (vgs_device, vgs), (vds_device, vds) = measure.device_stress(
         waves, {name: terminals[:3] for name, terminals in devices.items()})
 
+    fabric = fabric_nodes(nodes)
+    fabric_net, fabric_error = settle_error(time, {node: waves[node] for node in fabric},
+                                            times["later"] + SETTLE_AT)
+    print(f"{len(fabric)} rhigh-fed nets of the switch array; {SETTLE_AT * 1e6:g} us after the later ramp "
+          f"the farthest from its final value is {fabric_net}, {fabric_error * 1e3:.2f} mV")
+
     print(f"LNTA supply {lnta[-1] * 1e3:.4f} mA at the end, {reference['op_lnta'] * 1e3:.4f} mA "
           f"in the kicked on-state reference (start-up sense {reference['op_sense']:.3g} V); "
           f"bias supply {supplies['i(vbias)'][-1] * 1e6:.2f} uA")
@@ -213,6 +252,7 @@ def run():
         "lnta_ma": float(lnta[-1]) * 1e3,
         "lnta_op_ma": reference["op_lnta"] * 1e3,
         "bias_ua": float(supplies["i(vbias)"][-1]) * 1e6,
+        "fabric_settle_mv": fabric_error * 1e3,
     }
 
 
