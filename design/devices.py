@@ -14,15 +14,20 @@ BITS = 5
 WEIGHTS = {bit: 2 ** bit for bit in reversed(range(BITS))}
 UNITS = sum(WEIGHTS.values())
 
-# Unit elements at scale 1, from a search over the DAC and switch sizes that keeps the noise
-# figure degradation at full code under 0.95 dB at tt and still cancels the -18 dBm leak at
-# ss_hot. A larger DAC trades that margin for full scale.
-R_UNIT = 3600.0               # ohm
+# Unit elements at scale 1. The C unit and the switch shares come from a search that kept the
+# noise figure degradation at full code under 0.95 dB at tt. The R unit is 1.25 times smaller
+# than that search's 3600 ohm, so that the R-DAC reaches -17 dBm at ss_hot, where the rppd
+# corner and the switches at 125 C cost it 2 dB against tt; the noise figure degradation at tt
+# then rises to about 0.98 dB. A larger C unit would lift the C-DAC at ff_cold but costs S11 at
+# ss_cold.
+R_UNIT = 2880.0               # ohm
 C_UNIT = 22.0e-15             # F
 RPPD_WIDTH = 1.0              # um
 
-# fabric level as a fraction of vddh, from the swing runs at ss_cold and ss_hot
-FABRIC_RATIO = 0.47
+# Fabric level as a fraction of vddh, the low end of the range that keeps the switch junctions
+# reverse biased at ss_cold up to the compression point. Going from 0.47 to 0.42 gains both DACs
+# about 0.45 dB of reach at ss_hot through switch overdrive.
+FABRIC_RATIO = 0.42
 
 # kit figures at tt
 RPPD_SHEET = 260.0            # ohm/sq
