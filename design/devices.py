@@ -14,14 +14,13 @@ BITS = 5
 WEIGHTS = {bit: 2 ** bit for bit in reversed(range(BITS))}
 UNITS = sum(WEIGHTS.values())
 
-# Unit elements at scale 1. The C unit and the switch shares come from a search that kept the
-# noise figure degradation at full code under 0.95 dB at tt. The R unit is 1.25 times smaller
-# than that search's 3600 ohm, so that the R-DAC reaches -17 dBm at ss_hot, where the rppd
-# corner and the switches at 125 C cost it 2 dB against tt; the noise figure degradation at tt
-# then rises to about 0.98 dB. A larger C unit would lift the C-DAC at ff_cold but costs S11 at
-# ss_cold.
+# Unit elements at scale 1. A search over the DAC and switch sizes at tt and ss_hot set the first
+# sizes (3600 ohm, 22 fF). The R unit is now 1.25 times smaller, so that the R-DAC reaches -17 dBm
+# at ss_hot, where the rppd corner and the switches at 125 C cost it 2 dB against tt. The C unit
+# is 1.1 times larger, because the bigger R-DAC loads the shared coupling node and the MIM corner
+# alone costs the C-DAC 1 dB at ff_cold. Each step of C costs S11 at ss_cold at full code.
 R_UNIT = 2880.0               # ohm
-C_UNIT = 22.0e-15             # F
+C_UNIT = 24.2e-15             # F
 RPPD_WIDTH = 1.0              # um
 
 # Fabric level as a fraction of vddh, the low end of the range that keeps the switch junctions

@@ -21,8 +21,8 @@ MODEL = "sg13_hv_nmos"
 
 @dataclass(frozen=True)
 class Sizing:
-    steering: float = 0.12        # on-resistance over its rung
-    polarity: float = 0.10        # on-resistance over the whole R-DAC
+    steering: float = 0.15        # on-resistance over its rung; wider adds junctions on sum
+    polarity: float = 0.125       # on-resistance over the whole R-DAC
     steering_c: float = 0.07      # on-resistance over the reactance of its plate
     polarity_c: float = 0.065     # on-resistance over the reactance of the whole C-DAC
     cdc: float = 1.4e-12          # F, a little below resonance with each half
