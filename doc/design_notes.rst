@@ -80,10 +80,84 @@ Output coupling at 3 pF
    part down to 4.27 mS at the same full scale, but the DAC axes rotate.
 
 Fabric level at 0.42 vddh
-   The junctions went 0.056 V forward at a 1.3 V swing at ss_cold. The fabric sits at 0.47 vddh.
+   The junctions went 0.056 V forward at a 1.3 V swing at ss_cold, so the fabric first sat at 0.47 vddh. It is
+   back at 0.42 vddh for the reach at ss_hot (below). With the faster fabric feed the compression bench at ss_cold
+   keeps the lowest junction at +0.62 V at +6 dBm and -0.018 V at +12 dBm, with at least 0.66 V of overdrive.
 
 Full scale at ss_hot
    The R-DAC reached only -17.13 dBm at ss_hot with a 3200 ohm unit, so the unit went to 3050 ohm.
+
+Level shifter that needed gmin stepping
+   The mirror level shifter took 79 Newton iterations alone at tt, because the off half left seven nodes
+   (reference, mirror gate, stack nodes) defined only by leakage. In the whole circuit every operating point took
+   212 to 233 iterations with dynamic gmin stepping (13 altered codes at tt and ff_cold). The new shifter has no
+   mirror. Each output is a PMOS pair over an NMOS pair, the inner devices gated by mid, and an off pair parks its
+   middle node on mid through a 2 Mohm rhigh. The pull-up gate is a resistive divider from vddh that a stacked NMOS
+   taps. Alone it converges by plain Newton in 23 to 43 iterations at every corner and both input levels. In the
+   whole circuit, over 13 altered codes from scratch, plain Newton converged at 10 codes at tt and 8 at ss_hot, but
+   only at 1 at ss_cold and none at ff_cold, where dynamic gmin stepping still runs (174 to 596 iterations). The
+   remaining iterations are in the PSP models themselves, which have no step limiting under OSDI: a lone lv
+   inverter takes up to 11 iterations and one conducting hv stack 25 to 34. Without the reset the 24 gate checks
+   passed at every code of the cancel bench at all four corners and three mismatch seeds, and the cancel bench at
+   tt (nominal run) took 70 CPU s against 193 CPU s before.
+
+Level shifter lag in a 1 us vddh ramp
+   The first version of the new shifter had 6 to 16 Mohm resistors. Their body capacitance (tens of fF) made mid
+   and the pull-up gates lag vddh by about a volt, so every pull-up turned on during the ramp. The gate lines rose to
+   3.2 V, and in a lone shifter at ff_cold the pull-down cascode saw a VDS of 3.5 V. At ss_cold the ties loaded mid
+   so much that it took 4 us to settle, and the gate lines were 303 mV short 2 us after the ramp. The resistors are
+   now 2 to 4 Mohm, with 100 fF capacitors from vddh to mid, from mid to vss and from vddh to each pull-up gate.
+   The divider ratio is set so that the tie currents leave mid at 0.5 vddh. The largest hv VGS and VDS on the
+   startup bench are now 2.18 V and 2.39 V (ff_cold, both rail orders). The twelve shifters draw about 0.1 mW from
+   vddh at tt.
+
+Fabric settling
+   The dump node at tt was 43 mV and the coupling node 69 mV short of their operating point at 3 us. The cause is
+   the fabric's time constant of about 1 us: a 200 kohm divider on a 4.2 pF dump, and 100 kohm feeds into Cdc, Cout
+   and the switch junctions. With a 100 kohm divider and 33 kohm feeds the worst net was 2.3 mV at tt but 17 mV at
+   ss_cold, where rhigh is 45 % higher. The divider is now 60 kohm and the feeds 20 kohm, and every rhigh-fed net
+   (dump, fp, fn, sum and the 24 switch gates) is within 0.66 mV of its final value 2 us after the later ramp at tt,
+   ss_cold and ff_cold, in both rail orders (startup bench, fabric_settle_mv). The feeds shunt sum and the coupling
+   nodes with 20 kohm, far above their impedance at 2 GHz. The divider draws 0.18 mW from vddh at tt, and vddh
+   now takes 0.28 mW in all (power bench, tt). The small-signal residual of the compression bench at ss_cold fell
+   from 3 to 5 % to 0.33 %. The slow fabric was the likely cause of the 6 to 12 dB gap between the transient and AC
+   cancellation at ss_cold and ss_hot, and the function bench has not been rerun since.
+
+Reach at every corner
+   The R-DAC reached -15.8 dBm at tt but -17.8 dBm at ss_hot, and the C-DAC -16.5 dBm at tt but -17.6 dBm at
+   ff_cold (cancel bench). With AC runs of the whole circuit at each DAC's full code we split the loss at ss_hot.
+   There the rppd unit is 12 % above tt, and the typical resistor corner gives back 0.43 dB. The tt models at
+   125 C lose 0.8 dB against 27 C, mostly in the switches, and vddh at 3.3 V instead of 3.0 V gives back 0.47 dB.
+   At ff_cold the typical MIM corner gives the C-DAC back 1.0 dB. Attempts, by AC runs unless stated:
+
+   1. Switch shares. Halving the on-resistance of every steering and polarity switch lost 0.4 dB at tt and gained
+      nothing at ss_hot, because the junctions that come with the width load sum and the coupling nodes. The
+      steering alone at 8 % or the R polarity alone at 6 % gave at most 0.14 dB at ss_hot.
+   2. Cdc at 1.55 pF. It moves the C-DAC at ff_cold by 0.14 dB only.
+   3. Fabric at 0.40 to 0.44 vddh. From 0.47 to 0.42 both DACs gain 0.3 dB at tt and 0.45 dB at ss_hot through
+      switch overdrive.
+   4. DAC units. A 1.25 times smaller R unit gains about 1 dB at ss_hot, but the larger R-DAC loads the coupling
+      node that it shares with the C-DAC in Q1 and Q3, and the C-DAC at ff_cold fell to -18.1 dBm on the cancel
+      bench, where the -18 dBm row dropped to 19.2 dB at the SI phases that need the C-DAC at 31. A larger C unit
+      recovers it, but each 10 % of C unit costs about 0.16 dB of S11 at ss_cold at full code (sparam bench): a
+      1.1 times larger unit gave -7.38 dB and a 1.2 times larger one -7.22 dB, against -7.53 dB before.
+
+   We keep R 2880 ohm, C 24.2 fF, the R switches at their former widths (15 % and 12.5 % of the smaller unit) and
+   the fabric at 0.42 vddh. On the cancel bench, over the nominal run and three mismatch seeds at each corner:
+
+   ======== ================= ================= ============================
+   corner   R-DAC reach (dBm) C-DAC reach (dBm) -18 dBm leak, worst (dB)
+   ======== ================= ================= ============================
+   tt       -14.70            -16.32            35.5
+   ss_cold  -14.95            -15.39            33.2
+   ss_hot   -16.63            -15.56            33.5
+   ff_cold  -13.70            -17.48            24.9
+   ======== ================= ================= ============================
+
+   The C-DAC misses -17 dBm at ff_cold by 0.48 dB. The NF degradation at tt is 0.98 dB (noise bench) and S11 at
+   ss_cold is -7.38 dB (sparam bench), 0.15 dB worse than before. A 1.25 times larger C unit would meet -17 dBm at
+   about -7.06 dB of S11 (AC runs and sparam bench), so we leave the C-DAC's reach at ff_cold unmet rather than
+   move further from an S11 limit that is already missed.
 
 Noise figure degradation against full scale
 -------------------------------------------
@@ -152,20 +226,12 @@ Superposition of the raw gains
    +/-2 LSB window (340 codes, simulated) in all 16 cases checked at tt.
 
 Operating points with the canceller
-   Each level shifter needs gmin stepping on its own, and with six or more of them under the mismatch models Newton,
-   gmin stepping and source stepping all fail, so ngspice falls back to a 9 s transient operating point. In one
-   sequence of altered codes at tt the fallback itself failed ("timestep too small"). The benches now ``reset``
-   before each code and read the VGS of all 24 switches after every operating point, failing the run if one
-   disagrees with its code. A level shifter that converges by plain Newton would remove the reset, which costs about
-   0.8 s a code.
+   With the mirror level shifter every operating point needed gmin stepping, and with six or more shifters under
+   the mismatch models Newton, gmin stepping and source stepping all failed, so ngspice fell back to a 9 s transient
+   operating point. The benches reset the circuit before each code. The level shifter now converges by plain
+   Newton on its own (see Canceller), the reset is gone, and the benches still read the VGS of all 24 switches after
+   every operating point and fail the run if one disagrees with its code.
 
 Transient step in the function bench
    Steps chosen by truncation error alone left the residual of a cancelled tone 10 % and 15 degrees off. Breakpoints
    every 10 ps over the measured window fixed it, and 2.5 ps agrees within 0.6 %.
-
-Fabric settling
-   At 3 us, when RF starts, the dump node at tt is still 43 mV and the coupling node 69 mV below their operating
-   point and moving, against the 2 us budget for bias nets. This is the likely cause of the 3 to 5 % small-signal
-   residual in the compression bench at the slow corners and of the 6 to 12 dB gap between the transient and AC
-   cancellation at ss_cold and ss_hot (function bench). It stays open: the rhigh feed of the fabric needs a faster
-   charge path at power-up.
