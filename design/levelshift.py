@@ -89,11 +89,11 @@ def netlist(sizing=Sizing()):
         devices.single("XMip", "inb", "in", "vdd", "vdd", "sg13_lv_pmos", *sizing.inverter[0]),
         devices.single("XMin", "inb", "in", "vss", "vss", "sg13_lv_nmos", *sizing.inverter[1]),
         "",
-        "* Each output is a PMOS pair over an NMOS pair, the inner devices gated by mid, so no device",
-        f"* sees more than about {1 - ratio:g} of vddh in either rail order. An off pair parks its",
-        "* middle node on mid through an rhigh, and the pull-up gate is a resistive divider that a",
+        "* Each output is a PMOS pair over an NMOS pair, the inner devices gated by mid, so a device",
+        "* holds about half of vddh at rest and at most 2.4 V in either rail order. An off pair parks",
+        "* its middle node on mid through an rhigh, and the pull-up gate is a resistive divider that a",
         f"* stacked NMOS taps at {sizing.drive_ratio:g} of vddh below the rail. Every node then has a",
-        "* DC path stronger than leakage, so Newton converges without gmin stepping.",
+        "* DC path stronger than leakage, so the cell alone converges by plain Newton.",
         "* The two halves share no node but mid, and nothing latches.",
     ]
     lines += stage(sizing, "a", "out", "in", "inb")
