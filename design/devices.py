@@ -14,15 +14,19 @@ BITS = 5
 WEIGHTS = {bit: 2 ** bit for bit in reversed(range(BITS))}
 UNITS = sum(WEIGHTS.values())
 
-# Unit elements at scale 1, from a search over the DAC and switch sizes that keeps the noise
-# figure degradation at full code under 0.95 dB at tt and still cancels the -18 dBm leak at
-# ss_hot. A larger DAC trades that margin for full scale.
-R_UNIT = 3600.0               # ohm
-C_UNIT = 22.0e-15             # F
+# Unit elements at scale 1. A search over the DAC and switch sizes at tt and ss_hot set the first
+# sizes (3600 ohm, 22 fF). The R unit is now 1.25 times smaller, so that the R-DAC reaches -17 dBm
+# at ss_hot, where the rppd corner and the switches at 125 C cost it 2 dB against tt. The C unit
+# is 1.1 times larger, because the bigger R-DAC loads the shared coupling node and the MIM corner
+# alone costs the C-DAC 1 dB at ff_cold. Each step of C costs S11 at ss_cold at full code.
+R_UNIT = 2880.0               # ohm
+C_UNIT = 24.2e-15             # F
 RPPD_WIDTH = 1.0              # um
 
-# fabric level as a fraction of vddh, from the swing runs at ss_cold and ss_hot
-FABRIC_RATIO = 0.47
+# Fabric level as a fraction of vddh, the low end of the range that keeps the switch junctions
+# reverse biased at ss_cold up to the compression point. Going from 0.47 to 0.42 gains both DACs
+# about 0.45 dB of reach at ss_hot through switch overdrive.
+FABRIC_RATIO = 0.42
 
 # kit figures at tt
 RPPD_SHEET = 260.0            # ohm/sq
@@ -76,6 +80,12 @@ def cmim_bottom(width, length=None, feed=2.0):
     length = width if length is None else length
     return (0.48922 + 0.0965145 * (width + length) + 0.00610947 * width * length
             + 0.017 * feed * 5) * 1e-15
+
+
+def cmim_plate(name, net, capacitance, count=1):
+    """Wire-estimate line for the bottom plates of count square cap_cmim units on net."""
+    side = grid(cmim_side(capacitance))
+    return f"{name} {net} vss cparasitic c={count * cmim_bottom(side) * 1e15:.2f}f"
 
 
 def grid(value):
