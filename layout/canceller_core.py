@@ -476,6 +476,10 @@ def main():
         widths.setdefault(column, 0.0)
         widths[column] = max(widths[column], microns(mims[name][2]["w"]))
     mim_x.append(mim_x[0] + widths[0] + 10.0)
+
+    def track(net):
+        return tracks_mid[net] if net in ("sum", "fp") else -tracks_mid[net]
+
     for name, (column, sign) in placements.items():
         plus, minus = mims[name][0][:2]
         cell = kit[f"cmim_{name}"]
@@ -483,15 +487,20 @@ def main():
         x = mim_x[column]
         y = 9.0 if sign > 0 else -9.0 - size
         top.add(gdstk.Reference(cell, (x, y)))
-        track = tracks_mid[plus] if plus in ("sum", "fp") else -tracks_mid[plus]
         edge = y if sign > 0 else y + size
-        stub_x = x - 2.6
-        canvas.box(METAL[6], stub_x - 0.82, edge + sign * 0.2, x + 3.0, edge + sign * 1.84)
-        canvas.vwire(6, stub_x, track, edge + sign * 1.84, 1.64)
-        canvas.via(stub_x, track, 2, 6)
-        if minus == "vss":
-            canvas.vwire(5, x + 10.0, 0.0, edge - sign * 0.6 * -1, 1.0)
-            canvas.via(x + 10.0, 0.0, 2, 5)
+
+        # the fabric net reaches its mid-channel track, the other plate is a port or vss
+        if plus in tracks_mid:
+            stub_x = x - 2.6
+            canvas.box(METAL[6], stub_x - 0.82, edge + sign * 0.2, x + 3.0, edge + sign * 1.84)
+            canvas.vwire(6, stub_x, track(plus), edge + sign * 1.84, 1.64)
+            canvas.via(stub_x, track(plus), 2, 6)
+        else:
+            canvas.label(6, plus, x + size / 2, y + size / 2)
+        if minus in tracks_mid or minus == "vss":
+            level = 0.0 if minus == "vss" else track(minus)
+            canvas.vwire(5, x + 10.0, level, edge + sign * 0.6, 1.0)
+            canvas.via(x + 10.0, level, 2, 5)
         else:
             canvas.label(5, minus, x + size / 2, y + size / 2)
 
