@@ -6,7 +6,7 @@ SIGNOFF_CONFIG = signoff/microcanceller.toml
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS = lnta bias rdac cdac switches levelshift canceller
 
-.PHONY: all netlists check-netlists tables layout layout-picture test signoff signoff-all pending ci cancel sweep-dac held-cw mismatch clean
+.PHONY: all netlists check-netlists tables layout layout-picture test signoff signoff-all pending ci cancel sweep-dac held-cw mismatch crossed clean
 
 all: netlists
 
@@ -84,6 +84,10 @@ held-cw:
 MISMATCH_OPTIONS ?=
 mismatch:
 	$(PYTHON) benches/mismatch.py $(MISMATCH_OPTIONS)
+
+# each block's shortest bench at the crossed corners, 4 at once; writes doc/crossed_corners.rst
+crossed:
+	$(PYTHON) benches/crossed.py
 
 clean:
 	rm -rf build

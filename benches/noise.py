@@ -29,18 +29,14 @@ def check_resistor_noise(where, temp):
     return ratio, kelvin
 
 
-def run():
-    levels = bench.corner()
-    print(f"corner {levels['corner']}, vdd {levels['vdd']} V, vddh {levels['vddh']} V, "
-          f"{levels['temp']} C")
-    where = bench.folder("noise")
+def noise_run(where, levels, **values):
+    """NF and canceller admittance at each setting, from one .noise run over the settings."""
     for stale in [*where.glob("noise_*.txt"), *where.glob("admittance_*.txt"), *where.glob("check_*.txt"),
                   *where.glob("setting_*.txt")]:
         stale.unlink()
     bench.settings_run("noise", where, list(SETTINGS.values()), PROBED=bench.probed_top(),
-                       ANTENNA_DTEMP=f"{measure.T0 - 273.15 - levels['temp']:.4f}")
+                       ANTENNA_DTEMP=f"{measure.T0 - 273.15 - levels['temp']:.4f}", **values)
     ratio, kelvin = check_resistor_noise(where, levels["temp"])
-
     figure, admittance = {}, {}
     for index, (name, code) in enumerate(SETTINGS.items()):
         table = measure.read_vectors(where / f"noise_{index}.txt", ["inoise_spectrum", "onoise_spectrum"])
@@ -52,6 +48,22 @@ def run():
         admittance[name] = measure.admittance(probe["v(inj)"][0], probe["i(vinj)"][0])
         print(f"{name:4s} {str(code):12s} NF {figure[name]:.3f} dB, canceller at inj "
               f"{admittance[name].real * 1e3:.3f} mS + j{admittance[name].imag * 1e3:.3f} mS")
+    return figure, admittance, ratio, kelvin
+
+
+def run():
+    levels = bench.corner()
+    print(f"corner {levels['corner']}, vdd {levels['vdd']} V, vddh {levels['vddh']} V, "
+          f"{levels['temp']} C")
+    where = bench.folder("noise")
+    figure, admittance, ratio, kelvin = noise_run(where, levels)
+
+    # the specification holds the degradation on the schematic core; extracted beside it
+    paths = bench.schematic_core(where / "schematic_core")
+    if paths is not None:
+        print("with the canceller core as its schematic:")
+        schematic, _, _, _ = noise_run(where / "schematic_core", levels, NETLIST=bench.include_lines(paths),
+                                       gates=bench.switch_gates(paths), supply=bench.lnta_supply(paths))
 
     full = {name: value for name, value in figure.items() if name != "off"}
     worst, worst_nf = measure.worst_max(full)
@@ -60,7 +72,12 @@ def run():
     print(f"CPU {bench.cpu_seconds():.0f} s")
     figures = {"nf_off_db": figure["off"]}
     figures.update({f"nf_full_{name}_db": value for name, value in full.items()})
-    figures["nf_degradation_db"] = worst_nf - figure["off"]
+    if paths is None:
+        figures["nf_degradation_db"] = worst_nf - figure["off"]
+    else:
+        figures["nf_degradation_extracted_db"] = worst_nf - figure["off"]
+        figures["nf_degradation_db"] = (max(value for name, value in schematic.items() if name != "off")
+                                        - schematic["off"])
     figures.update({f"canceller_ms_{name}": value for name, value in conductance.items()})
     figures["canceller_ms"] = measure.worst_max(conductance)[1]
     figures["rppd_noise_ratio"] = ratio

@@ -27,7 +27,7 @@ def corner(name=None):
     """Name, vdd, vddh and temperature: signoff's corner when it runs us, else the one named."""
     if "SIGNOFF_VDD" in os.environ:
         return ngspice.corner_values()
-    name = name or "tt"
+    name = name or os.environ.get("MICROCANCELLER_CORNER") or "tt"
     if name not in ngspice.CORNERS:
         raise BenchError(f"no corner {name}")
     values = ngspice.CORNERS[name]
@@ -185,6 +185,8 @@ def subcircuits(paths):
                 current = None
             elif current is not None:
                 current[2].append(card)
+        if current is not None:
+            raise BenchError(f"{path}: subcircuit {current[0]} has no .ends")
     return found
 
 
@@ -260,8 +262,11 @@ def switch_gates(paths=None, canceller=f"{TOP}.xcanceller", **where):
                     feeds[here] = (match.group(1), match.group(2) == "b")
     gates, seen = {}, set()
     for name, model, nodes in found:
+        if model not in HV_DEVICES or nodes[1] not in feeds:
+            continue
+        # an extracted switch comes as one device a finger, all on the same nets
         key = (nodes[1], frozenset((nodes[0], nodes[2])))
-        if model in HV_DEVICES and nodes[1] in feeds and key not in seen:
+        if key not in seen:
             seen.add(key)
             gates[name] = feeds[nodes[1]]
     lines = {line for line, _ in gates.values()}
@@ -513,6 +518,42 @@ def _paths(paths):
     paths = [Path(given)] if given else [ROOT / "spice" / f"{cell}.sp" for cell in LEAVES]
     leaves = set(subcircuits(paths)) if given else set()
     return paths + [ROOT / path for path in HIERARCHY if Path(path).stem not in leaves]
+
+
+def include_lines(paths):
+    missing = [str(path) for path in paths if not Path(path).is_file()]
+    if missing:
+        raise BenchError(f"missing netlist files: {', '.join(missing)}")
+    return "".join(f".include {path}\n" for path in paths)
+
+
+def schematic_core(where):
+    """Netlist files with the drawn core as its schematic, or None when it is not drawn.
+
+    Under signoff the netlist carries canceller_core extracted; a figure that the specification
+    holds on the schematic takes the same netlist without it, and the core's own cells.
+    """
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if not given or "canceller_core" not in subcircuits([Path(given)]):
+        return None
+    kept, skipping = [], False
+    for line in Path(given).read_text().splitlines():
+        fields = line.lower().split()
+        if fields[:2] == [".subckt", "canceller_core"]:
+            skipping = True
+        elif skipping and fields[:1] == [".ends"]:
+            skipping = False
+            continue
+        if not skipping:
+            kept.append(line)
+    if skipping:
+        raise BenchError(f"{given}: canceller_core has no .ends")
+    where = Path(where)
+    where.mkdir(parents=True, exist_ok=True)
+    cells = where / "cells_schematic_core.sp"
+    cells.write_text("\n".join(kept) + "\n")
+    return ([cells] + [ROOT / "spice" / f"{cell}.sp" for cell in ("rdac", "cdac", "switches")]
+            + [ROOT / path for path in HIERARCHY])
 
 
 # code search

@@ -19,6 +19,15 @@ CORNERS = {
     "ff_cold": dict(process="ff", res="bcs", cap="bcs", vdd=1.32, temp=-40, vddh=3.6),
 }
 
+# crossings that the ranges of the specification allow, run outside the sign-off
+CROSSED = {
+    "ss_bcs": dict(process="ss", res="bcs", cap="bcs", vdd=1.08, temp=27, vddh=3.0),
+    "ff_wcs": dict(process="ff", res="wcs", cap="wcs", vdd=1.32, temp=27, vddh=3.6),
+    "ff_hot_low": dict(process="ff", res="typ", cap="typ", vdd=1.08, temp=125, vddh=3.0),
+    "ss_cold_high": dict(process="ss", res="wcs", cap="wcs", vdd=1.08, temp=-40, vddh=3.6),
+}
+CORNERS.update(CROSSED)
+
 # ngspice prints these on a run that must not be trusted
 FAILURES = re.compile(
     r"(?im)^.*(error|timestep too small|singular matrix|simulation interrupted|"

@@ -145,3 +145,47 @@ def test_seed_from_the_environment(monkeypatch):
         monkeypatch.setenv("MICROCANCELLER_SEED", garbled)
         with pytest.raises(bench.BenchError):
             bench.seed()
+
+
+# the drawn core replaced by its schematic
+
+EXTRACTED = """* leaf cells as signoff gives them
+.subckt lnta rf_in inj fb out ibias vdd vss
+XMn out ibias vss vss sg13_lv_nmos w=1u l=0.13u
+.ends lnta
+.SUBCKT canceller_core sec_p sec_n inj vddh vss
+X0 a g b vss sg13_hv_nmos w=1u l=0.45u
++ ad=1p
+.ENDS canceller_core
+.subckt levelshift in out outb vdd vddh vss
+XM1 out in vss vss sg13_hv_nmos w=1u l=0.45u
+.ends levelshift
+"""
+
+
+def test_schematic_core_drops_the_extracted_core(tmp_path, monkeypatch):
+    given = tmp_path / "cells.spice"
+    given.write_text(EXTRACTED)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(given))
+    paths = bench.schematic_core(tmp_path / "run")
+    cells = bench.subcircuits(paths[:1])
+    assert set(cells) == {"lnta", "levelshift"}
+    assert [path.name for path in paths[1:4]] == ["rdac.sp", "cdac.sp", "switches.sp"]
+    assert bench.ROOT / "spice" / "canceller_core.sp" in paths
+
+
+def test_schematic_core_is_none_without_a_drawn_core(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert bench.schematic_core(tmp_path) is None
+    given = tmp_path / "cells.spice"
+    given.write_text(EXTRACTED.replace("canceller_core", "other_core"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(given))
+    assert bench.schematic_core(tmp_path) is None
+
+
+def test_schematic_core_fails_an_unended_core(tmp_path, monkeypatch):
+    given = tmp_path / "cells.spice"
+    given.write_text(EXTRACTED.split(".ENDS canceller_core")[0])
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(given))
+    with pytest.raises(bench.BenchError):
+        bench.schematic_core(tmp_path / "run")
