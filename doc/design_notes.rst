@@ -28,6 +28,21 @@ S11 at the slow corners
    from 18 to 14 mS. The replica servo and the bias below, with the sizing in the next notes, now meet the row at
    every corner (-9.08, -8.58, -8.17 and -9.01 dB at tt, ss_cold, ss_hot and ff_cold, sparam bench).
 
+   With the extracted canceller core the row misses again at full code in Q2 and Q4: -7.92 dB at ss_cold and -7.49 dB
+   at ss_hot, while tt and ff_cold meet it at -8.48 and -8.66 dB (sparam bench, extracted core, schematic LNTA). Q1
+   and Q3 give about 0.5 dB better. At ss_hot the canceller alone shows 4.1 mS and 1.00 pF at inj, and the LNTA alone
+   18.0 mS and 0.31 pF. We tried three changes, each on a copy of the finished ss_hot or ss_cold deck with the LNTA
+   swapped, and then on the benches. Rf 100 ohm gave -8.58 dB at ss_cold and -8.24 dB at ss_hot but raised the noise
+   figure at code 0 at ss_hot from 4.80 to 5.29 dB (noise bench). Rf 110 ohm with a 2 pF output pole gave -7.89 dB at
+   ss_hot and 5.03 dB. Cout alone (1.5, 2 and 3 pF) moved ss_hot between -7.26 and -7.57 dB, Rf 130 ohm lost 0.35 dB
+   at ss_cold, and the gate coupling (2 and 4.5 pF) moved it by 0.04 dB. Along Rf and Cout the match and the noise
+   figure trade about 0.4 dB of S11 for 0.2 dB of noise figure, so the LNTA alone cannot hold both limits at ss_hot. A
+   smaller canceller output coupling capacitor does help (a 33 um and a 30 um square in the extracted netlist gave
+   -7.79 and -8.18 dB at ss_hot). In series with the full C-DAC (0.75 pF) it should cost about 0.4 and 1 dB of C-DAC
+   reach, by the series reactance alone (no cancel bench was run), which is more than we may lose. The LNTA stays at
+   Rf 120 ohm and Cout 2.5 pF, and the row remains unmet at ss_cold and ss_hot. Lowering the junction capacitance on
+   sum (about 1 pF) would lower the canceller's load at inj and raise its reach at once, and is the next step.
+
 MIM bottom plates and Cin
    The kit's cap_cmim has no plate-to-substrate capacitance, so every MIM's bottom plate is now counted in the wire
    estimate of the net it sits on (the cap_rfcmim oxide term, 32 fF for a 57.7 um square). On the 40 pF Cin they put
