@@ -3,7 +3,9 @@ Design review
 
 The plan was read against the requirements by reviewers who had no part in it. They worked concrete cases through it by
 hand and with small network calculations, with no circuit simulation, and reported only faults they could show. A
-second reading of the plan added the last row. Each row names the run or test that covers the case now.
+second reading of the plan added row 11. A review of the first landing, which read every netlist, bench and
+measurement and ran single benches on a copy, added rows 12 to 19, and a reading of the revised plan added rows 20 to
+24. Each row names the run or test that covers the case now.
 
 .. list-table::
    :header-rows: 1
@@ -87,4 +89,93 @@ second reading of the plan added the last row. Each row names the run or test th
      - serious
      - The cell ``canceller_core`` holds only rdac, cdac, switches and their wiring. It is the cell to draw, check and
        extract as one block, and its extracted netlist stands inside ``canceller`` for every extracted row.
-     - not drawn yet, listed in ``signoff/pending``
+     - ``signoff/canceller_core.toml``: DRC and LVS of the drawn core as one block; the models configuration
+       lists ``canceller_core`` with its layout, so every whole-circuit bench runs its extracted netlist
+   * - 12
+     - The kit's cap_cmim has no plate-to-substrate capacitance. With the LNTA's 40 pF Cin counted, about 0.25 pF sits
+       on rf_in, S11 at tt falls to -7.31 dB and inj carries 0.71 pF.
+     - serious
+     - Every MIM's bottom plate (the oxide term of the kit's cap_rfcmim) is counted in the wire estimate of its net
+       while a cell is schematic. Cin is 20 pF with its bottom plates on rf_in, and Cout is turned round so that its
+       bottom plate sits on sum. The drawn core takes its plates from extraction.
+     - ``sparam`` bench at every corner
+   * - 13
+     - The LNTA drew 7.6 mA at tt and 4.6 mA at ss_cold. The constant-gm reference lost two thirds of it at cold and
+       the short mirror the rest, and only the NMOS gm was referenced. This was the S11 miss at the slow corners.
+     - serious
+     - A 1:64 replica of the whole inverter is held by a servo at the bias current, which comes from a threshold-
+       referenced source on an rppd (0.98 to 1.10 of its tt value over the corners).
+     - ``sparam`` and ``noise`` benches at every corner; every AC bench prints the LNTA on-state current
+   * - 14
+     - The R-DAC reached -17.74 dBm at ss_hot in seed 2 and the C-DAC -17.6 dBm at ff_cold, so the -18 dBm row at
+       ss_hot (21.8 dB) was limited by reach.
+     - serious
+     - R unit 2880 ohm, C unit 24.2 fF and the fabric at 0.42 of vddh. The C-DAC still reaches only -17.48 dBm at
+       ff_cold (schematic), where the MIM corner alone costs about 1 dB; a larger unit costs S11 at ss_cold. Recorded
+       in the design notes.
+     - ``cancel`` bench prints each DAC's reach at every corner and seed; ``make mismatch``
+   * - 15
+     - The whole-circuit transient fell 6 to 12 dB short of the AC search at the slow corners because the fabric was
+       still tens of mV from its operating point when RF started. The compression bench held each step for 5 ns against
+       0.13 to 0.8 us for the gate feed and the fabric.
+     - serious
+     - Fabric divider and feeds lowered to 60 and 20 kohm, so every rhigh-fed net is within 5 mV of its operating point
+       2 us after the later supply ramp. A held +6 dBm CW run at each corner checks the 5 ns staircase.
+     - project rows ``fabric_settling`` (``startup`` bench) and ``function_residual_gap`` (``function`` bench); ``make
+       held-cw`` (``doc/held_cw.rst``)
+   * - 16
+     - The -18 dBm row had no time-domain check at its worst phase; the only transient ran at 135 degrees.
+     - minor
+     - The function bench also runs the SI phase that the AC search cancels least at each corner.
+     - project row ``function_worst_phase``
+   * - 17
+     - The stability bench neither reset nor checked its codes, so a fallback operating point could leave full code
+       untested.
+     - minor
+     - The stability bench resets before each code and checks the 24 switch gate-source voltages and the LNTA current
+       after each operating point.
+     - ``stability`` bench
+   * - 18
+     - Raising the transformer's inductance 1.5 and 2 times (Q, coupling and centre tap kept, Cdc re-resonated) raises
+       the secondary terminals as the square root but leaves the DAC inputs at 0.35 to 0.38 V, lowers the reach by 0.3
+       to 0.8 dB and widens the angle between the axes across halves from 114 to 128 degrees. At twice the inductance
+       the -18 dBm row fails at tt (19.1 dB).
+     - note
+     - The transformer stays at the specification's values, and the full-scale row stays unmet with its best figure.
+     - none; a case of this review, not a design attempt
+   * - 19
+     - NF degradation rises across the band: 0.83, 0.93 and 1.06 dB at 1.8, 2.0 and 2.2 GHz (tt, full code, Q2).
+     - note
+     - The row is held at 2 GHz, as the specification gives it. The curve against frequency belongs in the datasheet.
+     - ``noise`` bench at 2 GHz; the curve waits for the datasheet, listed in ``signoff/pending``
+   * - 20
+     - A held compression run held to 0.3 dB of residual asks for 0.03 to 0.11 % of the leak, and the core bench could
+       still be signed from a 5 ns staircase.
+     - serious
+     - The held run compares the canceller gain within 0.1 dB, and the core bench uses the step that it checks (5 ns).
+     - ``make held-cw``; ``core`` bench
+   * - 21
+     - CI spent about 150 CPU minutes, and its tail was the lone nominal tt run of the full-scale row.
+     - serious
+     - The full-scale row takes its three tt samples from the cancellation row's runs, the two configurations run side
+       by side, the layout fault is aimed at LVS, and the level shifter no longer needs a reset before each code.
+     - CI time printed by ``.ci/run`` and recorded in the README
+   * - 22
+     - NF degradation would have been judged on the extracted core, which the specification holds on the schematic.
+     - serious
+     - The noise bench prints ``nf_degradation_db`` from a run with the core's schematic and
+       ``nf_degradation_extracted_db`` beside it.
+     - ``noise`` bench
+   * - 23
+     - A bias servo adds an off state that no AC bench sees, and a dead bias still gives a plausible null at inj.
+     - serious
+     - Every AC bench checks the LNTA current at each operating point against an on-state reference made in the same
+       bench run; the start-up reference kicks the servo too; the servo has its own phase margin row.
+     - all AC benches; ``startup`` bench; project row ``servo_stability``
+   * - 24
+     - The suggested layout fault, a swap of units between two plates, keeps every plate's count, so LVS matches and
+       extraction barely moves.
+     - serious
+     - The planted layout fault is a wiring slip that LVS catches: the drains of the R-DAC's MSB steering pair go to
+       each other's tracks.
+     - ``[[fault]]`` ``layout_drains_swapped``, ``fails = "lvs"``

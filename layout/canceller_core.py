@@ -31,6 +31,7 @@ TRACK_PITCH = 1.5
 RISER = 0.5             # Metal3 riser width
 TAP_GAP = 1.02          # hv device active to its tap, past the thick-oxide edge
 RHIGH_GAP = 1.0         # gate bar to the gate resistor's implants
+JOIN_ROOM = 12.0        # bottom channel joins beside the C-DAC
 
 
 # netlists
@@ -107,6 +108,7 @@ class Canvas:
         import gdstk
         self.gdstk = gdstk
         self.cell = cell
+        self.landings = []
 
     def box(self, layer, x0, y0, x1, y1):
         self.cell.add(self.gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
@@ -120,12 +122,22 @@ class Canvas:
 
     def via(self, x, y, low, high):
         """Via stack from metal `low` up to metal `high`, with landing pads."""
+        if low <= 2 <= high:
+            self.landings.append((x, y))
         for level in range(low, high + 1):
             half = 0.82 if level == 6 else (0.36 if level == 5 and high == 6 else 0.23)
             self.box(METAL[level], x - half, y - half, x + half, y + half)
         for level in range(low, high):
             half = 0.21 if level == 5 else 0.095
             self.box(VIA[level], x - half, y - half, x + half, y + half)
+
+    def tracks(self, levels):
+        """Metal2 tracks at these heights, each from its first landing to its last, no further."""
+        for y in sorted(set(levels)):
+            xs = [x for x, height in self.landings if abs(height - y) < 1e-6]
+            if not xs:
+                raise SystemExit(f"track at y = {y} has no landing")
+            self.hwire(2, min(xs) - 0.5, max(xs) + 0.5, y, TRACK)
 
     def label(self, level, name, x, y):
         self.cell.add(self.gdstk.Label(name, (x, y), layer=TEXT[level][0], texttype=TEXT[level][1]))
@@ -307,6 +319,8 @@ def main():
         flip = row == "c"
         x = 0.0
         for name in names:
+            if name == "XMc4s":
+                x += JOIN_ROOM
             nodes, _, values = mos[name]
             drain, gate, source = nodes[0], nodes[1], nodes[2]
             group, points = switch_group(gdstk, f"sw_{name[1:]}", kit[device_cell[name]],
@@ -347,7 +361,6 @@ def main():
     x_end["r"] = x
 
     # tap rails and their risers to the vss track
-    x_left = -12.0
     x_right = max(x_end.values()) + 2.0
     rail = base - TAP_GAP - tap_height / 2
     for sign in (1, -1):
@@ -358,9 +371,7 @@ def main():
 
     # mid channel: R half above the vss track, C half mirrored below
     x_join = x_right + 2.0
-    for net, y in tracks_mid.items():
-        for sign in ((1,) if net == "vss" else (1, -1)):
-            canvas.hwire(2, -2.0, x_join + 90.0 if net in ("sum", "dump", "vss") else x_join + 12.0, sign * y, TRACK)
+    levels = [sign * y for net, y in tracks_mid.items() for sign in ((1,) if net == "vss" else (1, -1))]
     for index, net in enumerate(("sum", "dump", "fn", "fp")):
         xj = x_join + 1.0 * index
         canvas.vwire(3, xj, -tracks_mid[net], tracks_mid[net], RISER)
@@ -374,12 +385,10 @@ def main():
     low_start = outer["c"] + 1.5
     bottom_near = {"cdac_in": -low_start, **{f"plate{bit}": -low_start - 1.5 * (5 - bit) for bit in range(5)}}
     bottom_far = {net: y - 9.0 for net, y in bottom_near.items()}
-    for y in top_tracks.values():
-        canvas.hwire(2, -2.0, x_right, y, TRACK)
+    levels += [*top_tracks.values(), *bottom_near.values(), *bottom_far.values()]
+    array_x = groups["XMc4s"][0][0] + groups["XMc4s"][1]["left"]
     for index, net in enumerate(bottom_near):
-        canvas.hwire(2, -4.0 - 1.2 * index - 1.0, x_right, bottom_near[net], TRACK)
-        canvas.hwire(2, -4.0 - 1.2 * index - 1.0, x_right, bottom_far[net], TRACK)
-        xj = -4.0 - 1.2 * index
+        xj = array_x - 1.5 - 1.2 * index
         canvas.vwire(3, xj, bottom_far[net], bottom_near[net], RISER)
         canvas.via(xj, bottom_near[net], 2, 3)
         canvas.via(xj, bottom_far[net], 2, 3)
@@ -437,7 +446,6 @@ def main():
     side = boxes(unit, (36, 0))[0][2]
     grid = centroid_map(8, 8, 5)
     pitch_x, pitch_y = 11.0, side + 1.82
-    array_x = groups["XMc4s"][0][0] + groups["XMc4s"][1]["left"]
     array_top = min(bottom_far.values()) - TRACK / 2 - 2.0 - 0.6
     for column in range(8):
         cx = array_x + column * pitch_x
@@ -464,9 +472,9 @@ def main():
             canvas.vwire(3, lane_x, y_low, bottom_far[f"plate{bit}"], 0.3)
             canvas.via(lane_x, bottom_far[f"plate{bit}"], 2, 3)
     bar = array_top + 1.1
-    canvas.hwire(5, array_x - 3.0, array_x + 7 * pitch_x + side + 0.6, bar, 1.0)
-    canvas.vwire(5, array_x - 3.0, bar, bottom_far["cdac_in"], 1.0)
-    canvas.via(array_x - 3.0, bottom_far["cdac_in"], 2, 5)
+    canvas.hwire(5, array_x - 9.5, array_x + 7 * pitch_x + side + 0.6, bar, 1.0)
+    canvas.vwire(5, array_x - 9.5, bar, bottom_far["cdac_in"], 1.0)
+    canvas.via(array_x - 9.5, bottom_far["cdac_in"], 2, 5)
 
     # coupling, output and dump capacitors beside the mid channel, sec_p and sec_n mirrored
     placements = {"XCdcp": (0, 1), "XCdcn": (0, -1), "XCout": (1, 1), "XCdump": (1, -1)}
@@ -504,6 +512,7 @@ def main():
         else:
             canvas.label(5, minus, x + size / 2, y + size / 2)
 
+    canvas.tracks(levels)
     library.add(top)
     for cell in kit.values():
         library.add(cell)
