@@ -16,9 +16,9 @@ from microcanceller import bench, measure, search  # noqa: E402
 # polarity lines of each quadrant: Q1 both DACs on sec_p, Q2 R-DAC on sec_n, Q3 both on sec_n,
 # Q4 C-DAC on sec_n
 QUADRANTS = {1: ("0", "0"), 2: ("vddh", "0"), 3: ("vddh", "vddh"), 4: ("0", "vddh")}
-TAP_DBM = list(range(0, 17))
+TAP_DBM = list(range(0, 13))
 RF_START = 1e-9
-# the compression bench's step, which its held CW run checks against a long hold
+# the compression bench's staircase, which its held CW run checks against a long hold
 RAMP, SETTLE, PERIODS = 0.5e-9, 2.5e-9, 4
 STEP = RAMP + SETTLE + PERIODS / search.FREQUENCY
 STOP = RF_START + len(TAP_DBM) * STEP

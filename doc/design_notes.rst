@@ -296,6 +296,28 @@ size meets both rows. A smaller DAC buys noise and S11 margin at tt but loses re
 has the least margin, and 1.1 would gain 0.1 dB of full scale for 0.03 dB of noise figure and 0.26 dB of S11. We
 keep 1.0.
 
+Layout of the canceller core
+----------------------------
+
+Floating dummy resistors
+   The first layout left the two dummy rppd units of the R-DAC shorted on their own net. LVS drops shorted dummies,
+   but in the extracted netlist that net had no DC path, and the operating point of the core bench failed gmin and
+   source stepping and fell back to a transient operating point that had not finished after 14 minutes. The dummies
+   now hang shorted on rdac_in, and the operating point takes about 2 s.
+
+Four quadrants in one deck
+   The core bench first held four copies of the extracted core, one for each quadrant, in one deck. Each copy alone
+   converged by Newton in 1.4 to 2.2 s, but the four together failed gmin and source stepping (tt). The bench now
+   runs one quadrant a deck.
+
+Channel parasitics and S11
+   With every channel track drawn across the whole block, extraction added 1561 fF of wiring, and S11 at full code
+   (Q2 and Q4, 2.2 GHz) fell from -8.63 dB on the schematic to -7.92 dB extracted at ss_cold, and to -7.49 dB at
+   ss_hot (sparam bench). The plate and rung nets load sum once their switches are on, and they carried 60 to 160 fF
+   each. Each track now ends at its last landing, and the joins between the two halves of the bottom channel sit
+   beside the C-DAC instead of at the far end. The wiring fell to 1237 fF (sum 158 to 117 fF, plate4 163 to
+   110 fF) and S11 rose to -8.10 dB at ss_cold and -7.67 dB at ss_hot.
+
 Code search and benches
 -----------------------
 
