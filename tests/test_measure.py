@@ -365,3 +365,9 @@ def test_canceller_gain_fails_garbled_input():
             measure.canceller_gain(*values)
     with pytest.raises(MeasureError):
         measure.gain_db(0.0)
+
+
+def test_hv_devices_keep_one_finger_of_an_extracted_switch():
+    from microcanceller import bench
+    devices = bench.hv_devices([CASES / "hierarchy.sp"], top="fingers", instance="xdut")
+    assert devices == {"xdut.x0": ("a", "g", "b", "0"), "xdut.x3": ("a", "g2", "b", "0")}

@@ -13,3 +13,10 @@ XM3 b a vss vss sg13_lv_nmos w=1u l=0.13u
 .subckt broken a vss
 Xs1 a vss shifter
 .ends broken
+* an extracted switch: one device a finger, the drain and source of alternate fingers swapped
+.subckt fingers a b g vss
+X0 a g b vss sg13_hv_nmos w=2u l=0.45u
+X1 b g a vss sg13_hv_nmos w=2u l=0.45u
+X2 a g b vss sg13_hv_nmos w=2u l=0.45u
+X3 a g2 b vss sg13_hv_nmos w=2u l=0.45u
+.ends fingers
