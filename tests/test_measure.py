@@ -370,4 +370,4 @@ def test_canceller_gain_fails_garbled_input():
 def test_hv_devices_keep_one_finger_of_an_extracted_switch():
     from microcanceller import bench
     devices = bench.hv_devices([CASES / "hierarchy.sp"], top="fingers", instance="xdut")
-    assert devices == {"xdut.x0": ("a", "g", "b", "0"), "xdut.x3": ("a", "g2", "b", "0")}
+    assert devices == {"xdut.x0": ("a", "g", "b", "0"), "xdut.x3": ("a", "xdut.g2", "b", "0")}
