@@ -131,9 +131,29 @@ Other targets:
 | `make sweep-dac` | sweeps the DAC size and writes `doc/sweep_dac.rst` | |
 | `make held-cw` | the compression bench with a held +6 dBm CW run at each corner, 2 at once; writes `doc/held_cw.rst` | about an hour |
 | `make mismatch` | the cancel bench at tt and ss_hot with 20 mismatch seeds each, 6 at once; writes `doc/mismatch.rst` | 366 and 431 s a sample at tt; about an hour on 6 cores, estimated from those |
+| `make crossed` | each block's shortest bench at four crossed corners, 4 at once; writes `doc/crossed_corners.rst` | |
+| `make layout` | the core's GDS (`build/gds/canceller_core.gds`) and the schematic that LVS compares with it | about 10 s |
+| `make layout-picture` | the same, and `doc/canceller_core_layout.png` | |
 
 `make mismatch MISMATCH_OPTIONS="--corners tt --seeds 2"` runs a short check. Each sample has its own run folder
 (`build/benches/cancel/tt_seed7`).
+
+## Layout
+
+The canceller core (R-DAC, C-DAC and switch array, the cell `canceller_core`) is drawn by one gdstk script,
+`layout/canceller_core.py`, which places the kit's PCells (the `SG13_dev` library, made one at a time in KLayout's
+Python) and joins them. It reads every device size from the netlists in `spice/`, so a new sizing needs no edit of
+the script. The LNTA, the bias and the level shifters stay schematic.
+
+![canceller_core layout](doc/canceller_core_layout.png)
+
+The two device rows face each other across the mid channel (sum, dump and the fabric nets fp and fn). The R-DAC's
+steering pairs and polarity switches are in the upper row with the R-DAC above them, the C-DAC's in the lower row
+with the C-DAC below, and each switch has its rhigh gate resistor right beside its gate. The 31 rppd units of the
+R-DAC stand in one row in an interleaved order (rung 4 every second unit, rung 0 in the middle) with a dummy at
+each end. The 31 C-DAC units sit in the middle 6 x 6 of an 8 x 8 array in point-symmetric pairs, so every plate
+has its centroid in the middle, and the outer ring and five inner places are dummies. The coupling capacitors of
+sec_p and sec_n are mirrored about the mid channel.
 
 ## Sign-off
 
@@ -153,4 +173,5 @@ which is the one list of what is not met or not built yet.
 | `microcanceller/` | ngspice runner, code search, measurements, bench plumbing |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, planted faults (`tests/faults/`) and test inputs (`tests/cases/`) |
-| `doc/` | design review, design notes, DAC sweep, held CW and mismatch records |
+| `layout/` | the layout script of the canceller core |
+| `doc/` | design review, design notes, DAC sweep, held CW, mismatch and crossed-corner records, layout picture |
