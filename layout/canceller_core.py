@@ -26,7 +26,7 @@ THICK_OXIDE = (44, 0)
 EXTBLOCK = (111, 0)
 NSD = (7, 0)
 
-TRACK = 0.6             # channel track width, Metal2
+TRACK = 0.4             # channel track width, Metal2
 TRACK_PITCH = 1.5
 RISER = 0.5             # Metal3 riser width
 TAP_GAP = 1.02          # hv device active to its tap, past the thick-oxide edge
