@@ -19,11 +19,11 @@ class Sizing:
     output: float = 100e-6        # A, from the core into the output mirror
     sink: float = 140e-6          # A, drawn from ibias
     length_n: float = 1.0         # um, M1
-    gmid_n: float = 10.0
-    follower: tuple = (10.0, 0.5)  # um, M2
+    gmid_n: float = 7.0
+    follower: tuple = (40.0, 0.3)  # um, M2
     length_p: float = 0.5         # um
-    gmid_p: float = 14.0
-    resistor: float = 21e3        # ohm, set in simulation for the branch current
+    gmid_p: float = 18.0
+    resistor: float = 26.6e3        # ohm, set in simulation for the branch current
     length_o: float = 1.0         # um, output mirror
     finger_o: float = 1.2         # um
     fingers_o: int = 10
@@ -54,10 +54,10 @@ def netlist(sizing=Sizing()):
         ".subckt bias ibias vdd vss",
         "",
         "* core: M2 copies the VGS of M1 onto R, and the PMOS mirror feeds R's current back to M1",
-        f"* M1 at gm/ID {p.gmid_n:g}: its VGS rises at the slow and cold corners about as fast as",
-        "* the rppd, so the current holds within a few percent",
+        f"* M1 at gm/ID {p.gmid_n:g}, nearer its zero-TC point than at 10: the current falls less",
+        "* at ss_hot (0.95 of tt) and gives up some of ss_cold (0.93), where the LNTA has gm to spare",
         mos("XM1", "b", "n", "vss", "vss", "sg13_lv_nmos", w1, p.length_n, n1),
-        "* wide follower, for headroom under the mirror at 1.08 V",
+        "* wide short follower, for headroom under the mirror at 1.08 V",
         mos("XM2", "p", "b", "n", "vss", "sg13_lv_nmos", n2 * round(f2, 2), p.follower[1], n2),
         f"XR n vss vss rppd w=0.5u l={length_r:.3f}u b=0",
         f"* PMOS mirror at gm/ID {p.gmid_p:g}, so that M4 stays saturated at ss_cold",

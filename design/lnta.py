@@ -33,7 +33,7 @@ class Sizing:
     fingers_p: int = 128
     replica: int = 64             # inverter over its replica
     reference: int = 64           # inverter over the reference diode
-    rf: float = 120.0             # ohm
+    rf: float = 111.0             # ohm
     cin: float = 20e-12           # F, in 5 pF units
     couple: float = 3.0e-12       # F, gate coupling to the NMOS
     feed: float = 20e3            # ohm, bias feed to the NMOS gate
