@@ -14,7 +14,7 @@ from microcanceller import bench, loop, measure  # noqa: E402
 # the replica NMOS whose gate is moved to the amplifier side of the break
 REPLICA, GATE = "xmnr", "gr"
 START, STOP, POINTS = 1e3, 10e9, 40
-# LNTA current that only the on state reaches: the lowest corner (ss_hot) draws 8.2 mA, a dead bias
+# LNTA current that only the on state reaches: the lowest corner (ss_cold) draws 7.8 mA, a dead bias
 # draws leakage, and a bias at half its current gives at most 5.4 mA (ff_cold)
 FLOOR = 6e-3
 # replica drain against the reference diode, in regulation

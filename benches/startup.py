@@ -21,7 +21,7 @@ CHUNK = 40           # node voltages a wrdata file
 # reference kicks into the bias mirror gate and the servo output, released long before the end
 KICK_START, KICK_END, KICK_CURRENT = 0.2e-6, 0.7e-6, 20e-6
 SERVO_KICK = 5e-6
-# LNTA current that a reference with the servo off cannot reach; 8.2 mA is the lowest corner
+# LNTA current that a reference with the servo off cannot reach; 7.8 mA is the lowest corner
 FLOOR = 6e-3
 REFERENCE_STOP = 4e-6
 # rhigh-fed nets of the switch array, read this long after the later ramp

@@ -43,6 +43,25 @@ S11 at the slow corners
    Rf 120 ohm and Cout 2.5 pF, and the row remains unmet at ss_cold and ss_hot. Lowering the junction capacitance on
    sum (about 1 pF) would lower the canceller's load at inj and raise its reach at once, and is the next step.
 
+   After the layout was trimmed the row still missed at ss_hot only: -7.67 dB at full code in Q2 and Q4, with
+   ss_cold at -8.10 dB and nf_off at 4.80 dB at ss_hot (sparam and noise benches, extracted core). Two levers were
+   left, the LNTA current at ss_hot and Rf, and we tried them in this order.
+
+   1. More current alone. A bias sink of 155 uA instead of 140 uA (about 11 % more LNTA current at every corner, in a
+      trial copy) gave -7.78 dB and 4.66 dB at ss_hot. S11 gains only about 0.1 dB for each 10 % of current, and the
+      power at tt (11.86 mW, power bench) leaves no room for it at tt. Not kept.
+   2. A bias current that rises toward ss_hot (Bias, "Threshold-referenced core at gm/ID 7"). The LNTA went from
+      8.16 to 8.51 mA at ss_hot and from 8.38 to 7.81 mA at ss_cold (servo bench). On its own it is worth about
+      0.05 dB of S11 at ss_hot, so it is used to pay for a lower Rf.
+   3. That bias with Rf 110 ohm gave -8.09 dB at ss_hot and -8.38 dB at ss_cold, but 4.96 dB of noise figure at
+      code 0 at ss_hot, above the 4.95 dB that we hold as our own margin under the 5 dB limit.
+   4. That bias with Rf 111 ohm gave -8.05 dB and 4.93 dB at ss_hot. This is kept.
+
+   With Rf 111 ohm and the new bias, S11 is -8.87, -8.35, -8.05 and -8.78 dB at tt, ss_cold, ss_hot and ff_cold, and
+   the noise figure at code 0 is 3.88, 3.18, 4.93 and 3.21 dB (sparam and noise benches, extracted core, schematic
+   LNTA and bias). The degradation at full code at tt is 0.88 dB on the schematic core, and the power at tt is
+   11.80 mW (power bench). The margins at ss_hot are 0.05 dB on S11 and 0.07 dB on the noise figure.
+
 MIM bottom plates and Cin
    The kit's cap_cmim has no plate-to-substrate capacitance, so every MIM's bottom plate is now counted in the wire
    estimate of the net it sits on (the cap_rfcmim oxide term, 32 fF for a 57.7 um square). On the 40 pF Cin they put
@@ -62,6 +81,7 @@ Match against noise at ss_hot
    Cout 2.5 pF and widths for 8.5 mA: -8.17 dB and 4.81 dB at ss_hot, margins of 0.17 and 0.19 dB. The noise figure
    at code 0 at tt rose from 3.11 to 3.71 dB with the lower Rf, while the degradation at full code fell from 0.93 to
    0.86 dB. A larger coupling capacitor (6 pF) gained only 0.05 dB of noise figure and was not kept.
+   Rf is now 111 ohm, paid for by more bias current at ss_hot (S11 at the slow corners).
 
 Servo offset
    The servo amplifier first had a 2/0.5 um mirror load, whose two sides sat at 0.4 and 0.67 V. The replica then ran
@@ -76,8 +96,9 @@ The bias is a threshold-referenced source: a follower copies the VGS of M1 onto 
 that current back to M1. Its output goes through a long NMOS mirror (l = 1 um) that sinks 140 uA from the LNTA's
 reference diode. In the LNTA a 1:64 replica of the inverter and a PMOS-input amplifier hold the replica's PMOS
 diode at the voltage of that reference diode, so the inverter carries 64 times the bias current at the VDS of its
-own output. The LNTA current is 9.51, 8.38, 8.16 and 10.87 mA at tt, ss_cold, ss_hot and ff_cold (servo bench,
-operating point), and the servo's phase margin is 108 to 122 degrees.
+own output. The LNTA current is 9.45, 7.81 and 8.51 mA at tt, ss_cold and ss_hot (servo bench, operating point,
+M1 at gm/ID 7 as in the last note below), and the servo's phase margin there is 111 to 123 degrees. The ff_cold
+servo run has not been repeated since that change (10.87 mA and 122 degrees before it).
 
 Constant-gm reference with a servo
    The beta multiplier with a long output mirror and the servo held the LNTA at 8.68 mA at tt but 5.24 mA at
@@ -97,6 +118,22 @@ Threshold-referenced core
    VGS over an rppd gave 0.98, 0.90 and 1.10 of its tt current at ss_cold, ss_hot and ff_cold, because the VGS of M1
    rises about as fast as the rppd toward the slow and cold corners. An rppd and rhigh in series would lift ss_hot
    to 0.97 but drop ss_cold to 0.83 (rhigh rises 45 % at ss_cold), which is a worse trade for the S11 margins.
+
+Threshold-referenced core at gm/ID 7
+   With M1 at gm/ID 10 the core gave 0.98, 0.90 and 1.10 of its tt current at ss_cold, ss_hot and ff_cold, and the
+   LNTA 0.86 of its tt current at ss_hot, where S11 and the noise figure at code 0 are both tightest. Near its
+   zero-TC point the VGS of M1 falls less with temperature, so the current holds better at ss_hot, but it also
+   rises less at ss_cold. These are operating points of the bias alone into a fixed 0.45 V at ibias, with the rppd
+   set each time for 144 uA at tt. With the old follower (10/0.5 um) and PMOS mirror (gm/ID 14) gm/ID 8 gave 0.92 at
+   both ss corners, while gm/ID 6 and 4 gave 0.82 and 0.71 at ss_cold and 0.88 and 0.78 at ss_hot, because M4
+   leaves saturation under b at 1.08 V. A wider follower (30/0.5 um) at gm/ID 7 and 7.5 gave 0.90 and 0.92 at
+   ss_cold and 0.94 at ss_hot. A 40/0.3 um follower with the mirror at gm/ID 18 gives the most headroom: gm/ID 6
+   gave 0.89 and 0.95, and gm/ID 7 gives 0.93, 0.95 and 1.07 at ss_cold, ss_hot and ff_cold. We keep gm/ID 7 with
+   that follower and mirror. The sum of the two ss figures stays about 1.87 whatever the gm/ID, so this core can
+   only shift current between the cold and the hot corner. The ss_cold corner has the S11 margin to give it
+   (-8.38 dB at Rf 110 ohm, sparam bench). A PTAT share (kT/q ln N over an rppd) would be needed for more, but by
+   hand it gives about 0.68 of its tt current at ss_cold against 1.16 at ss_hot, so a share that lifts ss_hot by
+   another 5 % costs ss_cold about 6 % (an estimate, not simulated).
 
 Keeper on the follower gate
    With the keeper on n, as in the beta multiplier, the core started by itself at tt after a 1 us ramp with the kick
@@ -133,7 +170,8 @@ Start-up reference in an operating point
    stopped with an error instead of reporting the dead bias. The reference is now a short transient in which a
    20 uA pulse into the bias mirror gate starts the core and a 5 uA pulse into the servo output lifts the replica
    gate, and both then hold their own on state to the end of the run. The bench fails a reference under 6 mA of
-   LNTA current, which is 0.74 of the lowest on-state current (ss_hot) and above half of the highest (ff_cold).
+   LNTA current, which is 0.77 of the lowest on-state current (ss_cold, 7.81 mA) and above half of the highest
+   (ff_cold).
 
 Canceller
 ---------
