@@ -61,6 +61,10 @@ S11 at the slow corners
    the noise figure at code 0 is 3.88, 3.18, 4.93 and 3.21 dB (sparam and noise benches, extracted core, schematic
    LNTA and bias). The degradation at full code at tt is 0.88 dB on the schematic core, and the power at tt is
    11.80 mW (power bench). The margins at ss_hot are 0.05 dB on S11 and 0.07 dB on the noise figure.
+   The phase margin with the antenna open is 78.4 and 80.6 degrees at tt and ss_hot (stability bench). The
+   startup bench stops on the extracted core because it finds no switch array nets in the flattened netlist, so its
+   rows were run on the schematic core at tt and ss_hot, where they are met (settling 0.43 and 0.32 us, current
+   ratio 1.00, start-up branch 0.047 and 0.011 uA).
 
 MIM bottom plates and Cin
    The kit's cap_cmim has no plate-to-substrate capacitance, so every MIM's bottom plate is now counted in the wire
@@ -134,6 +138,9 @@ Threshold-referenced core at gm/ID 7
    (-8.38 dB at Rf 110 ohm, sparam bench). A PTAT share (kT/q ln N over an rppd) would be needed for more, but by
    hand it gives about 0.68 of its tt current at ss_cold against 1.16 at ss_hot, so a share that lifts ss_hot by
    another 5 % costs ss_cold about 6 % (an estimate, not simulated).
+   Both planted start-up faults still apply to the new sizing and are still caught on a patched copy (startup
+   bench, tt, schematic core): the cut kick leaves a current ratio of 0.0008 after the 1 us ramp, and the stuck
+   sense node leaves the start-up branch at 216 uA.
 
 Keeper on the follower gate
    With the keeper on n, as in the beta multiplier, the core started by itself at tt after a 1 us ramp with the kick
