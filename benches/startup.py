@@ -144,11 +144,20 @@ def read_op(log):
 
 
 def fabric_nodes(nodes):
-    """The fabric nets and the switch gates, each fed through an rhigh in the switch array."""
-    inside = [node for node in nodes if ".xswitches." in node]
-    chosen = [node for node in inside if node.rsplit(".", 1)[1] in FABRIC]
-    chosen += [node for node in inside if node.rsplit(".", 1)[1].startswith("g")]
-    missing = set(FABRIC) - {node.rsplit(".", 1)[1] for node in chosen}
+    """The fabric nets and the switch gates, each fed through an rhigh in the switch array.
+
+    A schematic core names them x...xswitches.dump, an extracted one x...xcore.xswitches_dump.
+    """
+    local = {}
+    for node in nodes:
+        head, _, tail = node.rpartition(".")
+        if head.endswith(".xswitches") or head == "xswitches":
+            local[node] = tail
+        elif tail.startswith("xswitches_"):
+            local[node] = tail[len("xswitches_"):]
+    chosen = [node for node, name in local.items() if name in FABRIC]
+    chosen += [node for node, name in local.items() if name.startswith("g")]
+    missing = set(FABRIC) - {local[node] for node in chosen}
     if missing or len(chosen) < len(FABRIC) + 1:
         raise bench.BenchError(f"switch array nets not found: {sorted(missing) or 'gates'}")
     return chosen

@@ -62,3 +62,11 @@ def test_fabric_nodes_fail_without_a_fabric_net():
     prefix = "xdut.xcanceller.xcore.xswitches."
     with pytest.raises(BenchError):
         startup.fabric_nodes([prefix + net for net in ("dump", "fp", "sum", "grp")])
+
+
+def test_fabric_nodes_of_an_extracted_core():
+    prefix = "xdut.xcanceller.xcore."
+    nodes = [prefix + "xswitches_" + net for net in ("dump", "fp", "fn", "sum", "grp", "gc4s")]
+    nodes += [prefix + "plate4", "xdut.xcanceller.g_r4", prefix + "xswitches_rung"]
+    chosen = startup.fabric_nodes(nodes)
+    assert sorted(chosen) == sorted(nodes[:6])
