@@ -157,10 +157,19 @@ sec_p and sec_n are mirrored about the mid channel.
 
 ## Sign-off
 
-`signoff run` simulates every bench at the corners and mismatch
-seeds of `signoff/microcanceller.limits.toml` and holds each figure to its row. Its last line is the verdict, and
-only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
-which is the one list of what is not met or not built yet.
+The project needs the `signoff` command on the PATH. It has two configurations, which `make ci` runs side by
+side:
+
+| configuration | kind | what it holds |
+|---|---|---|
+| `signoff/microcanceller.toml` | models | every row of the specification on the whole circuit, with the canceller core extracted from its layout and the LNTA, bias and level shifters as schematics; the project's own rows; the two start-up faults |
+| `signoff/canceller_core.toml` | analog | DRC and LVS of the drawn core, its extraction, the `core` bench (canceller-path P1dB of the extracted core alone) and the layout fault |
+
+`signoff run` simulates every bench at the corners and mismatch seeds of the locked limits and holds each figure
+to its row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is listed in `signoff/pending`, which is the one list of what is not met or not built yet. The noise
+bench prints `nf_degradation_db` from a run with the core's schematic, as the specification holds that row on the
+schematic, and the extracted figure beside it as `nf_degradation_extracted_db`.
 
 ## Layout of the repository
 
