@@ -6,7 +6,7 @@ SIGNOFF_CONFIG = signoff/microcanceller.toml
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS = lnta bias rdac cdac switches levelshift canceller
 
-.PHONY: all netlists check-netlists tables layout layout-picture test signoff signoff-all pending ci cancel sweep-dac held-cw mismatch crossed clean
+.PHONY: all netlists check-netlists tables layout layout-picture extracted test signoff signoff-all pending ci cancel sweep-dac held-cw mismatch crossed clean
 
 all: netlists
 
@@ -34,6 +34,11 @@ build/lvs/canceller_core.sp: spice/rdac.sp spice/cdac.sp spice/switches.sp spice
 
 layout-picture:
 	$(PYTHON) layout/canceller_core.py
+
+# Magic's extraction of the core with the fingers of each switch merged, which both configurations simulate
+extracted: layout
+	$(SIGNOFF) extract -D merged_core= signoff/canceller_core.toml canceller_core
+	$(PYTHON) -m microcanceller.extracted build/extracted/canceller_core.spice build/extracted/canceller_core_merged.spice
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -66,7 +71,7 @@ signoff-all:
 	done; \
 	exit $$status
 
-ci: test check-netlists layout
+ci: test check-netlists extracted
 	$(MAKE) pending
 	$(MAKE) signoff-all
 
