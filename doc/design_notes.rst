@@ -355,6 +355,14 @@ Four quadrants in one deck
    converged by Newton in 1.4 to 2.2 s, but the four together failed gmin and source stepping (tt). The bench now
    runs one quadrant a deck.
 
+One device a finger
+   Magic extracts each finger of a switch as its own device, 532 in all, and every operating point of the whole
+   circuit took about ten times longer than on the schematic: one cancel bench at tt ran for more than 25 minutes,
+   where the schematic takes about 70 s. Both configurations now simulate the project's own copy of Magic's
+   netlist (``make extracted``), in which the fingers of each switch on the same nets are merged into one device
+   with the summed width, finger count and junctions, as the schematic draws it. Every capacitor of the
+   extraction is kept, and signoff checks the copy against the schematic and against Magic's capacitance.
+
 Channel parasitics and S11
    With every channel track drawn across the whole block, extraction added 1561 fF of wiring, and S11 at full code
    (Q2 and Q4, 2.2 GHz) fell from -8.63 dB on the schematic to -7.92 dB extracted at ss_cold, and to -7.49 dB at

@@ -134,6 +134,7 @@ Other targets:
 | `make crossed` | each block's shortest bench at four crossed corners, 4 at once; writes `doc/crossed_corners.rst` | |
 | `make layout` | the core's GDS (`build/gds/canceller_core.gds`) and the schematic that LVS compares with it | about 10 s |
 | `make layout-picture` | the same, and `doc/canceller_core_layout.png` | |
+| `make extracted` | Magic's extraction of the core, and the copy with the fingers of each switch merged that both configurations simulate (`build/extracted/`) | about 10 s |
 
 `make mismatch MISMATCH_OPTIONS="--corners tt --seeds 2"` runs a short check. Each sample has its own run folder
 (`build/benches/cancel/tt_seed7`).
