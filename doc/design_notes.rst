@@ -371,6 +371,20 @@ Channel parasitics and S11
    beside the C-DAC instead of at the far end. The wiring fell to 1237 fF (sum 158 to 117 fF, plate4 163 to
    110 fF) and S11 rose to -8.10 dB at ss_cold and -7.67 dB at ss_hot.
 
+Crossed corners
+---------------
+
+``make crossed`` ran each block's shortest bench once at four crossings that the specification's ranges allow
+(``doc/crossed_corners.rst``, schematic netlists, nominal models). Every bench ran, and the level shifters, the
+bias and its start-up, the servo and the LNTA loop worked at all four. Two figures fell short, labelled by reading
+each record:
+
+- At ff transistors, 1.08 V and 125 C the LNTA noise figure at code 0 is 5.05 dB against the 5 dB row. The row is
+  met at the locked corners (4.93 dB at ss_hot), and the hot corners hold the least margin because the match at
+  ss_hot took Rf down to 111 ohm. It stays listed in ``signoff/pending``.
+- At ss transistors with bcs passives the -18 dBm cancellation is 21.5 dB, above its 20 dB row but short of the
+  23 dB we aim for, because the C-DAC reaches only -17.43 dBm with the small bcs capacitors, as at ff_cold.
+
 Code search and benches
 -----------------------
 
