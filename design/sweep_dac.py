@@ -9,6 +9,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from microcanceller import record  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "sweep_dac"
 REPORT = ROOT / "doc" / "sweep_dac.rst"
@@ -81,7 +85,8 @@ def report(rows):
         "",
         "Each column is one DAC size, as a multiple of the size in design/devices.py, with the unit resistor, the unit",
         "capacitor and the switch widths scaled together. Every figure is from the schematic at tt, from one run of",
-        "the noise, sparam and cancel benches on netlists written at that size. A failed run is shown as failed.",
+        "the noise, sparam and cancel benches on netlists written at that size, on commit "
+        f"{record.commit()}. A failed run is shown as failed.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
