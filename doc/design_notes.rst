@@ -285,6 +285,14 @@ Reach at every corner
    about -7.06 dB of S11 (AC runs and sparam bench), so we leave the C-DAC's reach at ff_cold unmet rather than
    move further from an S11 limit that is already missed.
 
+C-DAC reach on the extracted core
+   With the core drawn and extracted, the plate and sum parasitics took another 0.2 dB from the C-DAC at ff_cold
+   (-17.70 dBm), and the -18 dBm row fell to 19.8 dB there in all three mismatch samples (cancel bench, extracted
+   core, signoff sim). Once the LNTA met S11 at the slow corners with a little room, the C unit went from 24.2 to
+   25.4 fF. On the extracted core this gives 21.4 dB at ff_cold with the C-DAC at -17.50 dBm, S11 -8.05 dB at
+   ss_hot (from -8.13) and nf_off 4.97 dB at ss_hot (from 4.97), so the three rows are met with little room
+   between them.
+
 Noise figure degradation against full scale
 -------------------------------------------
 

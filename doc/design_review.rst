@@ -110,8 +110,8 @@ measurement and ran single benches on a copy, added rows 12 to 19, and a reading
      - The R-DAC reached -17.74 dBm at ss_hot in seed 2 and the C-DAC -17.6 dBm at ff_cold, so the -18 dBm row at
        ss_hot (21.8 dB) was limited by reach.
      - serious
-     - R unit 2880 ohm, C unit 24.2 fF and the fabric at 0.42 of vddh. The C-DAC still reaches only -17.48 dBm at
-       ff_cold (schematic), where the MIM corner alone costs about 1 dB; a larger unit costs S11 at ss_cold. Recorded
+     - R unit 2880 ohm, C unit 25.4 fF and the fabric at 0.42 of vddh. The C-DAC still reaches only -17.50 dBm at
+       ff_cold (extracted core), where the MIM corner alone costs about 1 dB; a larger unit costs S11 at the slow corners. Recorded
        in the design notes.
      - ``cancel`` bench prints each DAC's reach at every corner and seed; ``make mismatch``
    * - 15
