@@ -387,11 +387,11 @@ Crossed corners
 bias and its start-up, the servo and the LNTA loop worked at all four. Two figures fell short, labelled by reading
 each record:
 
-- At ff transistors, 1.08 V and 125 C the LNTA noise figure at code 0 is 5.05 dB against the 5 dB row. The row is
-  met at the locked corners (4.93 dB at ss_hot), and the hot corners hold the least margin because the match at
+- At ff transistors, 1.08 V and 125 C the LNTA noise figure at code 0 is 5.06 dB against the 5 dB row. The row is
+  met at the locked corners (4.97 dB at ss_hot), and the hot corners hold the least margin because the match at
   ss_hot took Rf down to 111 ohm. It stays listed in ``signoff/pending``.
-- At ss transistors with bcs passives the -18 dBm cancellation is 21.5 dB, above its 20 dB row but short of the
-  23 dB we aim for, because the C-DAC reaches only -17.43 dBm with the small bcs capacitors, as at ff_cold.
+- At ss transistors with bcs passives the -18 dBm cancellation is 23.3 dB, because the C-DAC reaches only
+  -17.22 dBm with the small bcs capacitors, as at ff_cold.
 
 Code search and benches
 -----------------------
