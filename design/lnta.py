@@ -8,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from design import gmid  # noqa: E402
+from design import devices  # noqa: E402
 from design.devices import cmim_bottom  # noqa: E402
 
 OUTPUT = ROOT / "spice" / "lnta.sp"
@@ -19,7 +20,6 @@ RPPD_WIDEN = 0.006            # um
 CMIM_AREA = 1.5e-15           # F/um2
 CMIM_EDGE = 40e-18            # F/um
 EXTENSION = 0.34              # um, outer source and drain
-SHARED = 0.38                 # um, shared diffusion between fingers
 
 
 @dataclass(frozen=True)
@@ -73,13 +73,7 @@ def junctions(width, count):
     if count == 1:
         area = width * EXTENSION
         return area, area, 2 * (width + EXTENSION), 2 * (width + EXTENSION)
-    each = width / count
-    inner = (count - 2) / 2
-    source_area = each * (2 * EXTENSION + inner * SHARED)
-    drain_area = each * SHARED / 2 * count
-    source_perimeter = 2 * (each * (2 + inner) + 2 * EXTENSION + inner * SHARED)
-    drain_perimeter = (each + SHARED) * count
-    return source_area, drain_area, source_perimeter, drain_perimeter
+    return devices.junctions(width / count, count)
 
 
 def mos(name, drain, gate, source, body, model, width, length, count):
