@@ -25,70 +25,69 @@ design follows the passive canceller of Self-interference Cancellation Technique
 
 ## Results
 
-Every figure below comes from the schematic (estimated wire loads, no layout extracted yet), from one run of
-`.ci/run` (`make ci`) in a clean clone of commit bafed2e, whose circuits and benches are the ones here. The worst corner is the one that
-gave the value shown. `signoff/pending` lists every row that is not met, and the rows of the Python model, which
-is not built yet.
+Every figure below comes from one run of `.ci/run` (`make ci`, 732 s on 8 cores) in a clean clone of commit
+125ced1, whose circuits, layout and benches are the ones here. "Extracted" means that the canceller core (R-DAC,
+C-DAC and switch array) is simulated from its layout, extracted by Magic with the fingers of each switch merged,
+while the LNTA, the bias and the level shifters are schematics with estimated wire loads and MIM bottom plates.
+The NF degradation comes from the core's schematic, as the specification holds it there. The worst corner is the
+one that gave the value. `signoff/pending` lists every row that is not met and every item not built yet.
 
 | Figure | Limit | Value | Worst corner | From | Status |
 |---|---|---|---|---|---|
-| Cancellation, -18 dBm CW leak, best code, worst of 8 SI phases, 3 mismatch seeds | at least 20 dB | 21.8 dB | ss_hot, seed 2 | schematic | met |
-| Whole circuit in a transient from power-up, SI phase 135 degrees, tt | at least 20 dB | 41.9 dB | tt | schematic | met |
-| Whole circuit in a transient from power-up, every corner | at least 20 dB | 25.1 dB | ff_cold | schematic | met |
-| LNTA noise figure, canceller at code 0 | at most 5 dB | 4.18 dB | ss_hot | schematic | met |
-| NF degradation at full code, worst quadrant, tt | at most 1.0 dB | 0.93 dB | tt | schematic | met |
-| S11, 1.8 to 2.2 GHz, code 0 and full code in each quadrant | at most -8 dB | -7.53 dB | ss_cold | schematic | unmet |
-| Canceller-path P1dB at the primary, full code | at least +6 dBm | above +12 dBm | every corner | schematic | met |
-| Power of both rails, tt | at most 16 mW | 9.38 mW | tt | schematic | met |
-| Phase margin, antenna open, code 0 and full code | at least 45 deg | 84.0 deg | ff_cold | schematic | met |
-| Start-up settling after the later ramp | at most 10 us | 0.35 us | tt | schematic | met |
-| LNTA current after power-up over its on-state reference | 0.95 to 1.05 | 1.000 | every corner | schematic | met |
-| Start-up branch current after power-up | at most 1 uA | 0.066 uA | ff_cold | schematic | met |
-| Full scale: -15 dBm leak, worst of 8 SI phases, tt (project row) | at least 20 dB | 12.5 dB | tt | schematic | unmet |
-| Largest sg13_hv abs(VGS), abs(VDS) over power-up, both rail orders (project rows) | at most 3.3 V | 2.26 V, 2.74 V | ff_cold | schematic | met |
-| Largest sg13_hv abs(VGS), abs(VDS) at the compression point (project rows) | at most 3.3 V | 3.05 V, 2.65 V | ff_cold, ss_hot | schematic | met |
+| Cancellation, -18 dBm CW leak, best code, worst of 8 SI phases, 3 mismatch seeds | at least 20 dB | 21.4 dB | ff_cold, seed 1 | extracted | met |
+| Whole circuit in a transient from power-up, SI phase 135 degrees, tt | at least 20 dB | 39.8 dB | tt | extracted | met |
+| The same transient, every corner | at least 20 dB | 22.4 dB | ff_cold | extracted | met |
+| LNTA noise figure, canceller at code 0 | at most 5 dB | 4.97 dB | ss_hot | extracted | met |
+| NF degradation at full code, worst quadrant, tt | at most 1.0 dB | 0.89 dB (0.87 extracted) | tt | schematic | met |
+| S11, 1.8 to 2.2 GHz, code 0 and full code in each quadrant | at most -8 dB | -8.05 dB | ss_hot | extracted | met |
+| Canceller-path P1dB at the primary, full code, whole circuit | at least +6 dBm | above +12 dBm | every corner | extracted | met |
+| Canceller-path P1dB of the extracted core alone, worst quadrant (analog configuration) | at least +6 dBm | above +12 dBm | every corner | extracted | met |
+| Power of both rails, tt | at most 16 mW | 11.8 mW | tt | extracted | met |
+| Phase margin of the LNTA loop, antenna open, code 0 and full code | at least 45 deg | 78.0 deg | ss_cold | extracted | met |
+| Start-up settling after the later ramp | at most 10 us | 0.59 us | ss_cold | extracted | met |
+| LNTA current after power-up over its on-state reference | 0.95 to 1.05 | 1.000 | every corner | extracted | met |
+| Start-up branch current after power-up | at most 1 uA | 0.17 uA | ff_cold | extracted | met |
+| Full scale: -15 dBm leak, worst of 8 SI phases, tt, 3 seeds (project row) | at least 20 dB | 11.9 dB | tt | extracted | unmet |
+| Transient against AC residual, % of the leak (project row) | at most 0.5 % | 0.38 % | ss_hot | extracted | met |
+| Transient at the SI phase that the AC search cancels least (project row) | at least 20 dB | 21.2 dB | ff_cold | extracted | met |
+| Fabric and switch gates 2 us after the later supply ramp (project row) | at most 5 mV | 0.62 mV | ss_cold | extracted | met |
+| Servo phase margin (project row) | at least 45 deg | 109 deg | ff_cold | extracted | met |
+| Largest sg13_hv abs(VGS), abs(VDS) over power-up, both rail orders (project rows) | at most 3.3 V | 2.19 V, 2.40 V | ff_cold | extracted | met |
+| Largest sg13_hv abs(VGS), abs(VDS) at the compression point (project rows) | at most 3.3 V | 2.75 V, 2.45 V | ff_cold, ss_hot | extracted | met |
+| Canceller core DRC and LVS (analog configuration) | zero errors, match | clean, 119 devices and 29 ports match | | layout | met |
 | Model band cancellation, IIP3 gain, and its agreement with the transistors | rows of the specification | not built | | model | pending |
 
-Two project rows have been added since that run and were run as single benches (`signoff sim`, schematic, nominal
-models) on commits 6fd7de2 to 65d5c19, whose benches and measurements are the same (the tt run was made on the
-working copy just before 6fd7de2). The function bench now also runs the transient at the SI phase that the AC search
-cancels least (row `function_worst_phase`, at least 20 dB), and compares every transient tone with the AC
-prediction for the same code and sources, as a fraction of the leak (row `function_residual_gap`, at most 0.5 %):
+The analog configuration ended SIGNOFF PASS and the models configuration SIGNOFF OPEN, with the five model rows
+and the full-scale row open. All three planted faults were caught. The compression bench and the core bench raise
+the tap to +12 dBm delivered in 1 dB steps, and the gain never falls by 1 dB (the residual stays under 10.9 % of the
+leak), so +12 dBm is printed as a lower bound of the P1dB. A held +6 dBm CW run of 0.4 us gives the same canceller
+gain as the staircase within 0.001 dB at every corner (`doc/held_cw.rst`, schematic).
+
+The figures by corner (same run):
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| AC-worst SI phase (deg) | 270 | 270 | 0 | 315 |
-| Transient cancellation at that phase (dB) | 37.2 | 32.9 | 25.6 | 24.7 |
-| Largest transient-to-AC residual gap (% of the leak) | 0.39 | 2.24 | 3.11 | 0.13 |
+| Cancellation, -18 dBm leak, worst of 3 seeds (dB) | 34.8 | 35.4 | 25.4 | 21.4 |
+| R-DAC reach, weakest quadrant (dBm) | -15.3 | -15.5 | -17.1 | -14.3 |
+| C-DAC reach, weakest quadrant (dBm) | -16.4 | -15.4 | -15.7 | -17.5 |
+| NF at code 0 (dB) | 3.91 | 3.21 | 4.97 | 3.23 |
+| NF degradation, worst quadrant, schematic core (dB) | 0.89 | 0.91 | 1.21 | 0.68 |
+| Canceller real admittance at inj, full code, worst quadrant (mS) | 3.36 | 3.69 | 4.03 | 3.04 |
+| S11 worst, code 0 and full code (dB) | -8.80 | -8.30 | -8.05 | -8.70 |
+| LNTA current, servo bench (mA) | 9.45 | 7.81 | 8.51 | 10.5 |
+| LNTA loop phase margin (deg) | 78.9 | 78.0 | 81.1 | 78.6 |
+| Servo phase margin (deg) | 111 | 113 | 123 | 109 |
+| Transient at 135 degrees (dB) | 39.8 | 38.9 | 42.9 | 22.4 |
+| Transient at the AC-worst phase (dB), and that phase | 34.5 (180) | 35.0 (225) | 26.0 (0) | 21.2 (315) |
+| Transient against AC residual (% of the leak) | 0.30 | 0.31 | 0.38 | 0.26 |
+| Fabric and gates 2 us after the ramps (mV) | 0.03 | 0.62 | 0.05 | 0.01 |
+| Lowest fabric voltage at +12 dBm (V) | 0.14 | 0.00 | -0.05 | 0.32 |
 
-The gap misses its row at both slow corners, where the switch fabric is still settling when RF starts at 3 us
-(`signoff/pending`, fabric settling). A held +6 dBm CW run of 0.4 us gives the same canceller gain as the
-compression staircase within 0.055 dB at every corner (`doc/held_cw.rst`).
-
-The compression bench raises the tap to +12 dBm delivered in 1 dB steps, and the residual stays under 10.9 % of the
-leak at every step and corner, so +12 dBm is printed as a lower bound of the P1dB. At that top step the lowest
-fabric voltage is -0.085 V at ss_cold and -0.067 V at ss_hot, so the switch junctions just reach forward bias
-there, 6 dB above the specification's P1dB. At +6 dBm delivered the lowest fabric voltage is 0.59 V at ss_cold and
-0.63 V at ss_hot, with at least 0.70 V of on-switch overdrive.
-
-The figures by corner (same run, schematic):
-
-| Figure | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| Cancellation, -18 dBm leak, worst of 3 seeds (dB) | 35.9 | 34.1 | 21.8 | 24.8 |
-| R-DAC full scale, weakest quadrant (dBm) | -15.8 | -16.2 | -17.8 | -14.8 |
-| C-DAC full scale, weakest quadrant (dBm) | -16.5 | -15.6 | -15.8 | -17.6 |
-| NF at code 0 (dB) | 3.11 | 2.83 | 4.18 | 2.39 |
-| NF degradation, worst quadrant (dB) | 0.93 | 0.99 | 1.30 | 0.68 |
-| Canceller real admittance at inj, full code, worst quadrant (mS) | 3.51 | 3.81 | 4.05 | 3.24 |
-| S11 worst, code 0 and full code (dB) | -8.69 | -7.53 | -7.65 | -9.39 |
-| Net capacitance at inj at code 0, 2.2 GHz (pF) | 0.48 | 0.52 | 0.53 | 0.44 |
-| Phase margin, worst of code 0 and full code (deg) | 84.7 | 85.1 | 86.9 | 84.0 |
-| Least on-switch overdrive at +12 dBm (V) | 0.79 | 0.64 | 0.64 | 0.96 |
-| Lowest fabric voltage at +6 dBm (V) | 0.81 | 0.59 | 0.63 | 1.01 |
-
-The whole `.ci/run` took 1648 s on 8 cores, pip install included, of which the sign-off took 1474 s for the benches
-and 158 s for the two planted faults. A second run on commit 5c5c903 gave the same figures in 1784 s.
+Three figures have little room: S11 and the noise figure at ss_hot (0.05 and 0.03 dB), and the -18 dBm row at
+ff_cold (1.4 dB), where the C-DAC falls short of the plan's -17 dBm reach. They pull against each other through the
+C unit and Rf (`doc/design_notes.rst`). The records outside CI are `doc/mismatch.rst` (20 seeds at tt and ss_hot,
+lowest 32.2 and 30.5 dB), `doc/crossed_corners.rst` (four crossed corners; the noise figure at ff, 1.08 V and
+125 C is 5.06 dB, listed in `signoff/pending`), `doc/held_cw.rst` and `doc/sweep_dac.rst`, all schematic.
 
 ## Use
 
@@ -101,7 +100,7 @@ The main job searches the best code for each SI phase at the typical corner and 
 
     python3 -m microcanceller cancel --corner tt
 
-It runs on one core and took 235 s at tt on this machine (commit 6fd7de2); the other corners take longer. It prints the corner and its run folder first
+It runs on one core and takes one to four minutes a corner on this machine, on the schematic netlists. It prints the corner and its run folder first
 (`build/benches/cancel/tt`, which holds every deck, log and result file), one progress line after each stage of
 the search, the table by SI phase and the figures. The same bench under the sign-off command holds each figure
 to its row and names every row that it misses:
@@ -126,11 +125,11 @@ Other targets:
 | target | what it does | time |
 |---|---|---|
 | `make netlists`, `make test` | the netlists from their sizing scripts, the unit tests | seconds |
-| `make signoff` | `signoff run signoff/microcanceller.toml` alone | about 25 minutes on 8 cores |
-| `make cancel` | the main job above | 235 s at tt |
+| `make signoff` | `signoff run signoff/microcanceller.toml` alone | about 12 minutes on 8 cores |
+| `make cancel` | the main job above | one to four minutes |
 | `make sweep-dac` | sweeps the DAC size and writes `doc/sweep_dac.rst` | |
-| `make held-cw` | the compression bench with a held +6 dBm CW run at each corner, 2 at once; writes `doc/held_cw.rst` | about an hour |
-| `make mismatch` | the cancel bench at tt and ss_hot with 20 mismatch seeds each, 6 at once; writes `doc/mismatch.rst` | 366 and 431 s a sample at tt; about an hour on 6 cores, estimated from those |
+| `make held-cw` | the compression bench with a held +6 dBm CW run at each corner, 2 at once; writes `doc/held_cw.rst` | about 15 minutes, 420 to 450 s a corner |
+| `make mismatch` | the cancel bench at tt and ss_hot with 20 mismatch seeds each, 6 at once; writes `doc/mismatch.rst` | about 25 minutes with 4 workers (150 to 220 s a sample at tt, 60 to 150 s at ss_hot) |
 | `make crossed` | each block's shortest bench at four crossed corners, 4 at once; writes `doc/crossed_corners.rst` | |
 | `make layout` | the core's GDS (`build/gds/canceller_core.gds`) and the schematic that LVS compares with it | about 10 s |
 | `make layout-picture` | the same, and `doc/canceller_core_layout.png` | |
