@@ -4,7 +4,6 @@
 import argparse
 import json
 import os
-import re
 import subprocess
 import sys
 import tempfile
@@ -19,12 +18,8 @@ TOP = "canceller_core"
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 TEXT = {level: (number, 25) for level, (number, _) in METAL.items()}
-PIN = {level: (number, 2) for level, (number, _) in METAL.items()}
 CONT = (6, 0)
 POLY = (5, 0)
-THICK_OXIDE = (44, 0)
-EXTBLOCK = (111, 0)
-NSD = (7, 0)
 
 TRACK = 0.4             # channel track width, Metal2
 TRACK_PITCH = 1.5
@@ -142,13 +137,9 @@ class Canvas:
     def label(self, level, name, x, y):
         self.cell.add(self.gdstk.Label(name, (x, y), layer=TEXT[level][0], texttype=TEXT[level][1]))
 
-    def place(self, cell, x, y, flip=False, mirror=False):
-        """Reference a cell; flip reflects about the x axis, mirror about the y axis."""
-        rotation = 3.141592653589793 if mirror and flip else 0.0
-        reflect = flip != mirror
-        if mirror and not flip:
-            rotation = 3.141592653589793
-        self.cell.add(self.gdstk.Reference(cell, (x, y), rotation=rotation, x_reflection=reflect))
+    def place(self, cell, x, y, flip=False):
+        """Reference a cell, reflected about the x axis when flip is set."""
+        self.cell.add(self.gdstk.Reference(cell, (x, y), x_reflection=flip))
 
 
 def transform(point, origin, flip):
@@ -321,8 +312,7 @@ def main():
         for name in names:
             if name == "XMc4s":
                 x += JOIN_ROOM
-            nodes, _, values = mos[name]
-            drain, gate, source = nodes[0], nodes[1], nodes[2]
+            gate = mos[name][0][1]
             group, points = switch_group(gdstk, f"sw_{name[1:]}", kit[device_cell[name]],
                                          kit[rhigh_cell[feeds[gate][0]]], kit[tap_cell[name]])
             library.add(group)
