@@ -13,11 +13,9 @@ from microcanceller import bench, measure, search  # noqa: E402
 from microcanceller.search import Code  # noqa: E402
 
 CODE = Code(2, 31, 31)
-TAP_DBM = list(range(0, 13))
+TAP_DBM = list(bench.TAP_DBM)
 RF_START = 3e-6
-# each step: the envelope ramps, the tones settle, then 4 periods are measured
-RAMP, SETTLE, PERIODS = 0.5e-9, 2.5e-9, 4
-STEP = RAMP + SETTLE + PERIODS / search.FREQUENCY
+PERIODS, STEP = bench.TAP_PERIODS, bench.TAP_STEP
 STOP = RF_START + len(TAP_DBM) * STEP
 GRID = 10e-12
 CHUNK = 6
@@ -28,18 +26,6 @@ HELD = 0.4e-6
 HELD_STOP = RF_START + HELD
 # largest difference of canceller gain between the staircase step and the held run
 HELD_TOLERANCE_DB = 0.1
-
-
-def envelope(steps, stop):
-    """PWL of the tap EMF in units of escale (sqrt of the delivered power in mW), one step of
-    each (dBm, length) from RF_START."""
-    points, level, start = [(0.0, 0.0), (RF_START, 0.0)], 0.0, RF_START
-    for power, length in steps:
-        target = math.sqrt(10 ** (power / 10))
-        points += [(start, level), (start + RAMP, target)]
-        level, start = target, start + length
-    points.append((stop + 1e-9, level))
-    return " ".join(f"{time:.12g} {value:.9g}" for time, value in points)
 
 
 def small_signal(where):
@@ -89,7 +75,7 @@ def run(name=None, held=False):
 
     reference = bench.lnta_reference(where, name)
     text = bench.deck("compression", name, PYTHON=bench.python(), SCRIPT=Path(__file__).resolve(),
-                      ENVELOPE=envelope([(dbm, STEP) for dbm in TAP_DBM], STOP),
+                      ENVELOPE=bench.tap_envelope([(dbm, STEP) for dbm in TAP_DBM], RF_START, STOP),
                       TICKS=bench.ticks(RF_START - 0.5e-9, STOP), GATES=probes,
                       SAVES=saves, WRITES=writes, STEP=f"{GRID:.6g}", STOP=f"{STOP:.12g}",
                       START=f"{RF_START - 1e-9:.12g}", MAXSTEP="10n")
@@ -194,7 +180,7 @@ def held_run(where, name, escale, tap_gain, gates):
         stale.unlink(missing_ok=True)
     probes, names = bench.gate_probes(gates)
     text = bench.deck("compression", name, PYTHON=bench.python(), SCRIPT=Path(__file__).resolve(),
-                      ENVELOPE=envelope([(HELD_DBM, HELD)], HELD_STOP),
+                      ENVELOPE=bench.tap_envelope([(HELD_DBM, HELD)], RF_START, HELD_STOP),
                       TICKS=bench.ticks(HELD_STOP - 3e-9, HELD_STOP), GATES=probes,
                       SAVES="save v(out) v(xdut.inj) v(env)", WRITES="", STEP=f"{GRID:.6g}",
                       STOP=f"{HELD_STOP:.12g}", START=f"{HELD_STOP - 5e-9:.12g}", MAXSTEP="10n")

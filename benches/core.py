@@ -16,11 +16,9 @@ from microcanceller import bench, measure, search  # noqa: E402
 # polarity lines of each quadrant: Q1 both DACs on sec_p, Q2 R-DAC on sec_n, Q3 both on sec_n,
 # Q4 C-DAC on sec_n
 QUADRANTS = {1: ("0", "0"), 2: ("vddh", "0"), 3: ("vddh", "vddh"), 4: ("0", "vddh")}
-TAP_DBM = list(range(0, 13))
+TAP_DBM = list(bench.TAP_DBM)
 RF_START = 1e-9
-# the compression bench's staircase, which its held CW run checks against a long hold
-RAMP, SETTLE, PERIODS = 0.5e-9, 2.5e-9, 4
-STEP = RAMP + SETTLE + PERIODS / search.FREQUENCY
+PERIODS, STEP = bench.TAP_PERIODS, bench.TAP_STEP
 STOP = RF_START + len(TAP_DBM) * STEP
 
 # LNTA input at 2 GHz: about 18 mS of gate conductance and 20 mS of antenna path through Cin,
@@ -36,18 +34,6 @@ def core_netlist():
     if not path.is_file():
         raise bench.BenchError(f"missing core netlist {path}")
     return path
-
-
-def envelope():
-    """PWL of the tap EMF in units of its 0 dBm amplitude, one step for each tap power."""
-    points, level = [(0.0, 0.0)], 0.0
-    for index, power in enumerate(TAP_DBM):
-        start = RF_START + index * STEP
-        target = math.sqrt(10 ** (power / 10))
-        points += [(start, level), (start + RAMP, target)]
-        level = target
-    points.append((STOP + 1e-9, level))
-    return " ".join(f"{time:.12g} {value:.9g}" for time, value in points)
 
 
 def deck(quadrant, sources, analysis):
@@ -77,7 +63,7 @@ def gains(quadrant, where):
     """Complex gain from the tap EMF to inj at each tap step, in a transient held at full code."""
     scale = tap_scale(quadrant, where)
     sources = "\n".join([
-        f"Venv env 0 dc 0 pwl({envelope()})",
+        f"Venv env 0 dc 0 pwl({bench.tap_envelope([(dbm, STEP) for dbm in TAP_DBM], RF_START, STOP)})",
         f"Vsin usin 0 dc 0 sin(0 1 {search.FREQUENCY:g} {RF_START:g} 0 0)",
         f"Btap tap 0 v = v(env) * {scale:.9g} * v(usin)",
         ".save v(inj)"])

@@ -60,11 +60,7 @@ def models():
 
 def netlist():
     """Include lines for the leaf cells and the hierarchy above them."""
-    files = _paths(None)
-    missing = [str(path) for path in files if not path.is_file()]
-    if missing:
-        raise BenchError(f"missing netlist files: {', '.join(missing)}")
-    return "".join(f".include {path}\n" for path in files)
+    return include_lines(_paths(None))
 
 
 def folder(bench, name=None):
@@ -330,6 +326,27 @@ def check_gates(where, stage, codes, gates, names, vddh, reference):
 def model_instance(device, kind):
     """OSDI instance inside a kit MOS subcircuit, for @...[vth] and friends."""
     return f"n.{device}.n{kind}"
+
+
+# tap staircase
+
+# The compression and core benches raise the tap in these steps: each ramps, the tones settle,
+# then the measured periods. The compression bench's held CW run checks it against a long hold.
+TAP_DBM = tuple(range(0, 13))
+TAP_RAMP, TAP_SETTLE, TAP_PERIODS = 0.5e-9, 2.5e-9, 4
+TAP_STEP = TAP_RAMP + TAP_SETTLE + TAP_PERIODS / search.FREQUENCY
+
+
+def tap_envelope(steps, start, stop):
+    """PWL of the tap EMF in units of its 0 dBm amplitude (sqrt of the delivered power in mW),
+    one step of each (dBm, length) from start, held to stop."""
+    points, level = [(0.0, 0.0)], 0.0
+    for power, length in steps:
+        target = math.sqrt(10 ** (power / 10))
+        points += [(start, level), (start + TAP_RAMP, target)]
+        level, start = target, start + length
+    points.append((stop + 1e-9, level))
+    return " ".join(f"{time:.12g} {value:.9g}" for time, value in points)
 
 
 # LNTA current

@@ -189,3 +189,14 @@ def test_schematic_core_fails_an_unended_core(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(given))
     with pytest.raises(bench.BenchError):
         bench.schematic_core(tmp_path / "run")
+
+
+# tap staircase
+
+def test_tap_envelope_steps_to_each_power():
+    text = bench.tap_envelope([(0, 5e-9), (6, 5e-9)], 1e-9, 11e-9)
+    values = [float(word) for word in text.split()]
+    times, levels = values[0::2], values[1::2]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert times == pytest.approx([0, 1e-9, 1.5e-9, 6e-9, 6.5e-9, 12e-9])
+    assert levels == pytest.approx([0, 0, 1, 1, 10 ** 0.3, 10 ** 0.3])
