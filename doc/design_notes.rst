@@ -430,6 +430,16 @@ LNTA current in the AC benches
    state (7.567 mA), because the start-up leaves the core one DC solution there. The window is therefore shown
    only by its unit tests (a bias at half its current, or at twice it, fails).
 
+Tail resistor on the LNTA supply
+   The LNTA current check failed every AC bench once the servo's amplifier took its tail from vdd through an
+   rppd, because the check sums the drain currents of the devices on vdd and refused any other device there. It
+   now follows a resistor from vdd to its far node and counts the devices on that node, which carry its current.
+
+Extracted net names in the startup bench
+   The fabric settling figure looked for nets under ``xswitches.``, which exist only in the schematic core, and
+   the startup bench failed on the extracted core ("switch array nets not found"). Magic's flat netlist names
+   them ``xswitches_dump`` and so on, and the bench now takes both forms.
+
 Transient against AC in the function bench
    The function bench now compares each transient tone with the AC prediction for the same code and sources, as a
    fraction of the code-0 output. The AC phasors are against sine sources and the fitted tone is a cosine phasor,
