@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+"""Python model from block runs at the corner, held against the whole circuit in ngspice."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from microcanceller import bench, core_block, lnta_block, measure, model, search  # noqa: E402
+
+LEAK_DBM = -18.0
+CHANNEL_EDGE = 2.5e6
+LEAK_DELAY = 2.8e-9
+
+
+def parameters(where):
+    """Block runs at the corner, each written to its parameter file and read back."""
+    core = core_block.run(where / "core")
+    core_block.write(where / "core.npz", core)
+    lnta = lnta_block.block_parameters(where / "lnta", core["frequencies"])
+    lnta_block.write(where / "lnta.json", lnta)
+    return model.Model(model.read_transformer(bench.ROOT / "tb" / "transformer.sp"),
+                       core_block.read(where / "core.npz"), lnta_block.read(where / "lnta.json"))
+
+
+def circuit_gains(where, codes):
+    """Antenna EMF that each code cancels at 0 dBm into the primary, from the whole circuit."""
+    bench.settings_run("model", where, codes)
+    gains = {}
+    for index, code in enumerate(codes):
+        response = search.read_response(where, "setting", index)
+        gains[code] = -response.tap / response.leak
+    return gains
+
+
+def agreement_rows(fitted, circuit):
+    """Worst of the four quadrants, for each DAC, of the gain and phase errors at 31."""
+    codes = model.full_code_codes()
+    predicted = dict(zip(codes.values(), fitted.gain(list(codes.values()))))
+    errors = {}
+    print("DAC  quadrant  circuit              model                error")
+    for (dac, quadrant), code in codes.items():
+        gain_db, phase_deg = model.agreement(predicted[code], circuit[code])
+        errors[(dac, quadrant)] = (gain_db, phase_deg)
+        print(f"{dac.upper()}-DAC  Q{quadrant}   "
+              f"{measure.dbm(abs(circuit[code]) ** 2 / 400):7.2f} dBm {np.angle(circuit[code], deg=True):7.1f} deg  "
+              f"{measure.dbm(abs(predicted[code]) ** 2 / 400):7.2f} dBm {np.angle(predicted[code], deg=True):7.1f} deg  "
+              f"{gain_db:+.3f} dB {phase_deg:+.2f} deg")
+    figures = {}
+    for dac, name in (("r", "rdac"), ("c", "cdac")):
+        gain = {f"q{q}": abs(errors[(dac, q)][0]) for q in search.QUADRANTS}
+        phase = {f"q{q}": abs(errors[(dac, q)][1]) for q in search.QUADRANTS}
+        figures[f"{name}_gain_error_db"] = measure.worst_max(gain)[1]
+        figures[f"{name}_phase_error_deg"] = measure.worst_max(phase)[1]
+    return figures
+
+
+def band_rows(fitted):
+    """Cancellation at either channel edge, leak delayed, best carrier code, worst SI phase."""
+    found = fitted.best_codes(search.PHASES, LEAK_DBM)
+    band = {}
+    print(f"leak {LEAK_DBM:.0f} dBm, {LEAK_DELAY * 1e9:.1f} ns group delay, channel edges "
+          f"+-{CHANNEL_EDGE / 1e6:.1f} MHz")
+    for phase, (code, carrier_db) in found.items():
+        edges = fitted.band_cancellation(code, phase, LEAK_DBM, LEAK_DELAY, (-CHANNEL_EDGE, CHANNEL_EDGE))
+        band[f"{phase}"] = float(np.min(edges))
+        print(f"{phase:5d} deg  {str(code):13s} carrier {carrier_db:5.1f} dB, edges "
+              f"{edges[0]:5.1f} and {edges[1]:5.1f} dB")
+    worst = measure.worst_min(band)
+    return {"band_cancellation_db": worst[1]}, found
+
+
+def noise_rows(fitted):
+    celsius = bench.corner()["temp"]
+    codes = [search.ZERO] + [search.Code(q, 31, 31) for q in search.QUADRANTS]
+    figures = fitted.noise_figure(codes, search.FREQUENCY, celsius)
+    print("NF at 2 GHz: code 0 " + f"{figures[0]:.2f} dB, full code "
+          + ", ".join(f"Q{code.quadrant} {value:.2f}" for code, value in zip(codes[1:], figures[1:])) + " dB")
+    return {"nf_off_db": float(figures[0]), "nf_degradation_db": float(np.max(figures[1:]) - figures[0])}
+
+
+def run():
+    levels = bench.corner()
+    print(f"corner {levels['corner']}, vdd {levels['vdd']} V, vddh {levels['vddh']} V, "
+          f"{levels['temp']} C, {bench.models()}")
+    where = bench.folder("model")
+    fitted = parameters(where)
+    circuit = circuit_gains(where / "circuit", list(model.full_code_codes().values()))
+    figures = agreement_rows(fitted, circuit)
+    band, _ = band_rows(fitted)
+    figures.update(band)
+    figures.update(noise_rows(fitted))
+    print(f"CPU {bench.cpu_seconds():.0f} s")
+    return figures
+
+
+if __name__ == "__main__":
+    bench.main(run)
