@@ -6,7 +6,7 @@ SIGNOFF_CONFIG = signoff/microcanceller.toml
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS = lnta bias rdac cdac switches levelshift canceller
 
-.PHONY: all netlists check-netlists tables layout layout-picture extracted test signoff signoff-all pending ci cancel sweep-dac held-cw mismatch crossed clean
+.PHONY: all netlists check-netlists tables layout layout-picture extracted test signoff signoff-all pending ci cancel sweep-dac held-cw mismatch crossed datasheet-figures clean
 
 all: netlists
 
@@ -93,6 +93,10 @@ mismatch:
 # each block's shortest bench at the crossed corners, 4 at once; writes doc/crossed_corners.rst
 crossed:
 	$(PYTHON) benches/crossed.py
+
+# S11, NF across the band and the compression curve at tt, 2 runs at once; writes doc/figures/*.png
+datasheet-figures:
+	$(PYTHON) doc/figures.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,555 @@
+Microcanceller datasheet
+========================
+
+Microcanceller is a passive canceller for the transmit leak at the 2 GHz input of a SAW-less FDD LTE receiver, built
+together with the inverter LNTA that it protects, in IHP SG13G2. A 1:2 transformer outside the IP taps the PA
+output. A 5-bit R-DAC gives the in-phase part of a replica current and a 5-bit C-DAC the quadrature part, and
+polarity switches put each DAC on either end of the transformer's secondary, so the code reaches all four quadrants.
+The replica is injected at the LNTA gate node, behind the series input capacitor, and at the right code the LNTA
+sees only the residual of the leak. It is meant to cancel a 2 GHz leak of up to -18 dBm by at least 20 dB at every
+corner with the tap delivering 0 dBm into the primary. The design follows the passive canceller of Self-interference
+Cancellation Techniques for SAW-less Transceivers (sections 4.3 and 4.4), moved to a process with no triple well.
+
+Block diagram
+-------------
+
+::
+
+   PA tap -- transformer 1:2 (model, outside the IP) -- centre tap -- 1 nH -- vss
+                  sec_p |        | sec_n
+     +------------------+--------+------------------------------ canceller_core (drawn) --+
+     | Cdc_p and Cdc_n (1.4 pF) to the fabric nets fp and fn                              |
+     | polarity switches: rdac_in and cdac_in to fp or fn                                 |
+     | R-DAC: 5 binary rppd rungs, 2880 ohm unit                                          |
+     | C-DAC: 5 binary cap_cmim plates, 25.4 fF unit                                      |
+     | a steering pair under every rung and plate: to sum or to the dump                  |
+     | dump: 4.2 pF to vss, fabric at 0.42 vddh through rhigh        sum -- Cout --+      |
+     +-----------------------------------------------------------------------------|------+
+   antenna -- 50 ohm -- rf_in -- Cin 20 pF ----------------------------------------+-- inj
+                                                                                   |
+                                                               LNTA: inverter, Rf 111 ohm, replica servo
+                                                                                   |
+                                                                                  out -- mixer
+   bias: VGS over rppd, with start-up, sinks the LNTA reference current
+   r[4:0] c[4:0] rpol cpol (vdd levels) -- 12 level shifters -- g_* lines (0 or vddh)
+       -- 100 kohm rhigh -- 24 switch gates
+
+The LNTA, the bias and the level shifters are schematics. The canceller core (R-DAC, C-DAC and switch array) is
+drawn, and the sign-off simulates its extracted netlist inside the whole circuit.
+
+.. figure:: canceller_core_layout.png
+
+   The drawn canceller core, from ``make layout-picture`` (layout).
+
+Pins
+----
+
+The ports of the subcircuit ``microcanceller`` (``spice/microcanceller.sp``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 34 44
+
+   * - Pin
+     - Direction
+     - Level
+     - Purpose
+   * - rf_in
+     - input
+     - RF from a 50 ohm antenna port, DC blocked by Cin
+     - antenna side of the LNTA's series input capacitor, carrying the wanted signal and the leak
+   * - sec_p, sec_n
+     - input
+     - RF from the two secondary halves, DC blocked by Cdc_p and Cdc_n
+     - the tapped TX signal and its inverse, which the polarity switches give to either DAC
+   * - out
+     - output
+     - RF current at the LNTA's own DC level
+     - LNTA output, into the passive mixer (modelled as 10 pF in series with 50 ohm)
+   * - r4 .. r0
+     - input
+     - CMOS, 0 or vdd, static
+     - R-DAC code, r4 the MSB
+   * - c4 .. c0
+     - input
+     - CMOS, 0 or vdd, static
+     - C-DAC code, c4 the MSB
+   * - rpol
+     - input
+     - CMOS, 0 or vdd, static
+     - R-DAC polarity: 0 takes sec_p, 1 takes sec_n
+   * - cpol
+     - input
+     - CMOS, 0 or vdd, static
+     - C-DAC polarity: 0 takes sec_p, 1 takes sec_n
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V
+     - LNTA, bias and the inputs of the level shifters
+   * - vddh
+     - supply
+     - 3.0 to 3.6 V
+     - switch gate lines and the fabric divider
+   * - vss
+     - ground
+     - 0 V
+     - ground, substrate and the body of every switch
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Quantity
+     - Value
+   * - vdd
+     - 1.08 to 1.32 V
+   * - vddh
+     - 3.0 to 3.6 V
+   * - Temperature
+     - -40 to 125 C
+   * - Codes
+     - static pins at vdd levels (no code change during reception is specified or simulated)
+   * - Tap
+     - 50 ohm source set so that 0 dBm is delivered into the primary at small signal
+   * - Leak
+     - CW at 2 GHz, -18 dBm available at the antenna port, SI phase 0 to 315 degrees in 45 degree steps
+   * - Transformer (environment)
+     - primary 4 nH with Q 8, two 4 nH secondary halves with Q 6, coupling 0.85 to the primary and 0.9 between the
+       halves, 1 nH from the centre tap to vss, the same at every corner
+   * - Load
+     - passive mixer model, a 10 pF cap_cmim in series with a 50 ohm rppd
+
+The sign-off runs at four corners:
+
+======== ======== =================== ======= ======== =============
+corner   MOS      resistors, MIM caps vdd (V) vddh (V) temperature
+======== ======== =================== ======= ======== =============
+tt       tt       typ                 1.2     3.3      27 C
+ss_cold  ss       wcs                 1.08    3.0      -40 C
+ss_hot   ss       wcs                 1.08    3.0      125 C
+ff_cold  ff       bcs                 1.32    3.6      -40 C
+======== ======== =================== ======= ======== =============
+
+The cancellation row adds three fixed mismatch seeds at every corner. Four crossed corners were run once outside the
+sign-off (``doc/crossed_corners.rst``, schematic). At ff transistors, 1.08 V and 125 C the noise figure at code 0
+is 5.06 dB against its 5 dB limit, and that case is listed as open in ``signoff/pending``.
+
+Codes and quadrants
+-------------------
+
+Each DAC takes a 5-bit code from 0 to 31. Rung k of the R-DAC is 2^k rppd units of 2880 ohm in parallel, so r4
+switches 16 units (180 ohm), and plate k of the C-DAC is 2^k cap_cmim units of 25.4 fF. A rung or plate whose bit is
+0 is steered to the dump rather than opened, so the load on the transformer does not change with the code. The
+polarity pins choose the quadrant:
+
+======== ==== ==== ===============================
+quadrant rpol cpol DAC inputs
+======== ==== ==== ===============================
+Q1       0    0    R-DAC and C-DAC on sec_p
+Q2       1    0    R-DAC on sec_n, C-DAC on sec_p
+Q3       1    1    both on sec_n
+Q4       0    1    R-DAC on sec_p, C-DAC on sec_n
+======== ==== ==== ===============================
+
+A code is written as quadrant, R code and C code, for example ``Q2 r31 c31``. Code 0 has both DACs at 0, and full
+code is 31 on both DACs in a given quadrant. The SI phase is the phase of the leak source against the tap source.
+Cancellation is the 2 GHz output of the LNTA with the leak at code 0 over the same output at the chosen code. The
+best code for each SI phase comes from the code search (``python3 -m microcanceller cancel``), which reads complex
+gains from ngspice, predicts every code and simulates the best candidates. A DAC's reach is the available leak power
+that it cancels exactly at 31 in its weakest quadrant, the other DAC at 0.
+
+Results
+-------
+
+Every figure in the next two tables comes from the CI run that the README names: one run of ``.ci/run``
+(``make ci``, 732 s on 8 cores) in a clean clone of commit 125ced1, whose netlists are the ones described here.
+"Extracted core" means that the canceller core is simulated from its layout, extracted by Magic with the fingers of
+each switch merged, while the LNTA, the bias and the level shifters are schematics with estimated wire loads.
+
+.. list-table:: Figures by corner
+   :header-rows: 1
+   :widths: 34 12 9 9 9 9 18
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - From
+   * - Cancellation of a -18 dBm leak, best code, worst of 8 SI phases and 3 seeds (dB)
+     - at least 20
+     - 34.8
+     - 35.4
+     - 25.4
+     - 21.4
+     - extracted core
+   * - R-DAC reach, weakest quadrant (dBm)
+     - printed
+     - -15.3
+     - -15.5
+     - -17.1
+     - -14.3
+     - extracted core
+   * - C-DAC reach, weakest quadrant (dBm)
+     - printed
+     - -16.4
+     - -15.4
+     - -15.7
+     - -17.5
+     - extracted core
+   * - LNTA noise figure at 2 GHz, code 0 (dB)
+     - at most 5
+     - 3.91
+     - 3.21
+     - 4.97
+     - 3.23
+     - extracted core
+   * - NF degradation at full code, worst quadrant, 2 GHz (dB)
+     - at most 1.0 at tt
+     - 0.89
+     - 0.91
+     - 1.21
+     - 0.68
+     - schematic
+   * - Canceller real admittance at inj, full code, worst quadrant (mS)
+     - none
+     - 3.36
+     - 3.69
+     - 4.03
+     - 3.04
+     - extracted core
+   * - S11, 1.8 to 2.2 GHz, worst of code 0 and full code in each quadrant (dB)
+     - at most -8
+     - -8.80
+     - -8.30
+     - -8.05
+     - -8.70
+     - extracted core
+   * - Canceller-path P1dB at the primary, full code (dBm)
+     - at least +6
+     - above +12
+     - above +12
+     - above +12
+     - above +12
+     - extracted core
+   * - Lowest fabric junction voltage at +12 dBm (V)
+     - none
+     - 0.14
+     - 0.00
+     - -0.05
+     - 0.32
+     - extracted core
+   * - LNTA loop phase margin, antenna open, code 0 and full code (deg)
+     - at least 45
+     - 78.9
+     - 78.0
+     - 81.1
+     - 78.6
+     - extracted core
+   * - LNTA current (mA)
+     - none
+     - 9.45
+     - 7.81
+     - 8.51
+     - 10.5
+     - schematic (LNTA and bias)
+   * - Bias servo phase margin (deg)
+     - at least 45
+     - 111
+     - 113
+     - 123
+     - 109
+     - schematic (LNTA and bias)
+   * - Whole circuit in a transient from power-up, SI phase 135 degrees (dB)
+     - at least 20
+     - 39.8
+     - 38.9
+     - 42.9
+     - 22.4
+     - extracted core
+   * - The same at the SI phase that the AC search cancels least (dB), and that phase
+     - at least 20
+     - 34.5 (180)
+     - 35.0 (225)
+     - 26.0 (0)
+     - 21.2 (315)
+     - extracted core
+   * - Transient against the AC prediction (% of the leak)
+     - at most 0.5
+     - 0.30
+     - 0.31
+     - 0.38
+     - 0.26
+     - extracted core
+   * - Fabric and switch gates 2 us after the later supply ramp (mV)
+     - at most 5
+     - 0.03
+     - 0.62
+     - 0.05
+     - 0.01
+     - extracted core
+
+The P1dB is a bound. The compression bench raises the tap to +12 dBm delivered in 1 dB steps, and the residual stays
+under 10.9 % of the leak (a canceller gain above -1 dB) at every corner, so no compression point is reached. The
+NF degradation is held at tt only, and its other corners are printed.
+
+.. list-table:: Figures over the whole range
+   :header-rows: 1
+   :widths: 44 14 20 12 10
+
+   * - Figure
+     - Limit
+     - Value
+     - From
+     - Status
+   * - Full scale: a -15 dBm leak at tt, worst of 8 SI phases and 3 seeds (dB)
+     - at least 20
+     - 11.9
+     - extracted core
+     - unmet
+   * - Power of both rails, tt (mW)
+     - at most 16
+     - 11.8
+     - extracted core
+     - met
+   * - Canceller-path P1dB of the extracted core alone, worst quadrant (dBm)
+     - at least +6
+     - above +12, every corner
+     - extracted core
+     - met
+   * - Start-up settling after the later ramp, 1 us and 1 ms ramps, both rail orders (us)
+     - at most 10
+     - 0.59 (ss_cold)
+     - extracted core
+     - met
+   * - LNTA current after power-up over its on-state reference
+     - 0.95 to 1.05
+     - 1.000, every corner
+     - extracted core
+     - met
+   * - Start-up branch current after power-up (uA)
+     - at most 1
+     - 0.17 (ff_cold)
+     - extracted core
+     - met
+   * - Largest sg13_hv abs(VGS) and abs(VDS) over power-up (V)
+     - at most 3.3
+     - 2.19 and 2.40 (ff_cold)
+     - extracted core
+     - met
+   * - Largest sg13_hv abs(VGS) and abs(VDS) at the compression point (V)
+     - at most 3.3
+     - 2.75 and 2.45 (ff_cold, ss_hot)
+     - extracted core
+     - met
+   * - Canceller core DRC and LVS
+     - zero errors, match
+     - clean, 119 devices and 29 ports match
+     - layout
+     - met
+
+The full-scale row is unmet. The noise row and the full scale pull the DAC size in opposite directions at a 0 dBm
+tap, and the four attempts are recorded in the design notes (noise figure degradation against full scale). The
+DAC size sweep (``doc/sweep_dac.rst``) shows that no size between 0.8 and 1.1 of the chosen one meets both.
+
+The model rows are held at tt on the Python model, which is not built yet, so each of them stands pending:
+
+.. list-table:: Model figures
+   :header-rows: 1
+   :widths: 56 14 18 12
+
+   * - Figure
+     - Limit
+     - Value
+     - From
+   * - R-DAC gain at 31 (C-DAC at 0), model against the whole circuit, worst quadrant (dB)
+     - at most 0.5
+     - model bench, pending
+     - model
+   * - R-DAC phase at 31, model against the whole circuit, worst quadrant (deg)
+     - at most 3
+     - model bench, pending
+     - model
+   * - C-DAC gain at 31 (R-DAC at 0), model against the whole circuit, worst quadrant (dB)
+     - at most 0.5
+     - model bench, pending
+     - model
+   * - C-DAC phase at 31, model against the whole circuit, worst quadrant (deg)
+     - at most 3
+     - model bench, pending
+     - model
+   * - Cancellation 2.5 MHz either side of the carrier, 2.8 ns leak group delay (dB)
+     - at least 18
+     - model bench, pending
+     - model
+   * - Effective IIP3 gained at 20 dB cancellation, jammer at the half-duplex frequency (dB, stretch row)
+     - at least 8
+     - model bench, pending
+     - model
+   * - Cancellation over all codes with the SI phase in 1 degree steps (dB, project row)
+     - at least 28
+     - model bench, pending
+     - model
+
+Curves
+------
+
+The three curves below are written by ``doc/figures.py`` (``make datasheet-figures``) from its own runs at tt, on
+the schematic netlists with nominal models, on commit c4bd3fe. Standalone benches simulate the schematic core, so
+their figures sit a little off the extracted ones in the tables (S11 at tt is -9.03 dB here against -8.80 dB
+extracted). The three runs took 357 CPU seconds of simulation, and 5.3 minutes with two at once. The model's curves
+(cancellation against SI phase, the code constellation, band cancellation and effective IIP3) are not drawn yet.
+
+.. figure:: figures/s11_band.png
+
+   S11 at the antenna port from 1.8 to 2.2 GHz, at code 0 and at full code in each quadrant. Schematic, tt, from
+   the sparam bench (``benches/sparam.py``) as run by ``make datasheet-figures`` on commit c4bd3fe. Q3 and Q4 lie on
+   Q1 and Q2. The worst point is -9.03 dB at 2.2 GHz in Q2 and Q4, and code 0 stays under -14.8 dB.
+
+.. figure:: figures/nf_band.png
+
+   Noise figure at code 0 and at full code in each quadrant (upper), and the NF degradation at full code over code 0
+   (lower), from 1.8 to 2.2 GHz. Schematic, tt, from the noise bench's deck swept over 21 frequencies
+   (``noise_band`` run of ``make datasheet-figures``, commit c4bd3fe). The degradation in the worst quadrants (Q2
+   and Q4) is 0.78, 0.89 and 1.01 dB at 1.8, 2.0 and 2.2 GHz. The specification holds it at 2 GHz only, and it
+   passes 1.0 dB near 2.2 GHz.
+
+.. figure:: figures/compression.png
+
+   Canceller gain (large signal over small signal, upper) and residual as a share of the leak (lower) against the
+   tap power delivered into the primary, at full code in Q2, with the leak set to null the canceller at small signal
+   and rising with the tap. Schematic, tt, from the compression bench (``benches/compression.py``, 1 dB steps of
+   5 ns) as run by ``make datasheet-figures`` on commit c4bd3fe. The gain falls by 0.021 dB at +6 dBm and by
+   0.036 dB at +12 dBm, and the residual rises from 0.32 % of the leak at 0 dBm to 0.44 % and 0.92 %.
+
+Gates and bodies without a triple well
+--------------------------------------
+
+The original canceller places each NMOS switch in a triple well and floats both its gate and its body through large
+resistors (Self-interference Cancellation Techniques for SAW-less Transceivers, section 4.4.4.1). The gate and body
+then follow the channel at RF, the junctions of source and drain to the body see little of the swing, and the deep
+n-well isolates the body from the substrate. SG13G2 has no triple well, so we float the gate only and move the whole
+switch fabric to a DC level instead.
+
+Gates
+   Each of the 24 switch gates is fed from its level-shifted gate line (``g_r4``, ``g_r4b`` and so on, at 0 or
+   vddh) through a 100 kohm rhigh. At 2 GHz that is far above the reactance of the gate capacitance, so the gate
+   follows the channel through Cgs and Cgd and VGS holds its DC value over the RF swing. The feed has a time constant
+   of about 0.13 us, far longer than a 5 ns step of the compression staircase, so a 0.4 us held CW run checks the
+   staircase (held CW record).
+
+Bodies
+   Every NMOS body here is the common p-substrate. A separate ground for the switch bodies would tap the same
+   substrate and so be shorted to vss, so the bodies are tied to vss outright. The body effect stays, and so do the
+   junctions of source and drain to the substrate, which now carry the RF swing.
+
+Fabric level
+   Every channel node of the switch array (fp, fn, rdac_in, cdac_in, the rungs, the plates, sum and the dump) is
+   AC coupled to the outside by Cdc_p, Cdc_n and Cout, and sits at vb = 0.42 vddh (1.39 V at tt, 1.26 V at 3.0 V).
+   vb is set on the dump by a 60 kohm rhigh divider from vddh and reaches fp, fn and sum through 20 kohm rhigh feeds.
+   An off switch then sees a VGS of about -vb and stays off over the swing, and an on switch sees vddh less vb
+   (1.91 V at tt, 1.74 V at 3.0 V). The junctions to the substrate are reverse biased by vb. A higher vb keeps them
+   further from forward bias at the peak swing at ss_cold, and a lower one gives the on switches the overdrive that
+   the reach at ss_hot needs. We sit at 0.42, because going down from 0.47 gave both DACs about 0.45 dB of reach at
+   ss_hot (design notes).
+
+Devices
+   The switches are sg13_hv_nmos at L = 0.45 um, because an on gate sits at vddh (up to 3.6 V) over a channel near vb
+   and an off gate at 0 V under a channel that swings above vb. Twelve level shifters turn the vdd code pins into
+   vddh gate lines, and their stacks keep every hv device within its 3.3 V rating. The largest abs(VGS) and
+   abs(VDS) are 2.19 V and 2.40 V over power-up and 2.75 V and 2.45 V at the compression point (CI run, extracted
+   core).
+
+What this costs
+~~~~~~~~~~~~~~~
+
+The body effect adds about 0.27 V to the switch threshold at vb, so each switch is wider for its on-resistance, and
+the junctions that come with the width put about 1 pF on sum. That load is paid in S11, noise figure and DAC reach
+rather than in linearity. S11 and the noise figure at ss_hot keep 0.05 and 0.03 dB of margin, and the design notes
+follow how the three trade against each other.
+
+The junctions to the substrate stay in the signal path as voltage-dependent capacitances, and as diodes that the swing
+must not forward bias. At +12 dBm delivered the lowest fabric junction is 0.14 V at tt, 0.00 V at ss_cold, -0.05 V
+at ss_hot and 0.32 V at ff_cold (CI run, extracted core), so up to the top of the staircase they are reverse biased
+or at most 0.05 V forward. The figures of the compression bench and the held CW record are:
+
+- P1dB above +12 dBm at every corner, as a bound, on the whole circuit and on the extracted core alone (CI run).
+- At +6 dBm delivered, the specification's P1dB limit, a 0.4 us held CW run gives a canceller gain of -0.020 to
+  -0.030 dB over the four corners and agrees with the staircase within 0.001 dB (``doc/held_cw.rst``, schematic).
+- At +6 dBm the residual is 0.44 % of the leak, against 0.32 % at 0 dBm, so the leak is still cancelled by 47 dB
+  (compression curve above, schematic, tt).
+
+No IIP3 of the canceller has been simulated on transistors. The original reports a simulated canceller IIP3 of
+49 dBm (section 4.4.4.3). The model's effective IIP3 against cancellation will be given here once the model bench
+runs (model bench, pending).
+
+Other changes from the original
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Beyond the wells, the original in Self-interference Cancellation Techniques for SAW-less Transceivers differs from
+this design as follows. The numbers in parentheses are sections of that thesis.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 29 29 28
+
+   * - Item
+     - Original
+     - Microcanceller
+     - Why
+   * - Supply
+     - LNTA drawing 8 mA from 1.8 V (4.4.1)
+     - LNTA and bias on vdd, 1.08 to 1.32 V (9.45 mA at tt), switch gates on vddh, 3.0 to 3.6 V
+     - the specification's rails. The gates need vddh because the channels sit at vb.
+   * - LNTA
+     - complementary cross-coupled common-gate stage with cascodes, behind an input transformer with k = 0.7 and a
+       3.2 pF series capacitor (4.4.1)
+     - self-biased inverter with 111 ohm resistive feedback behind a 20 pF Cin, its current held by a replica servo
+     - the specification asks for an inverter LNTA. Cin is set by S11 against its MIM bottom plates.
+   * - Injection point
+     - after the series input capacitor (4.4.4)
+     - the same, at inj behind Cin
+     - kept
+   * - Tap transformer
+     - on-chip stacked 1:2 transformer, primary Q 8 and secondary Q 6 (4.4.3)
+     - lumped 1:2 model outside the IP with the same Q, and 1 nH from its centre tap to vss
+     - the specification gives it as part of the environment
+   * - Dump ground
+     - the centre tap and the grounding switches of both DACs share one pad ground, whose bondwire cost linearity
+       and constellation in measurement (4.4.4.3)
+     - the dump is its own node, held at AC ground by a 4.2 pF cap_cmim to vss, and is not joined to the centre tap
+     - the original found that a ground shared with the centre tap's bondwire swings the grounding switches
+   * - Switches
+     - NMOS in a triple well, gate and body floated by resistors, 17 ohm on-resistance (4.4.4.1)
+     - sg13_hv_nmos with the body at vss, the fabric at 0.42 vddh and the gate fed through 100 kohm. Steering
+       switches at 15 % of their rung (27 ohm at r4) and 7 % of their plate's reactance (13.7 ohm at c4), polarity
+       switches at 11.6 and 6.6 ohm.
+     - no triple well. An on-resistance that scales with its rung only moves the gain, and width adds junctions
+       on sum.
+   * - R-DAC
+     - 5-bit ladder, 500 ohm unit made of ten resistors in parallel, resistor type chosen for linearity, b0 the MSB
+       (4.4.4.2)
+     - five binary rungs of rppd, 2880 ohm unit, 31 units each its own instance, interdigitated with dummies, r4 the
+       MSB
+     - the specification names rppd. The unit is set by the R-DAC reach at ss_hot against the NF degradation at
+       tt (design notes).
+   * - C-DAC
+     - 5-bit ladder of metal plates, unit about 160 fF, bottom plate of three stacked metals kept off the two
+       lowest (4.4.4.3)
+     - binary bank of cap_cmim, 25.4 fF unit, 31 units in a common-centroid array with dummies
+     - the specification names cap_cmim. The unit is set by the C-DAC reach at ff_cold against S11 at the slow
+       corners.
+   * - Unselected branches
+     - a second switch on each branch sweeps the unused current to ground (4.4.4.3)
+     - a steering pair on every rung and plate, to sum or to the dump
+     - kept, so the load on the transformer does not change with the code
+   * - Drive and full scale
+     - its sizing example takes 25 dB of isolation between TX and RX (490 ohm and 160 fF at 2 GHz for a 1:1 ratio,
+       4.4.4), and up to 24 dBm of TX power may reach the canceller (4.2)
+     - 0 dBm delivered into the primary, full scale a -15 dBm leak, 15 dB below the tap
+     - the specification's tap and full scale. The canceller path must lose about 10 dB less than in the
+       original's example, and the noise row limits the DAC admittance, so the full-scale row is unmet.
