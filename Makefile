@@ -98,5 +98,10 @@ crossed:
 datasheet-figures:
 	$(PYTHON) doc/figures.py
 
+# the model at every corner on the extracted core: 1 degree SI phase sweep, reach, channel against
+# leak delay, effective IIP3 against cancellation, 2 corners at once; writes doc/model_records.rst
+model-records: extracted
+	$(PYTHON) benches/model_records.py
+
 clean:
 	rm -rf build

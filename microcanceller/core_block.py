@@ -23,7 +23,7 @@ NODES = PINS_OUT + INNER
 LINES = tuple(f"g_{pin}{suffix}" for pin in search.PINS for suffix in ("", "b"))
 # frequency sweeps of each state: the band for S11 and noise, and the channel either side of
 # the carrier
-SWEEPS = (("band", 41, 1.8e9, 2.2e9), ("channel", 3, 1.9975e9, 2.0025e9))
+SWEEPS = (("band", 41, 1.8e9, 2.2e9), ("channel", 11, 1.9975e9, 2.0025e9))
 LEVEL_RESISTANCE = 1e3
 # switch states at the operating point, as the AC benches check them
 ON_VGS, OFF_VGS = 0.25, 0.1

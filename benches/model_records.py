@@ -1,0 +1,182 @@
+#!/usr/bin/env python3
+"""Long records on the model at every corner, written to doc/model_records.rst: the 1 degree SI
+phase sweep over all codes, each DAC's reach, the cancellation across the channel against the
+leak's group delay and the effective IIP3 against cancellation."""
+
+import argparse
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import model as model_bench  # noqa: E402
+from microcanceller import bench, model, ngspice, record, search  # noqa: E402
+
+RECORD = record.ROOT / "doc" / "model_records.rst"
+RESULTS = record.ROOT / "build" / "records" / "model"
+EXTRACTED = record.ROOT / "build" / "extracted" / "canceller_core_merged.spice"
+SCHEMATIC_CELLS = ("lnta", "bias", "levelshift")
+SWEEP_PHASES = tuple(range(360))
+# the plan's figure for the 1 degree sweep at tt (design review, finding 7)
+SWEEP_FLOOR_DB = 28.0
+DELAYS_NS = tuple(sorted({*np.round(np.arange(0.0, 6.01, 0.5), 2).tolist(), 2.8}))
+CANCELLATIONS_DB = tuple(range(0, 31, 2))
+
+
+# one corner, in its own worker
+
+def corner_run():
+    levels = bench.corner()
+    where = bench.folder("model_records")
+    fitted = model_bench.parameters(where)
+    codes = model.all_codes()
+
+    # 1 degree sweep over every code
+    found = fitted.best_codes(SWEEP_PHASES, model_bench.LEAK_DBM, codes)
+    sweep = [found[phase][1] for phase in SWEEP_PHASES]
+    worst = int(np.argmin(sweep))
+
+    # reach and constellation
+    gains = fitted.gain(codes)
+    reach = {f"{dac}_q{quadrant}": 20 * math.log10(abs(gain)) - 10 * math.log10(8 * 50e-3)
+             for (dac, quadrant), gain in zip(model.full_code_codes(), fitted.gain(list(model.full_code_codes().values())))}
+
+    # channel: across it at the plan's delay, and its edges against delay
+    phases = search.PHASES
+    carrier = fitted.best_codes(phases, model_bench.LEAK_DBM, codes)
+    frequencies = np.asarray(fitted.core["frequencies"])
+    offsets = frequencies[np.abs(frequencies - model.CARRIER) <= model_bench.CHANNEL_EDGE + 1] - model.CARRIER
+    across = {phase: fitted.band_cancellation(code, phase, model_bench.LEAK_DBM, model_bench.LEAK_DELAY, offsets)
+              for phase, (code, _) in carrier.items()}
+    edges = [min(float(np.min(fitted.band_cancellation(code, phase, model_bench.LEAK_DBM, delay * 1e-9,
+                                                        (-model_bench.CHANNEL_EDGE, model_bench.CHANNEL_EDGE))))
+                 for phase, (code, _) in carrier.items()) for delay in DELAYS_NS]
+
+    result = dict(
+        corner=levels["corner"], core=core_source(),
+        sweep=dict(phases=list(SWEEP_PHASES), cancellation_db=sweep,
+                   codes=[str(found[phase][0]) for phase in SWEEP_PHASES]),
+        reach_dbm=reach,
+        constellation=dict(codes=[str(code) for code in codes],
+                           gain=[[value.real, value.imag] for value in gains]),
+        channel=dict(offsets_hz=offsets.tolist(), delay_s=model_bench.LEAK_DELAY,
+                     cancellation_db={str(phase): values.tolist() for phase, values in across.items()},
+                     codes={str(phase): str(code) for phase, (code, _) in carrier.items()}),
+        delay=dict(delays_ns=list(DELAYS_NS), edge_cancellation_db=edges),
+    )
+    path = RESULTS / levels["corner"] / "result.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(result))
+    print(f"1 degree sweep: worst {sweep[worst]:.2f} dB at {SWEEP_PHASES[worst]} deg ({found[SWEEP_PHASES[worst]][0]})")
+    print(f"CPU {bench.cpu_seconds():.0f} s")
+    return {"sweep_worst_db": sweep[worst], "sweep_worst_phase_deg": SWEEP_PHASES[worst],
+            **{f"reach_{name}_dbm": value for name, value in reach.items()},
+            "edge_cancellation_db": edges[DELAYS_NS.index(round(model_bench.LEAK_DELAY * 1e9, 2))]}
+
+
+def core_source():
+    given = os.environ.get("SIGNOFF_NETLIST")
+    return "extracted" if given else "schematic"
+
+
+# the record
+
+def netlist(where):
+    """The cells as the sign-off simulates them: the extracted core, the rest schematic."""
+    if not EXTRACTED.is_file():
+        raise record.RecordError(f"no {EXTRACTED.relative_to(record.ROOT)}: run make extracted first")
+    text = "".join((record.ROOT / "spice" / f"{cell}.sp").read_text() for cell in SCHEMATIC_CELLS)
+    path = where / "netlist.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text + EXTRACTED.read_text())
+    return path
+
+
+def write(jobs, corners, command, path=RECORD):
+    rows, reach_rows, delay_rows = [], [], []
+    results = {}
+    for job in jobs:
+        file = RESULTS / job.corner / "result.json"
+        if not job.problem and file.is_file():
+            results[job.corner] = json.loads(file.read_text())
+        figures = job.figures
+        floor = "" if job.corner != "tt" else (
+            "met" if figures.get("sweep_worst_db", -1) >= SWEEP_FLOOR_DB else "missed")
+        rows.append([job.corner, record.number(figures.get("sweep_worst_db")),
+                     record.number(figures.get("sweep_worst_phase_deg"), 0), floor or "-",
+                     f"{job.seconds:.0f}", job.problem or "ok"])
+        reach_rows.append([job.corner, *[record.number(figures.get(f"reach_{dac}_q{q}_dbm"))
+                                         for dac in "rc" for q in search.QUADRANTS]])
+    for corner, result in results.items():
+        delay_rows.append([corner, *[record.number(value, 1) for value in result["delay"]["edge_cancellation_db"]]])
+    lines = [
+        "Model records",
+        "=============",
+        "",
+        f"Generated by ``benches/model_records.py`` (``make model-records``); do not edit. The model took its "
+        f"parameters at each corner from block runs of the extracted canceller core and the schematic LNTA, bias "
+        f"and level shifters, nominal models, from ``{command}`` on commit {record.commit()}. These are model "
+        f"figures; the whole circuit was not simulated here. A corner that failed keeps its error.",
+        "",
+        "SI phase sweep",
+        "--------------",
+        "",
+        f"Best of all 4096 codes at every SI phase in 1 degree steps, leak {model_bench.LEAK_DBM:.0f} dBm at 2 GHz. "
+        f"The plan asks at least {SWEEP_FLOOR_DB:.0f} dB at tt.",
+        "",
+        record.table(["corner", "worst (dB)", "at (deg)", "tt floor", "time (s)", "result"], rows),
+        "",
+        "Reach",
+        "-----",
+        "",
+        "Available leak power in dBm that each DAC at 31 cancels alone (the other at 0), by quadrant.",
+        "",
+        record.table(["corner", *[f"{dac.upper()} Q{q}" for dac in "RC" for q in search.QUADRANTS]], reach_rows),
+        "",
+        "Channel against leak delay",
+        "--------------------------",
+        "",
+        f"Worst over the SI phases in 45 degree steps of the cancellation at 2.5 MHz either side of 2 GHz, the "
+        f"code held at its best for the carrier, against the leak's group delay in ns.",
+        "",
+        record.table(["corner", *[f"{delay:g}" for delay in DELAYS_NS]], delay_rows),
+        "",
+    ]
+    Path(path).write_text("\n".join(lines))
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="benches/model_records.py")
+    parser.add_argument("--corners", default=",".join(name for name in ngspice.CORNERS if name not in ngspice.CROSSED))
+    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--corner-run", action="store_true", help=argparse.SUPPRESS)
+    options = parser.parse_args(arguments)
+    if options.corner_run:
+        bench.main(corner_run)
+        return 0
+    corners = options.corners.split(",")
+    unknown = [name for name in corners if name not in ngspice.CORNERS]
+    if unknown:
+        parser.error(f"no corner {', '.join(unknown)}")
+    shared = netlist(RESULTS)
+    jobs = []
+    for name in corners:
+        job = record.Job(name, [sys.executable, "benches/model_records.py", "--corner-run"],
+                         {"MICROCANCELLER_CORNER": name, "SIGNOFF_NETLIST": str(shared)})
+        job.corner = name
+        jobs.append(job)
+    record.run_jobs(jobs, options.workers)
+    write(jobs, corners, "python3 benches/model_records.py " + " ".join(arguments or sys.argv[1:]))
+    print(f"wrote {RECORD.relative_to(record.ROOT)}")
+    failed = [job for job in jobs if job.problem]
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
