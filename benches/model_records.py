@@ -7,6 +7,7 @@ import argparse
 import json
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -174,6 +175,8 @@ def main(arguments=None):
     record.run_jobs(jobs, options.workers)
     write(jobs, corners, "python3 benches/model_records.py " + " ".join(arguments or sys.argv[1:]))
     print(f"wrote {RECORD.relative_to(record.ROOT)}")
+    seconds = [float(found) for job in jobs for found in re.findall(r"^CPU (\d+) s$", job.output, re.M)]
+    print(f"CPU {sum(seconds):.0f} s")
     failed = [job for job in jobs if job.problem]
     return 1 if failed else 0
 

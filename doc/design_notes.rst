@@ -457,3 +457,18 @@ Held CW run against the compression staircase
    at +6 dBm delivered for 0.4 us gave the same canceller gain as the +6 dBm staircase step within 0.055 dB at every
    corner (largest at ss_hot, schematic, ``make held-cw``, recorded in ``doc/held_cw.rst``), so the steps stay at
    5 ns.
+
+Model
+-----
+
+The model takes the core as its nodal admittance at the nets where branches of different code pins meet, from
+thirteen states of the core alone (code 0 in Q1, and each pin set alone), and the LNTA as its two-port between
+rf_in and inj with its gain and noise parameters. At tt the model bench puts each DAC at 31 within 0.03 dB and
+0.15 degrees of the whole circuit (extracted core, ``signoff sim``).
+
+Core admittance by an sp run
+   The first core deck asked ngspice for the Y matrix of all 19 nets in one ``sp`` run. That run had written
+   nothing after 12 minutes. Cut down to one frequency, it took 0.45 s with 6 ports, 0.9 s with 8, 33 s with 10
+   and over 60 s with 12, so the time grows far faster than the port count. The deck now drives one net at a time
+   with an AC source, every other net held at 0 V, and reads the currents of all the sources: 13 states, 19 nets
+   and 52 frequencies take about 22 s.

@@ -51,7 +51,9 @@ measurement and ran single benches on a copy, added rows 12 to 19, and a reading
      - serious
      - Each model row is the worst of the four quadrants; the model solves the three-winding transformer with both
        halves loaded.
-     - model bench (not built yet, listed in ``signoff/pending``)
+     - ``model`` bench at tt: each DAC at 31 with the other at 0 in all four quadrants against the whole circuit
+       (``rdac_`` and ``cdac_gain_error_db``, ``_phase_error_deg``); planted fault ``model_one_secondary``, which
+       drives both halves from one voltage and must fail ``model_cdac_phase``
    * - 6
      - A 1.0 mA floor passes a bias stuck halfway, nothing shows that the start-up branch lets go, and the rails only
        ramp together.
@@ -63,7 +65,8 @@ measurement and ran single benches on a copy, added rows 12 to 19, and a reading
      - The C axis sits at 114.7 degrees in Q1 and 120.7 in Q2, leaving a 6 to 9 degree gap that no code reaches.
      - minor
      - Cdc resonance closes the gap.
-     - ``cancel`` bench, worst of eight phases; the 1 degree sweep waits for the model
+     - ``cancel`` bench, worst of eight phases; ``make model-records``: the model's 1 degree SI phase sweep over all
+       codes at every corner (``doc/model_records.rst``)
    * - 8
      - At +6 dBm the half swings 1.13 to 1.30 V. With vb at 1.2 V the junctions reach 0.1 V forward at ss_hot, and
        with vb at 1.5 V the on switch keeps 0.14 V of overdrive at ss_cold.

@@ -198,6 +198,112 @@ def compression_curve():
     return plot
 
 
+# model curves, from the model records at every corner
+
+MODEL_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+
+
+def model_result(corner):
+    path = ROOT / "build" / "records" / "model" / corner / "result.json"
+    if not path.is_file():
+        raise FigureError(f"no {path.relative_to(ROOT)}: the model records did not run at {corner}")
+    return json.loads(path.read_text())
+
+
+def cancellation_phase():
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in MODEL_CORNERS:
+        sweep = model_result(corner)["sweep"]
+        axes.plot(sweep["phases"], sweep["cancellation_db"], linewidth=1, label=corner)
+    axes.axhline(20, color="black", linestyle="--", linewidth=0.8, label="-18 dBm row")
+    axes.set_xlabel("SI phase (deg)")
+    axes.set_ylabel("cancellation of a -18 dBm leak (dB)")
+    axes.set_xlim(0, 360)
+    axes.set_xticks(range(0, 361, 45))
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8, ncol=5)
+    return figure
+
+
+def constellation():
+    result = model_result(CORNER)["constellation"]
+    gain = np.array([complex(*pair) for pair in result["gain"]])
+    quadrant = np.array([int(code.split()[0][1:]) for code in result["codes"]])
+    figure, axes = plt.subplots(figsize=(5, 5))
+    for number in search.QUADRANTS:
+        inside = quadrant == number
+        axes.plot(gain[inside].real, gain[inside].imag, ".", markersize=1.5, label=f"Q{number}")
+    angle = np.linspace(0, 2 * math.pi, 361)
+    for dbm, style in ((-18, ":"), (-15, "--")):
+        radius = measure.source_amplitude(dbm)
+        axes.plot(radius * np.cos(angle), radius * np.sin(angle), color="black", linestyle=style, linewidth=0.8,
+                  label=f"{dbm} dBm leak")
+    axes.set_aspect("equal")
+    axes.set_xlabel("cancelled antenna EMF, real (V)")
+    axes.set_ylabel("imaginary (V)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, markerscale=6, loc="upper right")
+    return figure
+
+
+def reach():
+    figure, axes = plt.subplots(figsize=SIZE)
+    place = np.arange(len(MODEL_CORNERS))
+    for offset, dac in ((-0.2, "r"), (0.2, "c")):
+        weakest = [min(model_result(corner)["reach_dbm"][f"{dac}_q{q}"] for q in search.QUADRANTS)
+                   for corner in MODEL_CORNERS]
+        strongest = [max(model_result(corner)["reach_dbm"][f"{dac}_q{q}"] for q in search.QUADRANTS)
+                     for corner in MODEL_CORNERS]
+        bars = axes.bar(place + offset, np.array(weakest) + 20, width=0.35, bottom=-20,
+                        label=f"{dac.upper()}-DAC, weakest quadrant")
+        axes.plot(place + offset, strongest, "_", markersize=18, color=bars.patches[0].get_facecolor(),
+                  label=f"{dac.upper()}-DAC, strongest quadrant")
+    axes.axhline(-17, color="black", linestyle="--", linewidth=0.8, label="plan, -17 dBm")
+    axes.axhline(-18, color="0.4", linestyle=":", linewidth=0.8, label="-18 dBm leak")
+    axes.set_xticks(place, MODEL_CORNERS)
+    axes.set_ylim(-20, -13)
+    axes.set_ylabel("reach at 31 (dBm of leak)")
+    axes.grid(alpha=0.3, axis="y")
+    axes.legend(fontsize=7, ncol=2, loc="upper left")
+    return figure
+
+
+def channel():
+    result = model_result(CORNER)["channel"]
+    offsets = np.array(result["offsets_hz"]) / 1e6
+    plot, (left, right) = plt.subplots(1, 2, figsize=SIZE, width_ratios=(3, 2))
+    for phase, values in result["cancellation_db"].items():
+        left.plot(offsets, values, linewidth=1, label=f"{phase} deg")
+    left.axhline(18, color="black", linestyle="--", linewidth=0.8)
+    left.set_xlabel(f"offset from 2 GHz (MHz), {result['delay_s'] * 1e9:g} ns leak delay")
+    left.set_ylabel("cancellation (dB)")
+    left.legend(fontsize=6, ncol=2)
+    for corner in MODEL_CORNERS:
+        delay = model_result(corner)["delay"]
+        right.plot(delay["delays_ns"], delay["edge_cancellation_db"], linewidth=1, label=corner)
+    right.axhline(18, color="black", linestyle="--", linewidth=0.8, label="row at tt")
+    right.set_xlabel("leak group delay (ns)")
+    right.set_ylabel("worst at +-2.5 MHz (dB)")
+    right.legend(fontsize=6)
+    for axes in (left, right):
+        axes.grid(alpha=0.3)
+    return plot
+
+
+def iip3():
+    result = model_result(CORNER)["iip3"]
+    figure, axes = plt.subplots(figsize=SIZE)
+    cancellation = np.array(result["cancellation_db"])
+    axes.plot(cancellation, result["gain_db"], marker="o", markersize=3, label="model")
+    axes.plot(cancellation, cancellation / 2, color="0.5", linestyle=":", label="linear canceller")
+    axes.plot([20], [8], marker="^", color="black", linestyle="none", label="stretch row")
+    axes.set_xlabel("TX cancellation at the LNTA input (dB)")
+    axes.set_ylabel("effective IIP3 gain, half duplex (dB)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    return figure
+
+
 # drawing
 
 def save(plot, name, note):
@@ -261,7 +367,7 @@ def main(arguments=None):
         state = run_all(options.workers)
     OUTPUT.mkdir(parents=True, exist_ok=True)
     for name, (draw, run, source) in FIGURES.items():
-        note = f"{source}, {CORNER}, nominal models, {run} run of doc/figures.py, commit {state['commit']}"
+        note = f"{source}, nominal models, {run} run of doc/figures.py, commit {state['commit']}"
         size = save(draw(), name, note)
         print(f"doc/figures/{name}: {size} bytes ({note})")
     for run, found in state["runs"].items():
@@ -276,13 +382,19 @@ RUNS = {
     "sparam": [sys.executable, "benches/sparam.py"],
     "compression": [sys.executable, "benches/compression.py"],
     "noise_band": [sys.executable, "doc/figures.py", "--noise-band"],
+    "model_records": [sys.executable, "benches/model_records.py"],
 }
 
 # figure: (drawing, run it reads, source)
 FIGURES = {
-    "s11_band.png": (s11_band, "sparam", "schematic"),
-    "nf_band.png": (nf_band, "noise_band", "schematic"),
-    "compression.png": (compression_curve, "compression", "schematic"),
+    "s11_band.png": (s11_band, "sparam", "schematic, tt"),
+    "nf_band.png": (nf_band, "noise_band", "schematic, tt"),
+    "compression.png": (compression_curve, "compression", "schematic, tt"),
+    "cancellation_phase.png": (cancellation_phase, "model_records", "model on the extracted core, every corner"),
+    "constellation.png": (constellation, "model_records", "model on the extracted core, tt"),
+    "reach.png": (reach, "model_records", "model on the extracted core, every corner"),
+    "channel.png": (channel, "model_records", "model on the extracted core, tt and delays at every corner"),
+    "iip3.png": (iip3, "model_records", "model on the extracted core, tt"),
 }
 
 

@@ -288,3 +288,49 @@ def agreement(model_gain, circuit_gain):
             raise ModelError(f"{label} gain {value!r}")
     ratio = complex(model_gain) / complex(circuit_gain)
     return 20 * math.log10(abs(ratio)), math.degrees(math.atan2(ratio.imag, ratio.real))
+
+
+# effective IIP3, half duplex
+
+@dataclass(frozen=True)
+class HalfDuplex:
+    """Tones of the half-duplex case: TX, a jammer half-way to the receive channel, and the IM3
+    product 2 f_jammer - f_tx that falls in the receive channel."""
+    tx: float
+    jammer: float
+
+    @property
+    def im3(self):
+        return 2 * self.jammer - self.tx
+
+
+def intermodulation_terms(fitted, code, tones, leak_dbm, lnta_k, canceller_k):
+    """IM3 at out per volt squared of jammer EMF, of the LNTA and of the canceller at code.
+
+    The LNTA's IM3 is lnta_k Vj^2 conj(Vtx) of the tones at inj, with the TX left uncancelled
+    (code 0). The canceller's is a current canceller_k Vtap Vj^2 into inj at the code, the tap
+    EMF being the one that delivers 0 dBm. Returns (lnta, canceller) magnitudes at out.
+    """
+    zero = search.ZERO
+    tx = fitted.solve([zero], tones.tx, [{"rf_in": 1 / SOURCE_OHMS}])[0, NODES.index("inj"), 0]
+    tx *= measure.source_amplitude(leak_dbm)
+    jammer = fitted.solve([zero, code], tones.jammer, [{"rf_in": 1 / SOURCE_OHMS}])[:, NODES.index("inj"), 0]
+    receive = fitted.output(fitted.solve([code], tones.im3, [{"inj": 1.0}]), tones.im3)[0, 0]
+    _, _, emf = fitted.responses([code], tones.tx)
+    lnta = abs(lnta_k) * abs(jammer[0]) ** 2 * abs(tx)
+    canceller = abs(canceller_k) * emf[0] * abs(jammer[1]) ** 2 * abs(receive)
+    return lnta, canceller
+
+
+def iip3_gain_db(cancellation_db, lnta, canceller):
+    """Gain of the half-duplex effective IIP3 when the TX at inj is cancelled by cancellation_db.
+
+    The LNTA's IM3 falls with the residual TX, the canceller's stays; the two are added in
+    magnitude, the worst phase. IIP3 = P_jammer + (P_TX - IM3) / 2 with the uncancelled TX, so
+    the gain is half the fall of the IM3 in dB: cancellation / 2 with a linear canceller.
+    """
+    values = np.asarray(cancellation_db, dtype=float)
+    if lnta <= 0 or canceller < 0 or not (math.isfinite(lnta) and math.isfinite(canceller)):
+        raise ModelError(f"IM3 terms {lnta!r}, {canceller!r}")
+    residual = lnta * 10 ** (-values / 20) + canceller
+    return 10 * np.log10(lnta / residual)

@@ -219,3 +219,28 @@ def test_model_refuses_a_frequency_it_has_no_point_at():
     fitted = model.Model(lossless(0.5), synthetic_core(), synthetic_lnta())
     with pytest.raises(model.ModelError):
         fitted.gain([search.ZERO], 2.1e9)
+
+
+# effective IIP3
+
+def test_iip3_gain_is_half_the_cancellation_with_a_linear_canceller():
+    assert model.iip3_gain_db(20.0, 1e-3, 0.0) == pytest.approx(10.0, abs=1e-9)
+    assert model.iip3_gain_db(0.0, 1e-3, 0.0) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_iip3_gain_is_held_back_by_the_canceller_distortion():
+    # at 20 dB the LNTA's IM3 falls to a tenth, and the canceller adds another tenth
+    assert model.iip3_gain_db(20.0, 1.0, 0.1) == pytest.approx(10 * math.log10(5), abs=1e-9)
+    gains = model.iip3_gain_db([0.0, 10.0, 30.0, 60.0], 1.0, 0.01)
+    assert np.all(np.diff(gains) > 0)
+    assert gains[-1] < 20.0
+
+
+@pytest.mark.parametrize("lnta, canceller", [(0.0, 0.1), (1.0, -0.1), (float("nan"), 0.1), (1.0, float("inf"))])
+def test_iip3_gain_refuses_bad_terms(lnta, canceller):
+    with pytest.raises(model.ModelError):
+        model.iip3_gain_db(20.0, lnta, canceller)
+
+
+def test_half_duplex_product_falls_in_the_receive_channel():
+    assert model.HalfDuplex(tx=2.0e9, jammer=2.05e9).im3 == pytest.approx(2.1e9)
