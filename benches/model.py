@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Python model from block runs at the corner, held against the whole circuit in ngspice."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -8,11 +9,16 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from microcanceller import bench, core_block, lnta_block, measure, model, search  # noqa: E402
+from microcanceller import bench, core_block, core_distortion, lnta_block, measure, model, search  # noqa: E402
 
 LEAK_DBM = -18.0
 CHANNEL_EDGE = 2.5e6
 LEAK_DELAY = 2.8e-9
+# the function bench's SI phase: its code carries the canceller's share of the IM3
+IIP3_PHASE = 135
+IIP3_CANCELLATION_DB = 20.0
+JAMMER_VOLTS = 0.05
+COMPRESSION_CODE = search.Code(2, 31, 31)
 
 
 def parameters(where):
@@ -81,6 +87,38 @@ def noise_rows(fitted):
     return {"nf_off_db": float(figures[0]), "nf_degradation_db": float(np.max(figures[1:]) - figures[0])}
 
 
+def compression_rows(where):
+    """Canceller gain against tap power from the cubic of the core's staircase, full code in Q2."""
+    found = core_distortion.compression(where / "compression", COMPRESSION_CODE)
+    _, cubic = core_distortion.fit_compression(found["tap_emf"], found["current"])
+    unit = found["tap_emf"][0] / math.sqrt(10 ** (found["tap_dbm"][0] / 10))
+    figures = {}
+    for dbm in (6, 12):
+        change = model.gain_change_db(cubic, unit * math.sqrt(10 ** (dbm / 10)))
+        figures[f"canceller_gain_{dbm}dbm_db"] = change
+    point = model.compression_point_dbm(cubic, unit)
+    print(f"canceller at {COMPRESSION_CODE}: c3 {cubic.real:.3g}{cubic.imag:+.3g}j /V^2, gain change "
+          f"{figures['canceller_gain_6dbm_db']:+.4f} dB at +6 dBm and {figures['canceller_gain_12dbm_db']:+.4f} dB "
+          f"at +12 dBm; the cubic alone takes 1 dB off at "
+          + (f"{point:.1f} dBm" if point is not None else "no power"))
+    return figures
+
+
+def intermodulation_rows(fitted, where, found):
+    """Effective IIP3 gained at 20 dB of cancellation, half duplex, at the code of the -18 dBm leak."""
+    code = found[IIP3_PHASE][0]
+    blocks = fitted.lnta["intermodulation"]
+    tones = model.HalfDuplex(tx=blocks["tx_frequency"], jammer=blocks["jammer_frequency"])
+    cross = core_distortion.cross_modulation(where / "distortion", code, JAMMER_VOLTS)
+    lnta, canceller = model.intermodulation_terms(fitted, code, tones, LEAK_DBM, blocks["k"], cross["k"][0])
+    gain = float(model.iip3_gain_db(IIP3_CANCELLATION_DB, lnta, canceller))
+    print(f"half duplex: TX {tones.tx / 1e9:g} GHz, jammer {tones.jammer / 1e9:g} GHz, IM3 {tones.im3 / 1e9:g} GHz; "
+          f"canceller at {code} (SI phase {IIP3_PHASE} deg); IM3 of the canceller over that of the uncancelled "
+          f"LNTA {20 * math.log10(canceller / lnta):.1f} dB; IIP3 gain {gain:.2f} dB at "
+          f"{IIP3_CANCELLATION_DB:.0f} dB of cancellation")
+    return {"iip3_gain_db": gain}, (lnta, canceller, code)
+
+
 def run():
     levels = bench.corner()
     print(f"corner {levels['corner']}, vdd {levels['vdd']} V, vddh {levels['vddh']} V, "
@@ -89,9 +127,13 @@ def run():
     fitted = parameters(where)
     circuit = circuit_gains(where / "circuit", list(model.full_code_codes().values()))
     figures = agreement_rows(fitted, circuit)
-    band, _ = band_rows(fitted)
+    band, found = band_rows(fitted)
     figures.update(band)
     figures.update(noise_rows(fitted))
+    figures.update(compression_rows(where))
+    # the IIP3 row is held at tt, and its transient is the longest run here
+    if levels["corner"] == "tt":
+        figures.update(intermodulation_rows(fitted, where, found)[0])
     print(f"CPU {bench.cpu_seconds():.0f} s")
     return figures
 

@@ -59,6 +59,14 @@ def corner_run():
                                                         (-model_bench.CHANNEL_EDGE, model_bench.CHANNEL_EDGE))))
                  for phase, (code, _) in carrier.items()) for delay in DELAYS_NS]
 
+    # effective IIP3 against cancellation, at tt, where its row is held
+    if levels["corner"] == "tt":
+        _, (lnta, canceller, code) = model_bench.intermodulation_rows(fitted, where, carrier)
+        iip3 = dict(cancellation_db=list(CANCELLATIONS_DB), code=str(code), lnta=lnta, canceller=canceller,
+                    gain_db=model.iip3_gain_db(CANCELLATIONS_DB, lnta, canceller).tolist())
+    else:
+        iip3 = None
+
     result = dict(
         corner=levels["corner"], core=core_source(),
         sweep=dict(phases=list(SWEEP_PHASES), cancellation_db=sweep,
@@ -70,6 +78,7 @@ def corner_run():
                      cancellation_db={str(phase): values.tolist() for phase, values in across.items()},
                      codes={str(phase): str(code) for phase, (code, _) in carrier.items()}),
         delay=dict(delays_ns=list(DELAYS_NS), edge_cancellation_db=edges),
+        iip3=iip3,
     )
     path = RESULTS / levels["corner"] / "result.json"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -78,7 +87,8 @@ def corner_run():
     print(f"CPU {bench.cpu_seconds():.0f} s")
     return {"sweep_worst_db": sweep[worst], "sweep_worst_phase_deg": SWEEP_PHASES[worst],
             **{f"reach_{name}_dbm": value for name, value in reach.items()},
-            "edge_cancellation_db": edges[DELAYS_NS.index(round(model_bench.LEAK_DELAY * 1e9, 2))]}
+            "edge_cancellation_db": edges[DELAYS_NS.index(round(model_bench.LEAK_DELAY * 1e9, 2))],
+            **({"iip3_gain_db": iip3["gain_db"][CANCELLATIONS_DB.index(20)]} if iip3 else {})}
 
 
 def core_source():
@@ -148,7 +158,23 @@ def write(jobs, corners, command, path=RECORD):
         "",
         record.table(["corner", *[f"{delay:g}" for delay in DELAYS_NS]], delay_rows),
         "",
+        "Effective IIP3 against cancellation",
+        "-----------------------------------",
+        "",
+        "Half duplex at tt: TX at 2.00 GHz, jammer at 2.05 GHz, IM3 at 2.10 GHz, leak -18 dBm, the tap at 0 dBm. "
+        "The LNTA's IM3 falls with the TX left at inj; the canceller's own IM3 (cross-modulation of the tap "
+        "by the jammer on inj, from a transient of the core alone at the code of the -18 dBm leak at 135 degrees) "
+        "stays, and the two add in magnitude. The gain is against the canceller at code 0.",
+        "",
     ]
+    tt = results.get("tt", {}).get("iip3")
+    if tt:
+        lines += [f"Canceller at {tt['code']}; its IM3 is {20 * math.log10(tt['canceller'] / tt['lnta']):.1f} dB "
+                  f"below that of the uncancelled LNTA.", "",
+                  record.table(["cancellation (dB)", *[f"{value:g}" for value in tt["cancellation_db"]]],
+                               [["IIP3 gain (dB)", *[record.number(value) for value in tt["gain_db"]]]]), ""]
+    else:
+        lines += ["Not run: the tt corner did not give its result.", ""]
     Path(path).write_text("\n".join(lines))
 
 

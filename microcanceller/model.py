@@ -334,3 +334,26 @@ def iip3_gain_db(cancellation_db, lnta, canceller):
         raise ModelError(f"IM3 terms {lnta!r}, {canceller!r}")
     residual = lnta * 10 ** (-values / 20) + canceller
     return 10 * np.log10(lnta / residual)
+
+
+# canceller compression
+
+def gain_change_db(cubic, amplitude):
+    """Canceller gain at a tap EMF amplitude over its small-signal gain, current = G1 A (1 + c3 A^2)."""
+    return 20 * math.log10(abs(1 + cubic * amplitude ** 2))
+
+
+def compression_point_dbm(cubic, unit):
+    """Tap power at which the cubic alone takes 1 dB off the gain, or None when it never does.
+
+    unit is the EMF amplitude of 0 dBm delivered. |1 + c3 x| = 10^(-1/20) is a quadratic in x = A^2.
+    """
+    target = 10 ** (-1 / 20)
+    size = abs(cubic) ** 2
+    if size == 0:
+        return None
+    roots = np.roots([size, 2 * cubic.real, 1 - target ** 2])
+    found = sorted(root.real for root in roots if abs(root.imag) < 1e-12 * abs(root) and root.real > 0)
+    if not found:
+        return None
+    return 10 * math.log10(found[0] / unit ** 2)

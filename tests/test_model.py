@@ -244,3 +244,19 @@ def test_iip3_gain_refuses_bad_terms(lnta, canceller):
 
 def test_half_duplex_product_falls_in_the_receive_channel():
     assert model.HalfDuplex(tx=2.0e9, jammer=2.05e9).im3 == pytest.approx(2.1e9)
+
+
+# compression
+
+def test_gain_change_of_a_known_cubic():
+    assert model.gain_change_db(-0.1, 1.0) == pytest.approx(20 * math.log10(0.9))
+    assert model.gain_change_db(0.1, 1.0) == pytest.approx(20 * math.log10(1.1))
+
+
+def test_compression_point_of_a_real_cubic():
+    # 1 - x c = 10^(-1/20) at x = (1 - 0.8913) / c, in dBm against a unit of 0.5 V at 0 dBm
+    cubic, unit = -0.01, 0.5
+    x = (1 - 10 ** (-1 / 20)) / 0.01
+    assert model.compression_point_dbm(cubic, unit) == pytest.approx(10 * math.log10(x / unit ** 2), abs=1e-9)
+    assert model.compression_point_dbm(0.01, unit) is None
+    assert model.compression_point_dbm(0.0, unit) is None
