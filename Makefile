@@ -6,7 +6,7 @@ SIGNOFF_CONFIG = signoff/microcanceller.toml
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS = lnta bias rdac cdac switches levelshift canceller
 
-.PHONY: all netlists check-netlists tables layout layout-picture extracted test signoff signoff-all pending ci cancel sweep-dac held-cw mismatch crossed datasheet-figures clean
+.PHONY: all netlists check-netlists tables layout layout-picture extracted test signoff signoff-all pending ci cancel sweep-dac held-cw mismatch crossed datasheet-figures model-records clean
 
 all: netlists
 
@@ -94,8 +94,9 @@ mismatch:
 crossed:
 	$(PYTHON) benches/crossed.py
 
-# S11, NF across the band and the compression curve at tt, 2 runs at once; writes doc/figures/*.png
-datasheet-figures:
+# S11, NF across the band and the compression curve at tt, and the model records at every corner,
+# 2 runs at once; writes doc/figures/*.png and doc/model_records.rst
+datasheet-figures: extracted
 	$(PYTHON) doc/figures.py
 
 # the model at every corner on the extracted core: 1 degree SI phase sweep, reach, channel against

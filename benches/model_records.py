@@ -109,6 +109,12 @@ def netlist(where):
     return path
 
 
+def cpu(job):
+    """CPU seconds that a worker printed, its simulators included."""
+    found = re.findall(r"^CPU (\d+) s$", job.output, re.M)
+    return found[-1] if found else "n/a"
+
+
 def write(jobs, corners, command, path=RECORD):
     rows, reach_rows, delay_rows = [], [], []
     results = {}
@@ -121,7 +127,7 @@ def write(jobs, corners, command, path=RECORD):
             "met" if figures.get("sweep_worst_db", -1) >= SWEEP_FLOOR_DB else "missed")
         rows.append([job.corner, record.number(figures.get("sweep_worst_db")),
                      record.number(figures.get("sweep_worst_phase_deg"), 0), floor or "-",
-                     f"{job.seconds:.0f}", job.problem or "ok"])
+                     cpu(job), job.problem or "ok"])
         reach_rows.append([job.corner, *[record.number(figures.get(f"reach_{dac}_q{q}_dbm"))
                                          for dac in "rc" for q in search.QUADRANTS]])
     for corner, result in results.items():
@@ -141,7 +147,7 @@ def write(jobs, corners, command, path=RECORD):
         f"Best of all 4096 codes at every SI phase in 1 degree steps, leak {model_bench.LEAK_DBM:.0f} dBm at 2 GHz. "
         f"The plan asks at least {SWEEP_FLOOR_DB:.0f} dB at tt.",
         "",
-        record.table(["corner", "worst (dB)", "at (deg)", "tt floor", "time (s)", "result"], rows),
+        record.table(["corner", "worst (dB)", "at (deg)", "tt floor", "CPU (s)", "result"], rows),
         "",
         "Reach",
         "-----",
@@ -169,7 +175,7 @@ def write(jobs, corners, command, path=RECORD):
     ]
     tt = results.get("tt", {}).get("iip3")
     if tt:
-        lines += [f"Canceller at {tt['code']}; its IM3 is {20 * math.log10(tt['canceller'] / tt['lnta']):.1f} dB "
+        lines += [f"Canceller at {tt['code']}; its IM3 is {20 * math.log10(tt['lnta'] / tt['canceller']):.1f} dB "
                   f"below that of the uncancelled LNTA.", "",
                   record.table(["cancellation (dB)", *[f"{value:g}" for value in tt["cancellation_db"]]],
                                [["IIP3 gain (dB)", *[record.number(value) for value in tt["gain_db"]]]]), ""]
@@ -199,10 +205,9 @@ def main(arguments=None):
         job.corner = name
         jobs.append(job)
     record.run_jobs(jobs, options.workers)
-    write(jobs, corners, "python3 benches/model_records.py " + " ".join(arguments or sys.argv[1:]))
+    write(jobs, corners, " ".join(["python3 benches/model_records.py", *(arguments or sys.argv[1:])]))
     print(f"wrote {RECORD.relative_to(record.ROOT)}")
-    seconds = [float(found) for job in jobs for found in re.findall(r"^CPU (\d+) s$", job.output, re.M)]
-    print(f"CPU {sum(seconds):.0f} s")
+    print(f"CPU {sum(float(cpu(job)) for job in jobs if cpu(job) != 'n/a'):.0f} s")
     failed = [job for job in jobs if job.problem]
     return 1 if failed else 0
 

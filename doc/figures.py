@@ -214,7 +214,8 @@ def cancellation_phase():
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in MODEL_CORNERS:
         sweep = model_result(corner)["sweep"]
-        axes.plot(sweep["phases"], sweep["cancellation_db"], linewidth=1, label=corner)
+        # the 1 degree curves are ragged; unsmoothed lines keep the file small
+        axes.plot(sweep["phases"], sweep["cancellation_db"], linewidth=0.8, antialiased=False, label=corner)
     axes.axhline(20, color="black", linestyle="--", linewidth=0.8, label="-18 dBm row")
     axes.set_xlabel("SI phase (deg)")
     axes.set_ylabel("cancellation of a -18 dBm leak (dB)")
@@ -232,7 +233,9 @@ def constellation():
     figure, axes = plt.subplots(figsize=(5, 5))
     for number in search.QUADRANTS:
         inside = quadrant == number
-        axes.plot(gain[inside].real, gain[inside].imag, ".", markersize=1.5, label=f"Q{number}")
+        # one pixel a code keeps the file small; the legend gets a marker of its own
+        dots, = axes.plot(gain[inside].real, gain[inside].imag, ",", antialiased=False)
+        axes.plot([], [], "o", markersize=4, color=dots.get_color(), label=f"Q{number}")
     angle = np.linspace(0, 2 * math.pi, 361)
     for dbm, style in ((-18, ":"), (-15, "--")):
         radius = measure.source_amplitude(dbm)
@@ -242,7 +245,7 @@ def constellation():
     axes.set_xlabel("cancelled antenna EMF, real (V)")
     axes.set_ylabel("imaginary (V)")
     axes.grid(alpha=0.3)
-    axes.legend(fontsize=7, markerscale=6, loc="upper right")
+    axes.legend(fontsize=7, loc="upper right")
     return figure
 
 
@@ -273,14 +276,14 @@ def channel():
     offsets = np.array(result["offsets_hz"]) / 1e6
     plot, (left, right) = plt.subplots(1, 2, figsize=SIZE, width_ratios=(3, 2))
     for phase, values in result["cancellation_db"].items():
-        left.plot(offsets, values, linewidth=1, label=f"{phase} deg")
+        left.plot(offsets, values, linewidth=1, antialiased=False, label=f"{phase} deg")
     left.axhline(18, color="black", linestyle="--", linewidth=0.8)
     left.set_xlabel(f"offset from 2 GHz (MHz), {result['delay_s'] * 1e9:g} ns leak delay")
     left.set_ylabel("cancellation (dB)")
     left.legend(fontsize=6, ncol=2)
     for corner in MODEL_CORNERS:
         delay = model_result(corner)["delay"]
-        right.plot(delay["delays_ns"], delay["edge_cancellation_db"], linewidth=1, label=corner)
+        right.plot(delay["delays_ns"], delay["edge_cancellation_db"], linewidth=1, antialiased=False, label=corner)
     right.axhline(18, color="black", linestyle="--", linewidth=0.8, label="row at tt")
     right.set_xlabel("leak group delay (ns)")
     right.set_ylabel("worst at +-2.5 MHz (dB)")
@@ -307,7 +310,7 @@ def iip3():
 # drawing
 
 def save(plot, name, note):
-    plot.text(0.99, 0.005, note, ha="right", va="bottom", fontsize=6, color="0.35")
+    plot.text(0.99, 0.005, note, ha="right", va="bottom", fontsize=5, color="0.35")
     plot.tight_layout(rect=(0, 0.03, 1, 1))
     path = OUTPUT / name
     plot.savefig(path, dpi=DPI, metadata={"Software": "doc/figures.py (make datasheet-figures)",
@@ -393,7 +396,7 @@ FIGURES = {
     "cancellation_phase.png": (cancellation_phase, "model_records", "model on the extracted core, every corner"),
     "constellation.png": (constellation, "model_records", "model on the extracted core, tt"),
     "reach.png": (reach, "model_records", "model on the extracted core, every corner"),
-    "channel.png": (channel, "model_records", "model on the extracted core, tt and delays at every corner"),
+    "channel.png": (channel, "model_records", "model on the extracted core, tt (left), every corner (right)"),
     "iip3.png": (iip3, "model_records", "model on the extracted core, tt"),
 }
 

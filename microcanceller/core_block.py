@@ -7,13 +7,12 @@ setting that pin alone makes. Thirteen states of the core (the netlist in force,
 extracted one under the sign-off), each with one AC run a net, give every stamp.
 """
 
-import re
 import zipfile
 from pathlib import Path
 
 import numpy as np
 
-from microcanceller import bench, measure, search
+from microcanceller import bench, core_distortion, measure, search
 
 # the core's own pins, then the nets inside it, in the order of the model's node list
 PINS_OUT = ("sec_p", "sec_n", "inj")
@@ -95,27 +94,7 @@ def net_names(paths=None, top="canceller_core"):
 
 def switches(paths=None):
     """{device: (pin, inverted)} of every switch whose gate an rhigh feeds from a gate line."""
-    cells = bench.subcircuits(bench._paths(paths))
-    ports = {port: ("0" if port == "vss" else port) for port in cells["canceller_core"][0]}
-    found = bench.instances(paths, top="canceller_core", instance="xcore", ports=ports)
-    pattern = re.compile(r"^g_(r[0-4]|c[0-4]|rpol|cpol)(b?)$")
-    feeds = {}
-    for name, model, nodes in found:
-        if model == "rhigh":
-            for here, there in ((nodes[0], nodes[1]), (nodes[1], nodes[0])):
-                match = pattern.match(there)
-                if match:
-                    feeds[here] = (match.group(1), match.group(2) == "b")
-    gates, seen = {}, set()
-    for name, model, nodes in found:
-        if model in bench.HV_DEVICES and nodes[1] in feeds:
-            key = (nodes[1], frozenset((nodes[0], nodes[2])))
-            if key not in seen:
-                seen.add(key)
-                gates[name] = feeds[nodes[1]]
-    if {pin for pin, _ in gates.values()} != set(search.PINS):
-        raise CoreError(f"switch gates reach {sorted({pin for pin, _ in gates.values()})}")
-    return gates
+    return core_distortion.core_gates(bench._paths(paths))
 
 
 # deck

@@ -260,3 +260,37 @@ def test_compression_point_of_a_real_cubic():
     assert model.compression_point_dbm(cubic, unit) == pytest.approx(10 * math.log10(x / unit ** 2), abs=1e-9)
     assert model.compression_point_dbm(0.01, unit) is None
     assert model.compression_point_dbm(0.0, unit) is None
+
+
+class StubBand:
+    def __init__(self, edges):
+        self.edges = edges
+
+    def best_codes(self, phases, leak_dbm):
+        return {phase: (search.ZERO, 30.0) for phase in phases}
+
+    def band_cancellation(self, code, phase, leak_dbm, delay, offsets):
+        return np.array(self.edges.get(phase, (30.0, 30.0)))
+
+
+@pytest.mark.parametrize("first, second", [(45, 270), (270, 45)])
+def test_band_row_takes_the_worst_phase_and_edge_in_either_order(first, second):
+    import model as model_bench
+    figures, _ = model_bench.band_rows(StubBand({first: (19.0, 25.0), second: (24.0, 21.0)}))
+    assert figures["band_cancellation_db"] == pytest.approx(19.0)
+
+
+class StubNoise:
+    def __init__(self, values):
+        self.values = values
+
+    def noise_figure(self, codes, frequency, celsius):
+        return np.array(self.values)
+
+
+@pytest.mark.parametrize("values", [[4.0, 4.9, 4.5, 4.6, 4.5], [4.0, 4.5, 4.6, 4.5, 4.9]])
+def test_noise_row_takes_the_worst_quadrant_in_either_order(values):
+    import model as model_bench
+    figures = model_bench.noise_rows(StubNoise(values))
+    assert figures["nf_off_db"] == pytest.approx(4.0)
+    assert figures["nf_degradation_db"] == pytest.approx(0.9)

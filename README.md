@@ -134,9 +134,37 @@ Other targets:
 | `make layout` | the core's GDS (`build/gds/canceller_core.gds`) and the schematic that LVS compares with it | about 10 s |
 | `make layout-picture` | the same, and `doc/canceller_core_layout.png` | |
 | `make extracted` | Magic's extraction of the core, and the copy with the fingers of each switch merged that both configurations simulate (`build/extracted/`) | about 10 s |
+| `make model-records` | the model at every corner on the extracted core, 2 corners at once; writes `doc/model_records.rst` | about 12 minutes, most of it the IIP3 transient at tt |
+| `make datasheet-figures` | the S11, NF and compression benches at tt and the model records; writes the curves in `doc/figures/` | about 20 minutes |
 
 `make mismatch MISMATCH_OPTIONS="--corners tt --seeds 2"` runs a short check. Each sample has its own run folder
 (`build/benches/cancel/tt_seed7`).
+
+## Model
+
+`microcanceller/model.py` is a network model of the whole circuit at small signal, in numpy. It solves the
+three-winding transformer of `tb/transformer.sp` (primary, both secondary halves and the centre-tap inductor, with
+both halves loaded) together with the canceller core and the LNTA by nodal analysis, one frequency at a time, for
+all 4096 codes at once. The core enters as its nodal admittance at the 19 nets where branches of different code pins
+meet (sec_p, sec_n, inj, the fabric nets fp and fn, both DAC inputs, sum, dump, and every rung and plate). Each
+rung and plate is an admittance in series with its steering switch, and since every switch follows one code pin,
+the core at any code is the core at code 0 in Q1 plus the stamp of each pin that the code sets. The LNTA enters as
+its two-port admittance between rf_in and inj, its gain to out and its noise parameters at inj.
+
+Every parameter comes from ngspice runs of the blocks at the corner in force, made by the model bench itself and
+read back from their parameter files: the core alone in 13 states, one AC run a net (`microcanceller/core_block.py`,
+the extracted core under the sign-off), the LNTA with its bias and mixer load in AC, .noise and two-tone runs
+(`microcanceller/lnta_block.py`), and the core alone in two transients for its compression and cross-modulation
+(`microcanceller/core_distortion.py`). The model gives the complex gain of every code, the noise figure at any code
+(the canceller side is passive, so its noise current at inj is 4kT Re Y), the cancellation across a channel for a
+leak with a group delay, the canceller-path gain against tap power, and the half-duplex effective IIP3 against
+cancellation.
+
+The `model` bench (`benches/model.py`) compares each DAC at 31 with the other at 0, in all four quadrants, with
+the whole circuit in ngspice, and prints the rows of the specification. The planted fault `model_one_secondary`
+drives both transformer halves from one voltage and fails `model_cdac_phase`. `make model-records` runs the model at
+every corner and writes `doc/model_records.rst`: the 1 degree SI phase sweep over all codes, each DAC's reach, the
+channel edges against the leak's delay and the effective IIP3 against cancellation.
 
 ## Layout
 
@@ -162,7 +190,7 @@ side:
 
 | configuration | kind | what it holds |
 |---|---|---|
-| `signoff/microcanceller.toml` | models | every row of the specification on the whole circuit, with the canceller core extracted from its layout and the LNTA, bias and level shifters as schematics; the project's own rows; the two start-up faults |
+| `signoff/microcanceller.toml` | models | every row of the specification on the whole circuit, with the canceller core extracted from its layout and the LNTA, bias and level shifters as schematics; the project's own rows; the model bench; the two start-up faults and the model fault |
 | `signoff/canceller_core.toml` | analog | DRC and LVS of the drawn core, its extraction, the `core` bench (canceller-path P1dB of the extracted core alone) and the layout fault |
 
 `signoff run` simulates every bench at the corners and mismatch seeds of the locked limits and holds each figure
@@ -179,8 +207,8 @@ schematic, and the extracted figure beside it as `nf_degradation_extracted_db`.
 | `design/` | gm/ID tables (`gmid.py`) and one sizing script a block |
 | `tb/` | the environment: transformer and mixer models |
 | `benches/` | one command bench a figure group, each with its plain ngspice deck |
-| `microcanceller/` | ngspice runner, code search, measurements, bench plumbing |
+| `microcanceller/` | ngspice runner, code search, measurements, bench plumbing, the model and its block runs |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, planted faults (`tests/faults/`) and test inputs (`tests/cases/`) |
 | `layout/` | the layout script of the canceller core |
-| `doc/` | design review, design notes, DAC sweep, held CW, mismatch and crossed-corner records, layout picture |
+| `doc/` | datasheet and its curves (`doc/figures.py`), design review, design notes, DAC sweep, held CW, mismatch, crossed-corner and model records, layout picture |
