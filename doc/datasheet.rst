@@ -356,9 +356,17 @@ The full-scale row is unmet. The noise row and the full scale pull the DAC size 
 tap, and the four attempts are recorded in the design notes (noise figure degradation against full scale). The
 DAC size sweep (``doc/sweep_dac.rst``) shows that no size between 0.8 and 1.1 of the chosen one meets both.
 
-The model rows are held at tt on the Python model, which is not built yet, so each of them stands pending:
+Model
+-----
 
-.. list-table:: Model figures
+The Python model (``microcanceller/model.py``) solves the transformer, the canceller core and the LNTA as one
+network at small signal. It takes every parameter from block runs that the ``model`` bench makes at the corner in
+force: the extracted core alone in 13 states (its admittance at the 19 nets where the branches of different code
+pins meet), the LNTA with its bias and mixer load (its two-port between rf_in and inj, gain, noise parameters and
+IM3), and two transients of the core alone for its compression and cross-modulation. The bench then holds each DAC
+at 31 (the other at 0) in every quadrant against the whole circuit in ngspice. The model rows are held at tt.
+
+.. list-table:: Model figures at tt
    :header-rows: 1
    :widths: 56 14 18 12
 
@@ -368,53 +376,63 @@ The model rows are held at tt on the Python model, which is not built yet, so ea
      - From
    * - R-DAC gain at 31 (C-DAC at 0), model against the whole circuit, worst quadrant (dB)
      - at most 0.5
-     - model bench, pending
+     - 0.023
      - model
    * - R-DAC phase at 31, model against the whole circuit, worst quadrant (deg)
      - at most 3
-     - model bench, pending
+     - 0.15
      - model
    * - C-DAC gain at 31 (R-DAC at 0), model against the whole circuit, worst quadrant (dB)
      - at most 0.5
-     - model bench, pending
+     - 0.008
      - model
    * - C-DAC phase at 31, model against the whole circuit, worst quadrant (deg)
      - at most 3
-     - model bench, pending
+     - 0.08
      - model
-   * - Cancellation 2.5 MHz either side of the carrier, 2.8 ns leak group delay (dB)
+   * - Cancellation 2.5 MHz either side of the carrier, 2.8 ns leak group delay, worst of 8 SI phases (dB)
      - at least 18
-     - model bench, pending
+     - 25.8
      - model
    * - Effective IIP3 gained at 20 dB cancellation, jammer at the half-duplex frequency (dB, stretch row)
      - at least 8
-     - model bench, pending
+     - 9.98
      - model
-   * - Cancellation over all codes with the SI phase in 1 degree steps (dB, project row)
-     - at least 28
-     - model bench, pending
+   * - Cancellation of a -18 dBm leak over all codes, SI phase in 1 degree steps, worst phase (dB)
+     - at least 28 (plan)
+     - 30.7
      - model
+
+The first six come from the ``model`` bench on the extracted core (MODEL_RUN). The last comes from ``make
+model-records`` (``doc/model_records.rst``), which also gives 29.9, 23.1 and 20.9 dB at ss_cold, ss_hot and
+ff_cold. At the slow and fast corners the reach of one DAC sets the worst phase, as in the cancel bench. The model
+also gives the noise figure within 0.01 dB of the noise bench at code 0 (3.91 dB against 3.91 dB at tt), and an NF
+degradation of 0.87 dB at tt on the extracted core.
+
+The planted fault ``model_one_secondary`` drives both transformer halves from one voltage (the secondary taken as
+one winding, the centre tap dropped). It puts the C-DAC 22.6 degrees and the R-DAC 15.6 degrees off the whole
+circuit at tt and fails ``model_cdac_phase`` (``signoff sim`` on a patched copy).
 
 Curves
 ------
 
-The three curves below are written by ``doc/figures.py`` (``make datasheet-figures``) from its own runs at tt, on
-the schematic netlists with nominal models, on commit c4bd3fe. Standalone benches simulate the schematic core, so
-their figures sit a little off the extracted ones in the tables (S11 at tt is -9.03 dB here against -8.80 dB
-extracted). The three runs took 357 CPU seconds of simulation, and 5.3 minutes with two at once. The model's curves
-(cancellation against SI phase, the code constellation, band cancellation and effective IIP3) are not drawn yet.
+Every curve below is written by ``doc/figures.py`` (``make datasheet-figures``) from its own runs on commit
+de39c9b, with nominal models. The bench curves are at tt on the schematic netlists, because standalone benches
+simulate the schematic core, so their figures sit a little off the extracted ones in the tables (S11 at tt is
+-9.03 dB here against -8.80 dB extracted). The model curves come from the model records (``make model-records``)
+with the extracted core at every corner.
 
 .. figure:: figures/s11_band.png
 
    S11 at the antenna port from 1.8 to 2.2 GHz, at code 0 and at full code in each quadrant. Schematic, tt, from
-   the sparam bench (``benches/sparam.py``) as run by ``make datasheet-figures`` on commit c4bd3fe. Q3 and Q4 lie on
+   the sparam bench (``benches/sparam.py``) as run by ``make datasheet-figures`` on commit de39c9b. Q3 and Q4 lie on
    Q1 and Q2. The worst point is -9.03 dB at 2.2 GHz in Q2 and Q4, and code 0 stays under -14.8 dB.
 
 .. figure:: figures/nf_band.png
 
    Noise figure at code 0 and at full code in each quadrant (upper), and the NF degradation at full code over code 0
    (lower), from 1.8 to 2.2 GHz. Schematic, tt, from the noise bench's deck swept over 21 frequencies
-   (``noise_band`` run of ``make datasheet-figures``, commit c4bd3fe). The degradation in the worst quadrants (Q2
+   (``noise_band`` run of ``make datasheet-figures``, commit de39c9b). The degradation in the worst quadrants (Q2
    and Q4) is 0.78, 0.89 and 1.01 dB at 1.8, 2.0 and 2.2 GHz. The specification holds it at 2 GHz only, and it
    passes 1.0 dB near 2.2 GHz.
 
@@ -423,8 +441,41 @@ extracted). The three runs took 357 CPU seconds of simulation, and 5.3 minutes w
    Canceller gain (large signal over small signal, upper) and residual as a share of the leak (lower) against the
    tap power delivered into the primary, at full code in Q2, with the leak set to null the canceller at small signal
    and rising with the tap. Schematic, tt, from the compression bench (``benches/compression.py``, 1 dB steps of
-   5 ns) as run by ``make datasheet-figures`` on commit c4bd3fe. The gain falls by 0.021 dB at +6 dBm and by
+   5 ns) as run by ``make datasheet-figures`` on commit de39c9b. The gain falls by 0.021 dB at +6 dBm and by
    0.036 dB at +12 dBm, and the residual rises from 0.32 % of the leak at 0 dBm to 0.44 % and 0.92 %.
+
+.. figure:: figures/cancellation_phase.png
+
+   Cancellation of a -18 dBm leak at 2 GHz with the best of all 4096 codes, against the SI phase in 1 degree steps,
+   at each corner. Model on the extracted core (``model_records`` run). The worst phase gives 30.7 dB at tt, 29.9 dB
+   at ss_cold, 23.1 dB at ss_hot (the R-DAC's reach) and 20.9 dB at ff_cold (the C-DAC's reach).
+
+.. figure:: figures/constellation.png
+
+   The antenna EMF that each code cancels exactly at 2 GHz with 0 dBm into the primary, one dot a code, by quadrant,
+   at tt, with the EMF of a -18 and a -15 dBm leak as circles. Model on the extracted core. The four quadrants
+   overlap and leave no gap at the -18 dBm circle. They do not reach the -15 dBm circle at every phase, which is the
+   full-scale row that stays unmet.
+
+.. figure:: figures/reach.png
+
+   Each DAC's reach at 31 (the other at 0) in its weakest quadrant (bars) and its strongest (ticks), at each corner,
+   against the plan's -17 dBm and the -18 dBm leak of the cancellation row. Model on the extracted core. The R-DAC
+   falls to -17.1 dBm at ss_hot and the C-DAC to -17.5 dBm at ff_cold.
+
+.. figure:: figures/channel.png
+
+   Left: cancellation across the 5 MHz channel with a 2.8 ns leak group delay, the code held at its best for the
+   carrier, for each SI phase in 45 degree steps at tt. Right: the worst of the 45 degree phases at either channel
+   edge against the group delay, at each corner. Model on the extracted core. At tt the edges keep 25.8 dB at
+   2.8 ns, and the worst corner (ff_cold, 20.4 dB) is set by the carrier's residual rather than by the delay.
+
+.. figure:: figures/iip3.png
+
+   Effective IIP3 gained in the half-duplex case (TX 2.00 GHz, jammer 2.05 GHz, IM3 at 2.10 GHz) against the
+   cancellation of the TX at the LNTA input, at tt, with the code of the -18 dBm leak at 135 degrees. Model on the
+   extracted core. The canceller's own IM3 is 69 dB below the LNTA's uncancelled one, so the gain follows half the
+   cancellation, 9.98 dB at 20 dB.
 
 Gates and bodies without a triple well
 --------------------------------------
@@ -483,9 +534,15 @@ or at most 0.05 V forward. The figures of the compression bench and the held CW 
 - At +6 dBm the residual is 0.44 % of the leak, against 0.32 % at 0 dBm, so the leak is still cancelled by 47 dB
   (compression curve above, schematic, tt).
 
-No IIP3 of the canceller has been simulated on transistors. The original reports a simulated canceller IIP3 of
-49 dBm (section 4.4.4.3). The model's effective IIP3 against cancellation will be given here once the model bench
-runs (model bench, pending).
+The model adds the canceller's share alone, from transients of the extracted core between the transformer and a
+source that holds inj (``model`` bench, tt). The core's gain at full code in Q2 falls by 0.005 dB at +6 dBm and by
+0.018 dB at +12 dBm, and its cubic alone never takes 1 dB off the gain. These are smaller than the whole circuit's
+0.021 and 0.036 dB, which also carry the LNTA input's swing. For the half-duplex case the jammer on inj modulates
+the switches, through the body effect and the junctions that the triple well would have floated. That
+cross-modulation comes out 69 dB below the LNTA's own IM3 at a -18 dBm leak, so the effective IIP3 gains 9.98 dB at
+20 dB of cancellation against the 10 dB of a linear canceller. The model adds the two IM3 terms in magnitude, the
+worst phase, and leaves out the canceller's IM3 at code 0. The original reports a simulated canceller IIP3 of
+49 dBm (section 4.4.4.3). No canceller IIP3 has been read from a whole-circuit two-tone transient here.
 
 Other changes from the original
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
