@@ -28,6 +28,8 @@ SWEEP_PHASES = tuple(range(360))
 SWEEP_FLOOR_DB = 28.0
 DELAYS_NS = tuple(sorted({*np.round(np.arange(0.0, 6.01, 0.5), 2).tolist(), 2.8}))
 CANCELLATIONS_DB = tuple(range(0, 31, 2))
+# codes drawn once with a fixed seed, at which the whole circuit checks the model
+CHECK_CODES, CHECK_SEED = 48, 7
 
 
 # one corner, in its own worker
@@ -47,6 +49,13 @@ def corner_run():
     gains = fitted.gain(codes)
     reach = {f"{dac}_q{quadrant}": 20 * math.log10(abs(gain)) - 10 * math.log10(8 * 50e-3)
              for (dac, quadrant), gain in zip(model.full_code_codes(), fitted.gain(list(model.full_code_codes().values())))}
+
+    # the model against the whole circuit at drawn codes
+    drawn = [codes[index] for index in np.random.default_rng(CHECK_SEED).choice(len(codes), CHECK_CODES, replace=False)]
+    circuit = model_bench.circuit_gains(where / "circuit", drawn)
+    errors = [model.agreement(predicted, circuit[code]) for code, predicted in zip(drawn, fitted.gain(drawn))]
+    gain_worst = max(range(len(drawn)), key=lambda index: abs(errors[index][0]))
+    phase_worst = max(range(len(drawn)), key=lambda index: abs(errors[index][1]))
 
     # channel: across it at the plan's delay, and its edges against delay
     phases = search.PHASES
@@ -72,6 +81,8 @@ def corner_run():
         sweep=dict(phases=list(SWEEP_PHASES), cancellation_db=sweep,
                    codes=[str(found[phase][0]) for phase in SWEEP_PHASES]),
         reach_dbm=reach,
+        check=dict(codes=[str(code) for code in drawn], gain_db=[error[0] for error in errors],
+                   phase_deg=[error[1] for error in errors]),
         constellation=dict(codes=[str(code) for code in codes],
                            gain=[[value.real, value.imag] for value in gains]),
         channel=dict(offsets_hz=offsets.tolist(), delay_s=model_bench.LEAK_DELAY,
@@ -85,7 +96,10 @@ def corner_run():
     path.write_text(json.dumps(result))
     print(f"1 degree sweep: worst {sweep[worst]:.2f} dB at {SWEEP_PHASES[worst]} deg ({found[SWEEP_PHASES[worst]][0]})")
     print(f"CPU {bench.cpu_seconds():.0f} s")
+    print(f"model against the whole circuit at {len(drawn)} drawn codes: worst {errors[gain_worst][0]:+.3f} dB at "
+          f"{drawn[gain_worst]}, {errors[phase_worst][1]:+.2f} deg at {drawn[phase_worst]}")
     return {"sweep_worst_db": sweep[worst], "sweep_worst_phase_deg": SWEEP_PHASES[worst],
+            "check_gain_db": abs(errors[gain_worst][0]), "check_phase_deg": abs(errors[phase_worst][1]),
             **{f"reach_{name}_dbm": value for name, value in reach.items()},
             "edge_cancellation_db": edges[DELAYS_NS.index(round(model_bench.LEAK_DELAY * 1e9, 2))],
             **({"iip3_gain_db": iip3["gain_db"][CANCELLATIONS_DB.index(20)]} if iip3 else {})}
@@ -116,7 +130,7 @@ def cpu(job):
 
 
 def write(jobs, corners, command, path=RECORD):
-    rows, reach_rows, delay_rows = [], [], []
+    rows, reach_rows, delay_rows, check_rows = [], [], [], []
     results = {}
     for job in jobs:
         file = RESULTS / job.corner / "result.json"
@@ -130,6 +144,8 @@ def write(jobs, corners, command, path=RECORD):
                      cpu(job), job.problem or "ok"])
         reach_rows.append([job.corner, *[record.number(figures.get(f"reach_{dac}_q{q}_dbm"))
                                          for dac in "rc" for q in search.QUADRANTS]])
+        check_rows.append([job.corner, record.number(figures.get("check_gain_db"), 3),
+                           record.number(figures.get("check_phase_deg")), job.problem or "ok"])
     for corner, result in results.items():
         delay_rows.append([corner, *[record.number(value, 1) for value in result["delay"]["edge_cancellation_db"]]])
     lines = [
@@ -148,6 +164,15 @@ def write(jobs, corners, command, path=RECORD):
         f"The plan asks at least {SWEEP_FLOOR_DB:.0f} dB at tt.",
         "",
         record.table(["corner", "worst (dB)", "at (deg)", "tt floor", "CPU (s)", "result"], rows),
+        "",
+        "Model against the whole circuit",
+        "-------------------------------",
+        "",
+        f"{CHECK_CODES} codes drawn once from all 4096 with a fixed seed ({CHECK_SEED}), each simulated as the whole "
+        f"circuit in ngspice at 2 GHz. The figure is the cancelled antenna EMF at 0 dBm into the primary, and the "
+        f"table gives the largest magnitude and phase error of the model over those codes.",
+        "",
+        record.table(["corner", "gain (dB)", "phase (deg)", "result"], check_rows),
         "",
         "Reach",
         "-----",
