@@ -405,7 +405,9 @@ at 31 (the other at 0) in every quadrant against the whole circuit in ngspice. T
 
 The first six come from the ``model`` bench on the extracted core (MODEL_RUN). The last comes from ``make
 model-records`` (``doc/model_records.rst``), which also gives 29.9, 23.1 and 20.9 dB at ss_cold, ss_hot and
-ff_cold. At the slow and fast corners the reach of one DAC sets the worst phase, as in the cancel bench. The model
+ff_cold. At the slow and fast corners the reach of one DAC sets the worst phase, as in the cancel bench. At 48 codes drawn
+with a fixed seed from all 4096, the whole circuit and the model agree within 0.024 dB and 0.21 degrees at every
+corner (same record). The model
 also gives the noise figure within 0.01 dB of the noise bench at code 0 (3.91 dB against 3.91 dB at tt), and an NF
 degradation of 0.87 dB at tt on the extracted core.
 

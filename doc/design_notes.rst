@@ -472,3 +472,20 @@ Core admittance by an sp run
    and over 60 s with 12, so the time grows far faster than the port count. The deck now drives one net at a time
    with an AC source, every other net held at 0 V, and reads the currents of all the sources: 13 states, 19 nets
    and 52 frequencies take about 22 s.
+
+Breakpoints in the cross-modulation transient
+   The core's cross-modulation run first took its time steps from ``bench.ticks``, whose corners are breakpoints.
+   The steps came out between 0.04 and 2.6 ps, and the uneven sampling made a spurious product at 2.10 GHz about
+   six times the real one. It grew with the square of the jammer like the real one, so the 3 dB check between two
+   jammer levels did not catch it. The run now takes fixed 5 ps steps (``tran 5p ... 5p``), checks that every
+   measured window has them, and subtracts a run with the tap alone, which leaves the product over a floor about
+   30 dB lower. At 2.5 ps the coefficient moves by 0.01 dB.
+
+Settling before the cross-modulation window
+   The rhigh feeds settle with a time constant of about 40 ns. The cross-modulation coefficient rose by 3.2 % from
+   20 to 60 ns of settling, 1.7 % to 120 ns and 0.35 % to 160 ns, so the window starts after 160 ns. That is most of
+   the model bench's time at tt (about 490 s of its CPU on the extracted core).
+
+Tolerance of the LNTA's two-tone run
+   At reltol 1e-4 the LNTA's third-order coefficient moved by up to 1 dB from one 20 ns window to the next. Its deck
+   runs at reltol 1e-5, and two jammer levels 3 dB apart then agree within 0.1 dB.
