@@ -477,14 +477,17 @@ Breakpoints in the cross-modulation transient
    The core's cross-modulation run first took its time steps from ``bench.ticks``, whose corners are breakpoints.
    The steps came out between 0.04 and 2.6 ps, and the uneven sampling made a spurious product at 2.10 GHz about
    six times the real one. It grew with the square of the jammer like the real one, so the 3 dB check between two
-   jammer levels did not catch it. The run now takes fixed 5 ps steps (``tran 5p ... 5p``), checks that every
+   jammer levels did not catch it. The run now takes fixed steps (``tran 10p ... 10p``), checks that every
    measured window has them, and subtracts a run with the tap alone, which leaves the product over a floor about
-   30 dB lower. At 2.5 ps the coefficient moves by 0.01 dB.
+   30 dB lower. At 2.5 ps instead of 5 ps the coefficient moved by 0.01 dB, and at 10 ps by 0.3 %.
 
 Settling before the cross-modulation window
    The rhigh feeds settle with a time constant of about 40 ns. The cross-modulation coefficient rose by 3.2 % from
-   20 to 60 ns of settling, 1.7 % to 120 ns and 0.35 % to 160 ns, so the window starts after 160 ns. That is most of
-   the model bench's time at tt (about 490 s of its CPU on the extracted core).
+   20 to 60 ns of settling, 1.7 % to 120 ns and 0.35 % to 160 ns. With the window after 160 ns at 5 ps steps the
+   run took about 490 s of CPU on the extracted core, most of the model bench at tt, and the model fault reruns that
+   bench, so CI took 35 minutes (2126 s on commit 102a702). After 80 ns at 10 ps steps the coefficient is 0.7 % under
+   the long run (schematic core, tt: 1.412 against 1.422 uA/V^3) and the run takes 49 s instead of about 170 s. The
+   canceller's IM3 sits 69 dB under the LNTA's, so the IIP3 gain does not move at the printed resolution.
 
 Tolerance of the LNTA's two-tone run
    At reltol 1e-4 the LNTA's third-order coefficient moved by up to 1 dB from one 20 ns window to the next. Its deck

@@ -23,10 +23,12 @@ INJ_VOLTS = 0.6
 RF_START = 1e-9
 FULL_CODE = Code(2, 31, 31)
 
-# Every transient runs at a fixed 5 ps step rather than on a tick source. The tick corners are
+# Every transient runs at a fixed step rather than on a tick source. The tick corners are
 # breakpoints, after each of which ngspice cuts the step, and steps that vary with the beat of the
-# tones made a spurious IM3 six times the real one that still grew with the jammer squared.
+# tones made a spurious IM3 six times the real one that still grew with the jammer squared. At
+# 10 ps the staircase's top steps have their steps cut by the truncation error, so it keeps 5 ps.
 STEP = 5e-12
+CROSS_STEP = 10e-12
 
 # tap staircase, stepped as in the core bench
 TAP_DBM = tuple(bench.TAP_DBM)
@@ -35,8 +37,9 @@ STAIRCASE_STOP = RF_START + len(TAP_DBM) * bench.TAP_STEP
 # cross-modulation: one window of whole periods of every tone (50 MHz spacing). The products
 # settle with the rhigh feeds of the gates and the fabric (about 40 ns): at full code in Q2, k
 # rose by 3.2 % from 20 to 60 ns of settling, 1.7 % to 120 ns, 0.35 % to 160 ns and 0.1 % to 240 ns.
+# 80 ns at 10 ps steps leaves k 0.7 % under 160 ns at 5 ps, in a third of the time.
 WINDOW = 20e-9
-SETTLE = 160e-9
+SETTLE = 80e-9
 WINDOW_START = RF_START + bench.TAP_RAMP + SETTLE
 CROSS_STOP = WINDOW_START + WINDOW
 JAMMER_STEP_DB = 3.0
@@ -138,19 +141,19 @@ def read_run(where, index, stop):
     return table
 
 
-def transient(index, stop, start):
+def transient(index, stop, start, step=STEP):
     # run on a little past the window, whose last step would be cut short at the stop time
-    return (f"tran {STEP:g} {stop + 0.1e-9:.12g} {start:.12g} {STEP:g}\n"
+    return (f"tran {step:g} {stop + 0.1e-9:.12g} {start:.12g} {step:g}\n"
             f"wrdata tones_{index}.txt i(vinj) v(emf) v(pri) v(inj)")
 
 
-def check_steps(time, start, stop):
+def check_steps(time, start, stop, step=STEP):
     """The fixed step all through the measured window."""
     inside = time[(time >= start) & (time <= stop)]
     steps = np.diff(inside)
-    if steps.size < (stop - start) / STEP - 2 or np.any(np.abs(steps - STEP) > 1e-3 * STEP):
+    if steps.size < (stop - start) / step - 2 or np.any(np.abs(steps - step) > 1e-3 * step):
         raise bench.BenchError(f"transient steps of {steps.min() * 1e12:.3g} to {steps.max() * 1e12:.3g} ps "
-                               f"while measuring, want {STEP * 1e12:g} ps throughout")
+                               f"while measuring, want {step * 1e12:g} ps throughout")
 
 
 # measurements
@@ -268,19 +271,19 @@ def cross_modulation(where, code, jammer_volts):
     levels = [jammer_volts, jammer_volts * 10 ** (-JAMMER_STEP_DB / 20)]
     # The first run has the tap alone. Its waveform, on the same time points, is taken from each
     # run with the jammer: that leaves the mixing products over a floor 30 dB lower.
-    runs = "\n".join(f"alter vjlevel dc = {level:.9g}\n{transient(index, CROSS_STOP, WINDOW_START - 1e-9)}"
+    runs = "\n".join(f"alter vjlevel dc = {level:.9g}\n{transient(index, CROSS_STOP, WINDOW_START - 1e-9, CROSS_STEP)}"
                      for index, level in enumerate([0.0] + levels))
     block_run(where, code, bench.tap_envelope([(0.0, CROSS_STOP)], RF_START, CROSS_STOP), runs,
               "cross_modulation")
 
     frequencies = [TAP_FREQUENCY, JAMMER_FREQUENCY, IM3_FREQUENCY]
     alone = read_run(where, 0, CROSS_STOP)
-    check_steps(alone["scale"], WINDOW_START, CROSS_STOP)
+    check_steps(alone["scale"], WINDOW_START, CROSS_STOP, CROSS_STEP)
     found = {key: [] for key in ("tx_current", "im3_current", "tap_emf", "jammer_volts", "k", "tap_dbm")}
     for index, level in enumerate(levels, 1):
         table = read_run(where, index, CROSS_STOP)
         time = table["scale"]
-        check_steps(time, WINDOW_START, CROSS_STOP)
+        check_steps(time, WINDOW_START, CROSS_STOP, CROSS_STEP)
         emf, primary, jammer = (tones(time, table[name], frequencies, WINDOW_START)[column]
                                 for name, column in (("v(emf)", 0), ("v(pri)", 0), ("v(inj)", 1)))
         if abs(abs(jammer) - level) > 1e-3 * level:

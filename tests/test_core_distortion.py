@@ -242,13 +242,15 @@ def test_check_gates_fails_a_missing_or_garbled_file(tmp_path):
         core_distortion.check_gates(tmp_path, Code(1, 16, 0), GATES, names, 3.3)
 
 
-def test_check_steps_passes_a_fixed_step_and_fails_a_cut_one():
-    step = core_distortion.STEP
-    time = 1e-9 + np.arange(2001) * step
-    core_distortion.check_steps(time, 2e-9, 10e-9)
-    time[1000] -= step / 2
+@pytest.mark.parametrize("step", [core_distortion.STEP, core_distortion.CROSS_STEP])
+def test_check_steps_passes_a_fixed_step_and_fails_a_cut_one(step):
+    time = 1e-9 + np.arange(int(round(10e-9 / step)) + 1) * step
+    core_distortion.check_steps(time, 2e-9, 10e-9, step)
+    time[int(round(5e-9 / step))] -= step / 2
     with pytest.raises(bench.BenchError):
-        core_distortion.check_steps(time, 2e-9, 10e-9)
+        core_distortion.check_steps(time, 2e-9, 10e-9, step)
+    with pytest.raises(bench.BenchError):
+        core_distortion.check_steps(1e-9 + np.arange(2001) * step / 2, 2e-9, 10e-9, step)
 
 
 def test_read_run_fails_a_short_or_garbled_record(tmp_path):
