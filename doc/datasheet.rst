@@ -165,7 +165,7 @@ Results
 -------
 
 Every figure in the next two tables comes from the CI run that the README names: one run of ``.ci/run``
-(``make ci``, 732 s on 8 cores) in a clean clone of commit 125ced1, whose netlists are the ones described here.
+(``make ci``, CI_TIME s on 8 cores) in a clean clone of commit CI_COMMIT, whose netlists are the ones described here.
 "Extracted core" means that the canceller core is simulated from its layout, extracted by Magic with the fingers of
 each switch merged, while the LNTA, the bias and the level shifters are schematics with estimated wire loads.
 
@@ -403,7 +403,7 @@ at 31 (the other at 0) in every quadrant against the whole circuit in ngspice. T
      - 30.7
      - model
 
-The first six come from the ``model`` bench on the extracted core (MODEL_RUN). The last comes from ``make
+The first six come from the ``model`` bench on the extracted core (the CI run above). The last comes from ``make
 model-records`` (``doc/model_records.rst``), which also gives 29.9, 23.1 and 20.9 dB at ss_cold, ss_hot and
 ff_cold. At the slow and fast corners the reach of one DAC sets the worst phase, as in the cancel bench. At 48 codes drawn
 with a fixed seed from all 4096, the whole circuit and the model agree within 0.024 dB and 0.21 degrees at every

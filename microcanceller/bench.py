@@ -306,21 +306,31 @@ def check_gates(where, stage, codes, gates, names, vddh, reference):
     An operating point that fell back to a transient can leave a level shifter in the wrong
     state, or the bias in its off state, so each code is checked rather than trusted.
     """
-    devices = sorted(gates)
     for index, code in enumerate(codes):
         table = measure.read_vectors(Path(where) / f"{stage}_gates_{index}.txt", names)
-        pins = code.pins()
-        for device, name in zip(devices, names):
-            line, inverted = gates[device]
-            on = bool(pins[line]) != inverted
-            vgs = float(table[name][0])
-            if (on and vgs < 0.25 * vddh) or (not on and vgs > 0.1 * vddh):
-                raise BenchError(f"{stage} run {index} ({code}): {device} has VGS {vgs:.2f} V, "
-                                 f"want it {'on' if on else 'off'}")
+        wrong = wrong_switch(table, names, gates, code.pins(), vddh)
+        if wrong:
+            raise BenchError(f"{stage} run {index} ({code}): {wrong}")
         try:
             lnta_check(float(table[LNTA_CURRENT][0]), reference)
         except BenchError as exc:
             raise BenchError(f"{stage} run {index} ({code}): {exc}") from exc
+
+
+# a switch is on with at least this share of vddh as VGS, and off with at most this
+GATE_ON, GATE_OFF = 0.25, 0.1
+
+
+def wrong_switch(table, names, gates, pins, vddh):
+    """Words on the first switch whose VGS (table[name], names in the order of sorted(gates))
+    disagrees with the code pins, or "" when every one is on or off as asked."""
+    for device, name in zip(sorted(gates), names):
+        line, inverted = gates[device]
+        on = bool(pins[line]) != inverted
+        vgs = float(table[name][0])
+        if (on and vgs < GATE_ON * vddh) or (not on and vgs > GATE_OFF * vddh):
+            return f"{device} has VGS {vgs:.2f} V, want it {'on' if on else 'off'}"
+    return ""
 
 
 def model_instance(device, kind):

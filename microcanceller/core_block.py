@@ -24,8 +24,6 @@ LINES = tuple(f"g_{pin}{suffix}" for pin in search.PINS for suffix in ("", "b"))
 # the carrier
 SWEEPS = (("band", 41, 1.8e9, 2.2e9), ("channel", 11, 1.9975e9, 2.0025e9))
 LEVEL_RESISTANCE = 1e3
-# switch states at the operating point, as the AC benches check them
-ON_VGS, OFF_VGS = 0.25, 0.1
 
 
 class CoreError(RuntimeError):
@@ -140,17 +138,12 @@ def deck(vddh, gates, paths=None):
 
 def check_states(where, gates, vddh):
     """Every switch on or off as its pin asks, at the operating point of each state."""
-    devices = sorted(gates)
-    names = [f"vgs_{number}" for number in range(len(devices))]
+    names = [f"vgs_{number}" for number in range(len(gates))]
     for index, (_, code) in enumerate(states()):
         table = measure.read_vectors(Path(where) / f"state{index}_gates.txt", names)
-        levels = code.pins()
-        for device, name in zip(devices, names):
-            pin, inverted = gates[device]
-            on = bool(levels[pin]) != inverted
-            vgs = float(table[name][0])
-            if (on and vgs < ON_VGS * vddh) or (not on and vgs > OFF_VGS * vddh):
-                raise CoreError(f"{code}: {device} has VGS {vgs:.2f} V, want it {'on' if on else 'off'}")
+        wrong = bench.wrong_switch(table, names, gates, code.pins(), vddh)
+        if wrong:
+            raise CoreError(f"{code}: {wrong}")
 
 
 def read_state(where, index):

@@ -47,8 +47,6 @@ K_AGREEMENT_DB = 0.5
 
 # the scale from the AC run must give 0 dBm at the first step of the transient
 POWER_TOLERANCE_DB = 0.1
-# an on switch has at least this share of vddh as VGS, an off one at most this
-GATE_ON, GATE_OFF = 0.25, 0.1
 
 
 # netlist and gates
@@ -102,13 +100,9 @@ def gate_probes(gates):
 def check_gates(where, code, gates, names, vddh):
     """Every switch on or off as the code asks, at the operating point."""
     table = measure.read_vectors(Path(where) / "gates.txt", names)
-    pins = code.pins()
-    for device, name in zip(sorted(gates), names):
-        line, inverted = gates[device]
-        on = bool(pins[line]) != inverted
-        vgs = float(table[name][0])
-        if (on and vgs < GATE_ON * vddh) or (not on and vgs > GATE_OFF * vddh):
-            raise bench.BenchError(f"{code}: {device} has VGS {vgs:.2f} V, want it {'on' if on else 'off'}")
+    wrong = bench.wrong_switch(table, names, gates, code.pins(), vddh)
+    if wrong:
+        raise bench.BenchError(f"{code}: {wrong}")
 
 
 def deck(code, envelope, runs, paths, probes):

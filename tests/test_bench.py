@@ -200,3 +200,13 @@ def test_tap_envelope_steps_to_each_power():
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
     assert times == pytest.approx([0, 1e-9, 1.5e-9, 6e-9, 6.5e-9, 12e-9])
     assert levels == pytest.approx([0, 0, 1, 1, 10 ** 0.3, 10 ** 0.3])
+
+
+def test_wrong_switch_names_the_first_switch_off_its_code():
+    from microcanceller import search
+    gates = {"xa": ("r4", False), "xb": ("r4", True)}
+    pins = search.Code(1, 16, 0).pins()
+    names = ["vgs_0", "vgs_1"]
+    assert bench.wrong_switch({"vgs_0": [1.9], "vgs_1": [0.0]}, names, gates, pins, 3.3) == ""
+    assert "xa" in bench.wrong_switch({"vgs_0": [0.5], "vgs_1": [0.0]}, names, gates, pins, 3.3)
+    assert "want it off" in bench.wrong_switch({"vgs_0": [1.9], "vgs_1": [0.5]}, names, gates, pins, 3.3)

@@ -25,8 +25,8 @@ design follows the passive canceller of Self-interference Cancellation Technique
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (`make ci`, 732 s on 8 cores) in a clean clone of commit
-125ced1, whose circuits, layout and benches are the ones here. "Extracted" means that the canceller core (R-DAC,
+Every figure below comes from one run of `.ci/run` (`make ci`, CI_TIME s on 8 cores) in a clean clone of commit
+CI_COMMIT, whose circuits, layout, benches and model are the ones here. "Extracted" means that the canceller core (R-DAC,
 C-DAC and switch array) is simulated from its layout, extracted by Magic with the fingers of each switch merged,
 while the LNTA, the bias and the level shifters are schematics with estimated wire loads and MIM bottom plates.
 The NF degradation comes from the core's schematic, as the specification holds it there. The worst corner is the
@@ -55,10 +55,16 @@ one that gave the value. `signoff/pending` lists every row that is not met and e
 | Largest sg13_hv abs(VGS), abs(VDS) over power-up, both rail orders (project rows) | at most 3.3 V | 2.19 V, 2.40 V | ff_cold | extracted | met |
 | Largest sg13_hv abs(VGS), abs(VDS) at the compression point (project rows) | at most 3.3 V | 2.75 V, 2.45 V | ff_cold, ss_hot | extracted | met |
 | Canceller core DRC and LVS (analog configuration) | zero errors, match | clean, 119 devices and 29 ports match | | layout | met |
-| Model band cancellation, IIP3 gain, and its agreement with the transistors | rows of the specification | not built | | model | pending |
+| Model against the whole circuit, R-DAC at 31 (C-DAC at 0), worst quadrant, tt | at most 0.5 dB and 3 deg | 0.023 dB, 0.15 deg | tt | model, extracted core | met |
+| Model against the whole circuit, C-DAC at 31 (R-DAC at 0), worst quadrant, tt | at most 0.5 dB and 3 deg | 0.008 dB, 0.08 deg | tt | model, extracted core | met |
+| Model cancellation 2.5 MHz either side of 2 GHz, 2.8 ns leak delay, worst of 8 SI phases, tt | at least 18 dB | 25.8 dB | tt | model, extracted core | met |
+| Model effective IIP3 gain at 20 dB cancellation, half duplex, tt (stretch row) | at least 8 dB | 9.98 dB | tt | model, extracted core | met |
 
-The analog configuration ended SIGNOFF PASS and the models configuration SIGNOFF OPEN, with the five model rows
-and the full-scale row open. All three planted faults were caught. The compression bench and the core bench raise
+The analog configuration ended SIGNOFF PASS and the models configuration SIGNOFF OPEN, with only the full-scale
+row open. That row carries the records of its attempts (`out_of_reach`), and stays printed as unmet with its best
+figure. All four planted faults were caught: the two start-up faults, the model fault and the layout fault. CI took
+CI_TIME s against its aim of 30 minutes; the model bench at tt and its fault's rerun of it are the longest single
+runs after the function and compression benches. The compression bench and the core bench raise
 the tap to +12 dBm delivered in 1 dB steps, and the gain never falls by 1 dB (the residual stays under 10.9 % of the
 leak), so +12 dBm is printed as a lower bound of the P1dB. A held +6 dBm CW run of 0.4 us gives the same canceller
 gain as the staircase within 0.001 dB at every corner (`doc/held_cw.rst`, schematic).
@@ -87,7 +93,9 @@ Three figures have little room: S11 and the noise figure at ss_hot (0.05 and 0.0
 ff_cold (1.4 dB), where the C-DAC falls short of the plan's -17 dBm reach. They pull against each other through the
 C unit and Rf (`doc/design_notes.rst`). The records outside CI are `doc/mismatch.rst` (20 seeds at tt and ss_hot,
 lowest 32.2 and 30.5 dB), `doc/crossed_corners.rst` (four crossed corners; the noise figure at ff, 1.08 V and
-125 C is 5.06 dB, listed in `signoff/pending`), `doc/held_cw.rst` and `doc/sweep_dac.rst`, all schematic.
+125 C is 5.06 dB, listed in `signoff/pending`), `doc/held_cw.rst` and `doc/sweep_dac.rst`, all schematic, and `doc/model_records.rst` (the model on the extracted
+core at every corner: the 1 degree SI phase sweep gives 30.7 dB at tt, and the model agrees with the whole circuit
+within 0.024 dB and 0.21 degrees at 48 drawn codes at every corner).
 
 ## Use
 
@@ -134,7 +142,7 @@ Other targets:
 | `make layout` | the core's GDS (`build/gds/canceller_core.gds`) and the schematic that LVS compares with it | about 10 s |
 | `make layout-picture` | the same, and `doc/canceller_core_layout.png` | |
 | `make extracted` | Magic's extraction of the core, and the copy with the fingers of each switch merged that both configurations simulate (`build/extracted/`) | about 10 s |
-| `make model-records` | the model at every corner on the extracted core, 2 corners at once; writes `doc/model_records.rst` | about 12 minutes, most of it the IIP3 transient at tt |
+| `make model-records` | the model at every corner on the extracted core, 2 corners at once; writes `doc/model_records.rst` | about 10 minutes |
 | `make datasheet-figures` | the S11, NF and compression benches at tt and the model records; writes the curves in `doc/figures/` | about 20 minutes |
 
 `make mismatch MISMATCH_OPTIONS="--corners tt --seeds 2"` runs a short check. Each sample has its own run folder
