@@ -165,7 +165,7 @@ Results
 -------
 
 Every figure in the next two tables comes from the CI run that the README names: one run of ``.ci/run``
-(``make ci``, CI_TIME s on 8 cores) in a clean clone of commit CI_COMMIT, whose netlists are the ones described here.
+(``make ci``, 1520 s on 8 cores) in a clean clone of commit ea077fa, whose netlists are the ones described here.
 "Extracted core" means that the canceller core is simulated from its layout, extracted by Magic with the fingers of
 each switch merged, while the LNTA, the bias and the level shifters are schematics with estimated wire loads.
 
@@ -187,19 +187,19 @@ each switch merged, while the LNTA, the bias and the level shifters are schemati
      - 25.4
      - 21.4
      - extracted core
-   * - R-DAC reach, weakest quadrant (dBm)
+   * - R-DAC reach, weakest quadrant, worst of 3 seeds (dBm)
      - printed
-     - -15.3
-     - -15.5
-     - -17.1
-     - -14.3
+     - -15.35
+     - -15.57
+     - -17.27
+     - -14.37
      - extracted core
-   * - C-DAC reach, weakest quadrant (dBm)
+   * - C-DAC reach, weakest quadrant, worst of 3 seeds (dBm)
      - printed
-     - -16.4
-     - -15.4
-     - -15.7
-     - -17.5
+     - -16.44
+     - -15.46
+     - -15.68
+     - -17.50
      - extracted core
    * - LNTA noise figure at 2 GHz, code 0 (dB)
      - at most 5
@@ -462,8 +462,8 @@ with the extracted core at every corner.
 .. figure:: figures/reach.png
 
    Each DAC's reach at 31 (the other at 0) in its weakest quadrant (bars) and its strongest (ticks), at each corner,
-   against the plan's -17 dBm and the -18 dBm leak of the cancellation row. Model on the extracted core. The R-DAC
-   falls to -17.1 dBm at ss_hot and the C-DAC to -17.5 dBm at ff_cold.
+   against the plan's -17 dBm and the -18 dBm leak of the cancellation row. Model on the extracted core, nominal
+   models. The R-DAC falls to -17.1 dBm at ss_hot and the C-DAC to -17.5 dBm at ff_cold.
 
 .. figure:: figures/channel.png
 

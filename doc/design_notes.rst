@@ -487,7 +487,8 @@ Settling before the cross-modulation window
    run took about 490 s of CPU on the extracted core, most of the model bench at tt, and the model fault reruns that
    bench, so CI took 35 minutes (2126 s on commit 102a702). After 80 ns at 10 ps steps the coefficient is 0.7 % under
    the long run (schematic core, tt: 1.412 against 1.422 uA/V^3) and the run takes 49 s instead of about 170 s. The
-   canceller's IM3 sits 69 dB under the LNTA's, so the IIP3 gain does not move at the printed resolution.
+   canceller's IM3 sits 69 dB under the LNTA's, so the IIP3 gain does not move at the printed resolution (9.98 dB
+   in both CI runs). CI then took 1520 s (commit ea077fa).
 
 Tolerance of the LNTA's two-tone run
    At reltol 1e-4 the LNTA's third-order coefficient moved by up to 1 dB from one 20 ns window to the next. Its deck

@@ -150,7 +150,7 @@ measurement and ran single benches on a copy, added rows 12 to 19, and a reading
      - NF degradation rises across the band: 0.83, 0.93 and 1.06 dB at 1.8, 2.0 and 2.2 GHz (tt, full code, Q2).
      - note
      - The row is held at 2 GHz, as the specification gives it. The curve against frequency belongs in the datasheet.
-     - ``noise`` bench at 2 GHz; the curve waits for the datasheet, listed in ``signoff/pending``
+     - ``noise`` bench at 2 GHz; the curve from 1.8 to 2.2 GHz in the datasheet (``make datasheet-figures``)
    * - 20
      - A held compression run held to 0.3 dB of residual asks for 0.03 to 0.11 % of the leak, and the core bench could
        still be signed from a 5 ns staircase.

@@ -25,8 +25,8 @@ design follows the passive canceller of Self-interference Cancellation Technique
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (`make ci`, CI_TIME s on 8 cores) in a clean clone of commit
-CI_COMMIT, whose circuits, layout, benches and model are the ones here. "Extracted" means that the canceller core (R-DAC,
+Every figure below comes from one run of `.ci/run` (`make ci`, 1520 s on 8 cores) in a clean clone of commit
+ea077fa, whose circuits, layout, benches and model are the ones here. "Extracted" means that the canceller core (R-DAC,
 C-DAC and switch array) is simulated from its layout, extracted by Magic with the fingers of each switch merged,
 while the LNTA, the bias and the level shifters are schematics with estimated wire loads and MIM bottom plates.
 The NF degradation comes from the core's schematic, as the specification holds it there. The worst corner is the
@@ -63,8 +63,7 @@ one that gave the value. `signoff/pending` lists every row that is not met and e
 The analog configuration ended SIGNOFF PASS and the models configuration SIGNOFF OPEN, with only the full-scale
 row open. That row carries the records of its attempts (`out_of_reach`), and stays printed as unmet with its best
 figure. All four planted faults were caught: the two start-up faults, the model fault and the layout fault. CI took
-CI_TIME s against its aim of 30 minutes; the model bench at tt and its fault's rerun of it are the longest single
-runs after the function and compression benches. The compression bench and the core bench raise
+1520 s against its aim of 30 minutes (1224 s of it the whole-circuit sign-off, 265 s its faults). The compression bench and the core bench raise
 the tap to +12 dBm delivered in 1 dB steps, and the gain never falls by 1 dB (the residual stays under 10.9 % of the
 leak), so +12 dBm is printed as a lower bound of the P1dB. A held +6 dBm CW run of 0.4 us gives the same canceller
 gain as the staircase within 0.001 dB at every corner (`doc/held_cw.rst`, schematic).
@@ -74,8 +73,8 @@ The figures by corner (same run):
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
 | Cancellation, -18 dBm leak, worst of 3 seeds (dB) | 34.8 | 35.4 | 25.4 | 21.4 |
-| R-DAC reach, weakest quadrant (dBm) | -15.3 | -15.5 | -17.1 | -14.3 |
-| C-DAC reach, weakest quadrant (dBm) | -16.4 | -15.4 | -15.7 | -17.5 |
+| R-DAC reach, weakest quadrant, worst of 3 seeds (dBm) | -15.35 | -15.57 | -17.27 | -14.37 |
+| C-DAC reach, weakest quadrant, worst of 3 seeds (dBm) | -16.44 | -15.46 | -15.68 | -17.50 |
 | NF at code 0 (dB) | 3.91 | 3.21 | 4.97 | 3.23 |
 | NF degradation, worst quadrant, schematic core (dB) | 0.89 | 0.91 | 1.21 | 0.68 |
 | Canceller real admittance at inj, full code, worst quadrant (mS) | 3.36 | 3.69 | 4.03 | 3.04 |
@@ -133,7 +132,7 @@ Other targets:
 | target | what it does | time |
 |---|---|---|
 | `make netlists`, `make test` | the netlists from their sizing scripts, the unit tests | seconds |
-| `make signoff` | `signoff run signoff/microcanceller.toml` alone | about 12 minutes on 8 cores |
+| `make signoff` | `signoff run signoff/microcanceller.toml` alone | about 25 minutes on 8 cores |
 | `make cancel` | the main job above | one to four minutes |
 | `make sweep-dac` | sweeps the DAC size and writes `doc/sweep_dac.rst` | |
 | `make held-cw` | the compression bench with a held +6 dBm CW run at each corner, 2 at once; writes `doc/held_cw.rst` | about 15 minutes, 420 to 450 s a corner |
