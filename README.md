@@ -60,13 +60,14 @@ one that gave the value. `signoff/pending` lists every row that is not met and e
 | Model cancellation 2.5 MHz either side of 2 GHz, 2.8 ns leak delay, worst of 8 SI phases, tt | at least 18 dB | 25.8 dB | tt | model, extracted core | met |
 | Model effective IIP3 gain at 20 dB cancellation, half duplex, tt (stretch row) | at least 8 dB | 9.98 dB | tt | model, extracted core | met |
 
-The analog configuration ended SIGNOFF PASS and the models configuration SIGNOFF OPEN, with only the full-scale
-row open. That row carries the records of its attempts (`out_of_reach`), and stays printed as unmet with its best
+The analog configuration ended SIGNOFF PASS and the models configuration SIGNOFF OPEN, with only the full-scale row
+open. That row carries the records of its attempts (`out_of_reach`), and stays printed as unmet with its best
 figure. All four planted faults were caught: the two start-up faults, the model fault and the layout fault. CI took
-1520 s against its aim of 30 minutes (1224 s of it the whole-circuit sign-off, 265 s its faults). The compression bench and the core bench raise
-the tap to +12 dBm delivered in 1 dB steps, and the gain never falls by 1 dB (the residual stays under 10.9 % of the
-leak), so +12 dBm is printed as a lower bound of the P1dB. A held +6 dBm CW run of 0.4 us gives the same canceller
-gain as the staircase within 0.001 dB at every corner (`doc/held_cw.rst`, schematic).
+1520 s against its aim of 30 minutes, of which the whole circuit's rows took 1224 s and its faults 265 s. The
+compression bench and the core bench raise the tap to +12 dBm delivered in 1 dB steps, and the gain never falls by 1
+dB (the residual stays under 10.9 % of the leak), so +12 dBm is printed as a lower bound of the P1dB. A held +6 dBm
+CW run of 0.4 us gives the same canceller gain as the staircase within 0.001 dB at every corner (`doc/held_cw.rst`,
+schematic).
 
 The figures by corner (same run):
 
