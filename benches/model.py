@@ -87,6 +87,15 @@ def noise_rows(fitted):
     return {"nf_off_db": float(figures[0]), "nf_degradation_db": float(np.max(figures[1:]) - figures[0])}
 
 
+def match_rows(fitted):
+    """Worst S11 from 1.8 to 2.2 GHz at code 0 and at full code in each quadrant."""
+    codes = [search.ZERO] + [search.Code(q, 31, 31) for q in search.QUADRANTS]
+    worst = {str(code): float(np.max(fitted.antenna_port(code).s_db[:, 0, 0])) for code in codes}
+    name, value = measure.worst_max(worst)
+    print("S11 worst from 1.8 to 2.2 GHz: " + ", ".join(f"{code} {db:.2f} dB" for code, db in worst.items()))
+    return {"s11_max_db": value}
+
+
 def compression_rows(where):
     """Canceller gain against tap power from the cubic of the core's staircase, full code in Q2."""
     found = core_distortion.compression(where / "compression", COMPRESSION_CODE)
@@ -130,6 +139,7 @@ def run():
     band, found = band_rows(fitted)
     figures.update(band)
     figures.update(noise_rows(fitted))
+    figures.update(match_rows(fitted))
     figures.update(compression_rows(where))
     # the IIP3 row is held at tt, and its transient is the longest run here
     if levels["corner"] == "tt":

@@ -13,6 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+import skrf
 
 from microcanceller import core_block, measure, search
 
@@ -236,6 +237,22 @@ class Model:
             output = leak * source + tap
             result.append(measure.cancellation_db(abs(output[1]), abs(output[0])))
         return np.array(result)
+
+    # match
+
+    def antenna_port(self, code, low=1.8e9, high=2.2e9):
+        """The antenna port at one code as a one-port network over the model's points in the band,
+        the tap terminated: its admittance with the 50 ohm antenna taken back out."""
+        frequencies = [f for f in self.core["frequencies"] if low - FREQUENCY_MATCH <= f <= high + FREQUENCY_MATCH]
+        if not frequencies:
+            raise ModelError(f"no model point from {low / 1e9:g} to {high / 1e9:g} GHz")
+        reflection = []
+        for frequency in frequencies:
+            voltage = self.solve([code], frequency, [{"rf_in": 1.0}])[0, NODES.index("rf_in"), 0]
+            impedance = 1 / (1 / voltage - 1 / SOURCE_OHMS)
+            reflection.append((impedance - SOURCE_OHMS) / (impedance + SOURCE_OHMS))
+        return skrf.Network(frequency=skrf.Frequency.from_f(np.array(frequencies), unit="hz"),
+                            s=np.array(reflection).reshape(-1, 1, 1), z0=SOURCE_OHMS, name=str(code))
 
     # noise
 

@@ -294,3 +294,21 @@ def test_noise_row_takes_the_worst_quadrant_in_either_order(values):
     figures = model_bench.noise_rows(StubNoise(values))
     assert figures["nf_off_db"] == pytest.approx(4.0)
     assert figures["nf_degradation_db"] == pytest.approx(0.9)
+
+
+# match
+
+def test_antenna_port_of_a_known_resistor():
+    # 100 ohm from rf_in to ground: S11 = (100 - 50) / (100 + 50), -9.54 dB
+    fitted = model.Model(lossless(0.5), synthetic_core(), synthetic_lnta(y=[[0.01, 0], [0, 1e-3]]))
+    port = fitted.antenna_port(search.ZERO)
+    assert port.s_db[0, 0, 0] == pytest.approx(20 * math.log10(1 / 3), abs=1e-6)
+    assert port.s[0, 0, 0].real > 0
+    low = model.Model(lossless(0.5), synthetic_core(), synthetic_lnta(y=[[0.04, 0], [0, 1e-3]]))
+    assert low.antenna_port(search.ZERO).s[0, 0, 0].real == pytest.approx(-1 / 3, abs=1e-6)
+
+
+def test_antenna_port_needs_points_in_the_band():
+    fitted = model.Model(lossless(0.5), synthetic_core(), synthetic_lnta())
+    with pytest.raises(model.ModelError):
+        fitted.antenna_port(search.ZERO, low=3e9, high=4e9)
