@@ -409,7 +409,9 @@ ff_cold. At the slow and fast corners the reach of one DAC sets the worst phase,
 with a fixed seed from all 4096, the whole circuit and the model agree within 0.024 dB and 0.21 degrees at every
 corner (same record). The model
 also gives the noise figure within 0.01 dB of the noise bench at code 0 (3.91 dB against 3.91 dB at tt), and an NF
-degradation of 0.87 dB at tt on the extracted core.
+degradation of 0.87 dB at tt on the extracted core. Its antenna port, a scikit-rf network, gives the same worst
+S11 as the sparam bench on the schematic at tt (-14.79 dB at code 0 and -9.03 dB at full code in Q2, standalone
+runs of both benches).
 
 The planted fault ``model_one_secondary`` drives both transformer halves from one voltage (the secondary taken as
 one winding, the centre tap dropped). It puts the C-DAC 22.6 degrees and the R-DAC 15.6 degrees off the whole

@@ -164,7 +164,8 @@ read back from their parameter files: the core alone in 13 states, one AC run a 
 the extracted core under the sign-off), the LNTA with its bias and mixer load in AC, .noise and two-tone runs
 (`microcanceller/lnta_block.py`), and the core alone in two transients for its compression and cross-modulation
 (`microcanceller/core_distortion.py`). The model gives the complex gain of every code, the noise figure at any code
-(the canceller side is passive, so its noise current at inj is 4kT Re Y), the cancellation across a channel for a
+(the canceller side is passive, so its noise current at inj is 4kT Re Y), the antenna port at any code as a
+scikit-rf network (S11), the cancellation across a channel for a
 leak with a group delay, the canceller-path gain against tap power, and the half-duplex effective IIP3 against
 cancellation.
 
