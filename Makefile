@@ -21,8 +21,8 @@ check-netlists: netlists
 	git diff --exit-code -- spice/
 	test -z "$$(git status --porcelain -- spice/)"
 
-# drawn core: GDS for DRC, LVS and extraction, and the schematic that LVS compares
-layout: build/gds/canceller_core.gds build/lvs/canceller_core.sp
+# drawn core and LNTA: GDS for DRC, LVS and extraction, and the schematics that LVS compares
+layout: build/gds/canceller_core.gds build/lvs/canceller_core.sp build/gds/lnta.gds build/lvs/lnta.sp
 
 build/gds/canceller_core.gds: layout/canceller_core.py spice/rdac.sp spice/cdac.sp spice/switches.sp
 	$(PYTHON) layout/canceller_core.py --no-picture
@@ -32,13 +32,24 @@ build/lvs/canceller_core.sp: spice/rdac.sp spice/cdac.sp spice/switches.sp spice
 	mkdir -p build/lvs
 	grep -hv cparasitic $^ > $@
 
+build/gds/lnta.gds: layout/lnta.py layout/canceller_core.py spice/lnta.sp
+	$(PYTHON) layout/lnta.py --no-picture
+
+build/lvs/lnta.sp: spice/lnta.sp
+	mkdir -p build/lvs
+	grep -hv cparasitic $^ > $@
+
 layout-picture:
 	$(PYTHON) layout/canceller_core.py
+	$(PYTHON) layout/lnta.py
 
-# Magic's extraction of the core with the fingers of each switch merged, which both configurations simulate
+# Magic's extraction of the core and the LNTA with the fingers of each MOS merged, which the
+# configurations simulate
 extracted: layout
 	$(SIGNOFF) extract -D merged_core= signoff/canceller_core.toml canceller_core
 	$(PYTHON) -m microcanceller.extracted build/extracted/canceller_core.spice build/extracted/canceller_core_merged.spice
+	$(SIGNOFF) extract -D merged_lnta= signoff/lnta.toml lnta
+	$(PYTHON) -m microcanceller.extracted build/extracted/lnta.spice build/extracted/lnta_merged.spice
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -3,6 +3,7 @@
 Magic writes one device a finger. Fingers on the same gate, body and pair of diffusion nets, of one model
 and length, become one device with the summed width, finger count and junctions, as the schematic draws
 it and as LVS merges them. Every other card, the parasitic capacitors among them, is kept as it is.
+plates() reads the capacitance that a netlist puts on each MIM's bottom plate.
 
     python3 -m microcanceller.extracted MAGIC.spice MERGED.spice
 """
@@ -101,6 +102,54 @@ def merge(text):
     if inside:
         raise ExtractedError("subcircuit without .ends")
     return "\n".join(lines) + "\n"
+
+
+def plates(text, cell, ground="vss"):
+    """{net: (capacitance to ground, [(MIM, w, l)])} for each MIM bottom-plate net of a subcircuit.
+
+    The capacitance sums the capacitor cards (C, or the kit's cparasitic) between that net and
+    ground; a bottom plate on ground itself is left out. Fails on a missing subcircuit, a
+    capacitor without a value or a MIM without nodes.
+    """
+    inside, found, capacitors, bottoms = False, False, [], {}
+    for card in cards(text):
+        fields = card.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        head = fields[0].lower()
+        if head == ".subckt":
+            inside = len(fields) > 1 and fields[1] == cell
+            found = found or inside
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        if head.startswith("c"):
+            if len(fields) < 4:
+                raise ExtractedError(f"{fields[0]}: capacitor without a value")
+            capacitors.append((fields[1], fields[2], value(fields[3])))
+        elif head.startswith("x") and "cparasitic" in fields:
+            given = [field for field in fields if field.lower().startswith("c=")]
+            if fields.index("cparasitic") != 3 or len(given) != 1:
+                raise ExtractedError(f"{fields[0]}: cparasitic without two nodes and c=")
+            capacitors.append((fields[1], fields[2], value(given[0][2:])))
+        elif head.startswith("x") and "cap_cmim" in fields:
+            if fields.index("cap_cmim") != 3:
+                raise ExtractedError(f"{fields[0]}: cap_cmim without its two plates")
+            sizes = dict(field.lower().split("=", 1) for field in fields[4:] if "=" in field)
+            if "w" not in sizes or "l" not in sizes:
+                raise ExtractedError(f"{fields[0]}: cap_cmim without w and l")
+            if fields[2] != ground:
+                bottoms.setdefault(fields[2], []).append((fields[0], value(sizes["w"]), value(sizes["l"])))
+    if not found:
+        raise ExtractedError(f"no subcircuit {cell}")
+    result = {}
+    for net, mims in bottoms.items():
+        total = sum(farad for first, second, farad in capacitors if {first, second} == {net, ground})
+        result[net] = (total, mims)
+    return result
 
 
 def device_card(name, nodes, model, parameters, sums):

@@ -216,6 +216,25 @@ def admittance(voltage, current):
     return result if result.size > 1 else complex(result[0])
 
 
+def pi_network(impedance, tolerance=0.01):
+    """Series admittance and the two shunt admittances of a two-port from its Z matrix.
+
+    Both ports are driven by currents, so neither needs a DC path of its own. The pi model holds
+    only for a reciprocal two-port, so Y12 and Y21 must agree within tolerance of their size;
+    the shunt at each port takes their mean.
+    """
+    z = np.asarray(impedance, dtype=complex)
+    if z.shape != (2, 2) or not np.all(np.isfinite(z)):
+        raise MeasureError("pi network: want a finite 2 x 2 impedance matrix")
+    if abs(np.linalg.det(z)) <= 1e-12 * np.max(np.abs(z)) ** 2:
+        raise MeasureError("pi network: the impedance matrix is singular")
+    y = np.linalg.inv(z)
+    transfer = (y[0, 1] + y[1, 0]) / 2
+    if abs(y[0, 1] - y[1, 0]) > tolerance * abs(transfer):
+        raise MeasureError(f"pi network: Y12 {y[0, 1]:.4g} and Y21 {y[1, 0]:.4g} differ")
+    return complex(-transfer), complex(y[0, 0] + transfer), complex(y[1, 1] + transfer)
+
+
 # compression
 
 def compression_point(tap_dbm, residual, leak, threshold=COMPRESSED):

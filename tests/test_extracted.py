@@ -58,3 +58,29 @@ def test_garbled_input_fails():
 def test_command_fails_on_a_missing_file(tmp_path):
     assert extracted.main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_plates_sum_the_capacitance_to_ground_of_each_bottom_plate():
+    found = extracted.plates((CASES / "extracted_plates.spice").read_text(), "cell")
+    assert set(found) == {"a", "b"}
+    assert found["a"][0] == pytest.approx(13e-15)
+    assert [name for name, _, _ in found["a"][1]] == ["X0", "X1"]
+    assert found["a"][1][1][1:] == pytest.approx((10e-6, 20e-6))
+    assert found["b"][0] == pytest.approx(2.25e-15)
+
+
+def test_plates_read_the_schematic_wire_estimates():
+    text = ".subckt lnta rf_in inj vss\nXC1 inj rf_in cap_cmim w=57.68u l=57.68u\n" \
+           "XCw1 rf_in vss cparasitic c=138.5f\n.ends lnta\n"
+    found = extracted.plates(text, "lnta")
+    assert found["rf_in"][0] == pytest.approx(138.5e-15)
+
+
+def test_plates_fail_on_a_missing_cell_or_a_garbled_card():
+    text = (CASES / "extracted_plates.spice").read_text()
+    for bad, cell in ((text, "lnta"), (text.replace("C3 b vss 2.25f", "C3 b vss"), "cell"),
+                      (text.replace("C3 b vss 2.25f", "C3 b vss 2.25x"), "cell"),
+                      (text.replace("X2 top b cap_cmim l=5u w=5u", "X2 top b cap_cmim l=5u"), "cell"),
+                      (text.replace("X2 top b cap_cmim", "X2 top cap_cmim"), "cell")):
+        with pytest.raises(ExtractedError):
+            extracted.plates(bad, cell)

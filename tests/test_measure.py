@@ -371,3 +371,39 @@ def test_hv_devices_keep_one_finger_of_an_extracted_switch():
     from microcanceller import bench
     devices = bench.hv_devices([CASES / "hierarchy.sp"], top="fingers", instance="xdut")
     assert devices == {"xdut.x0": ("a", "g", "b", "0"), "xdut.x3": ("a", "xdut.g2", "b", "0")}
+
+
+# pi network
+
+def pi_impedance(series, shunt_1, shunt_2):
+    y = np.array([[shunt_1 + series, -series], [-series, shunt_2 + series]])
+    return np.linalg.inv(y)
+
+
+def test_pi_network_gives_back_its_elements():
+    omega = 2 * math.pi * 2.2e9
+    series, shunt_1, shunt_2 = 1j * omega * 20e-12, 0.02 + 1j * omega * 130e-15, 0.018 + 1j * omega * 700e-15
+    found = measure.pi_network(pi_impedance(series, shunt_1, shunt_2))
+    assert found[0] == pytest.approx(series, rel=1e-9)
+    assert found[1] == pytest.approx(shunt_1, rel=1e-9)
+    # the small shunt beside the 20 pF series element, to 0.1 fF
+    assert found[2].imag / omega == pytest.approx(700e-15, abs=0.1e-15)
+    assert found[2].real == pytest.approx(0.018, rel=1e-6)
+
+
+def test_pi_network_keeps_the_ports_apart():
+    omega = 2 * math.pi * 2.2e9
+    found = measure.pi_network(pi_impedance(1j * omega * 1e-12, 1j * omega * 300e-15, 1j * omega * 50e-15))
+    assert found[1].imag / omega == pytest.approx(300e-15, rel=1e-9)
+    assert found[2].imag / omega == pytest.approx(50e-15, rel=1e-9)
+    swapped = measure.pi_network(pi_impedance(1j * omega * 1e-12, 1j * omega * 50e-15, 1j * omega * 300e-15))
+    assert swapped[1].imag / omega == pytest.approx(50e-15, rel=1e-9)
+
+
+def test_pi_network_refuses_a_one_way_two_port_and_garbage():
+    y = np.array([[0.02, -0.01], [-0.03, 0.05]], dtype=complex)
+    with pytest.raises(MeasureError):
+        measure.pi_network(np.linalg.inv(y))
+    for bad in (np.zeros((2, 2)), np.ones((2, 2)), [[1, 2, 3], [4, 5, 6]], [[1, np.nan], [2, 3]]):
+        with pytest.raises(MeasureError):
+            measure.pi_network(bad)
