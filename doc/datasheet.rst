@@ -34,12 +34,18 @@ Block diagram
    r[4:0] c[4:0] rpol cpol (vdd levels) -- 12 level shifters -- g_* lines (0 or vddh)
        -- 100 kohm rhigh -- 24 switch gates
 
-The LNTA, the bias and the level shifters are schematics. The canceller core (R-DAC, C-DAC and switch array) is
-drawn, and the sign-off simulates its extracted netlist inside the whole circuit.
+The bias and the level shifters are schematics. The canceller core (R-DAC, C-DAC and switch array) and the LNTA
+are drawn, and the sign-off simulates their extracted netlists inside the whole circuit. The results below come
+from a CI run in which the LNTA was still a schematic, and the LNTA's own figures are in the design notes (Layout
+of the LNTA).
 
 .. figure:: canceller_core_layout.png
 
    The drawn canceller core, from ``make layout-picture`` (layout).
+
+.. figure:: lnta_layout.png
+
+   The drawn LNTA, from ``make layout-picture`` (layout).
 
 Pins
 ----

@@ -379,6 +379,62 @@ Channel parasitics and S11
    beside the C-DAC instead of at the far end. The wiring fell to 1237 fF (sum 158 to 117 fF, plate4 163 to
    110 fF) and S11 rose to -8.10 dB at ss_cold and -7.67 dB at ss_hot.
 
+Layout of the LNTA
+------------------
+
+``layout/lnta.py`` draws the LNTA from the kit's PCells and reads every size from ``spice/lnta.sp``. The four Cin
+units form a 2 x 2 block on the west, their bottom plates joined in Metal5 as rf_in and their top plates joined in
+TopMetal1 as inj. East of them stand, from the top: Rf, the two PMOS rows of 64 fingers, the PMOS replica and
+reference diode in one row between dummies, the NMOS replica between dummies, the two NMOS rows of 32 fingers, the
+servo, Rb and Cc. The gate bars of the inverter meet a Metal2 spine on the west (inj for the PMOS, gn for the NMOS),
+and the drain and source straps run east to Metal3 spines (out, vdd, vss), so out leaves on the far side of the
+fingers from inj. Each row is contacted at both ends of its fingers, and the bar between two rows serves both. With
+about 7 ohm/sq of gate poly and the 0.16 um Metal1 over the bars, we estimate 3 ohm of gate resistance for the PMOS
+and less for the NMOS. Rf lies over the rows with its out head on the out spine and its fb head under the fb pin,
+which sits on TopMetal1 beside the inj pin. The block is 213 x 120 um (0.0255 mm2), DRC clean and LVS matched in
+``signoff/lnta.toml``.
+
+The kit's layout estimate in the MOS models
+   The extraction writes ``pre_layout=0`` on every MOS, which takes out of the model the kit's own estimate of the
+   layout around the device. At inj that estimate is worth 309 fF (lnta bench, ss_hot: 58.2 fF of amplifier input
+   capacitance from the drawn netlist with ``pre_layout=1`` and no parasitic capacitors, -250.7 fF with
+   ``pre_layout=0``, against 58.5 fF from the schematic without its wire estimates). Magic adds back 114 fF of
+   wiring, so the extracted LNTA shows 244 fF less input capacitance than its schematic at ss_hot (280 fF at tt),
+   and the budget of at most 20 fF more holds through the models alone. The lnta bench therefore also reads each
+   netlist's wiring against the same netlist without its parasitic capacitors: the drawn wiring adds 113 to 115 fF
+   at the four corners, and the schematic's estimates 38 to 49 fF. That comparison is printed as the stretch row
+   ``lnta_wiring`` (65 to 75 fF over the estimate). On the whole circuit (extracted core and LNTA, code 0 and full
+   code, sparam and noise benches) S11 moves from -8.80 to -10.60 dB at tt and from -8.05 to -9.73 dB at ss_hot,
+   and the noise figure at code 0 from 3.91 to 3.80 dB at tt and from 4.97 to 4.82 dB at ss_hot. With the drawn
+   netlist run with ``pre_layout=1``, that is the kit's estimate kept and Magic's wiring added on top, S11 is
+   -8.64 dB at tt and -7.94 dB at ss_hot, and the noise figure 3.93 and 4.99 dB. Which of the two the silicon
+   follows depends on how much of the kit's estimate Magic's extraction covers, and we have no measurement of it.
+
+Wiring at inj
+   The first drawing gave each 64-finger row its own gate bars at both ends (0.54 um of poly), with the source
+   strap low and the drain strap high over the active. Its wiring added 144 fF at inj (lnta bench, ss_hot,
+   extracted), with 43 fF from inj to vdd, 9 fF from inj to out and 4 fF from gn to out, both of which the gain
+   multiplies. Attempt 2 shared one thin bar (0.3 um of poly, Metal1 no wider than the contacts) between
+   neighbouring rows and put the drain strap in the middle of the fingers, away from the bars: 132 fF. A PMOS stack
+   alone showed that each row of strips couples about 8 fF to the gate fingers in Magic, so attempt 3 kept the
+   drain contacts and their Metal1 only under the drain strap (inj to out 9.2 to 3.9 fF, gn to out 4.6 to 1.9 fF):
+   118 fF. Attempt 4 cut the source strips the same way, under their two straps: 114 fF. The largest remaining
+   share is the TopMetal1 fringe of the Cin top plates to the substrate, 8.1 fF for one 57.7 um unit alone and about
+   23 of the 28 fF from inj to vss for the block. On the first drawing a 6 um wider rf_in plate around the block
+   moved 7 fF of it onto rf_in at the cost of 18 fF more on rf_in, so it was not kept.
+
+Bottom plates
+   The kit's cap_cmim has no plate-to-substrate capacitance, and the extraction adds it: rf_in carries 113.4 fF to
+   vss against 128.5 fF by the cap_rfcmim oxide estimate for the four Cin plates (0.88), and gn 37.7 fF, of which
+   about 21 fF is the Cc plate and the rest the NMOS gate bars. The lnta bench prints the lowest ratio as
+   ``plate_ratio`` and holds it at 0.5 or more (row ``lnta_bottom_plates``).
+
+Dummies
+   The replica rows carry a dummy finger at each end and one between the PMOS replica and the reference diode.
+   Each dummy has its gate and both diffusions on one net, so LVS drops it. Beside a source that net is the
+   supply; beside the drain of the single-finger NMOS replica it is outr, whose dummy then adds only junction
+   capacitance to outr.
+
 Crossed corners
 ---------------
 

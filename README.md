@@ -139,9 +139,9 @@ Other targets:
 | `make held-cw` | the compression bench with a held +6 dBm CW run at each corner, 2 at once; writes `doc/held_cw.rst` | about 15 minutes, 420 to 450 s a corner |
 | `make mismatch` | the cancel bench at tt and ss_hot with 20 mismatch seeds each, 6 at once; writes `doc/mismatch.rst` | about 25 minutes with 4 workers (150 to 220 s a sample at tt, 60 to 150 s at ss_hot) |
 | `make crossed` | each block's shortest bench at four crossed corners, 4 at once; writes `doc/crossed_corners.rst` | |
-| `make layout` | the core's GDS (`build/gds/canceller_core.gds`) and the schematic that LVS compares with it | about 10 s |
-| `make layout-picture` | the same, and `doc/canceller_core_layout.png` | |
-| `make extracted` | Magic's extraction of the core, and the copy with the fingers of each switch merged that both configurations simulate (`build/extracted/`) | about 10 s |
+| `make layout` | the GDS of the core and the LNTA (`build/gds/`) and the schematics that LVS compares with them | about 10 s |
+| `make layout-picture` | the same, and `doc/canceller_core_layout.png` and `doc/lnta_layout.png` | |
+| `make extracted` | Magic's extraction of the core and the LNTA, and the copies with the fingers of each MOS merged that the configurations simulate (`build/extracted/`) | about 15 s |
 | `make model-records` | the model at every corner on the extracted core, 2 corners at once; writes `doc/model_records.rst` | about 10 minutes |
 | `make datasheet-figures` | the S11, NF and compression benches at tt and the model records; writes the curves in `doc/figures/` | about 20 minutes |
 
@@ -177,10 +177,10 @@ channel edges against the leak's delay and the effective IIP3 against cancellati
 
 ## Layout
 
-The canceller core (R-DAC, C-DAC and switch array, the cell `canceller_core`) is drawn by one gdstk script,
-`layout/canceller_core.py`, which places the kit's PCells (the `SG13_dev` library, made one at a time in KLayout's
-Python) and joins them. It reads every device size from the netlists in `spice/`, so a new sizing needs no edit of
-the script. The LNTA, the bias and the level shifters stay schematic.
+The canceller core (R-DAC, C-DAC and switch array, the cell `canceller_core`) and the LNTA (the cell `lnta`) are each
+drawn by one gdstk script, `layout/canceller_core.py` and `layout/lnta.py`, which place the kit's PCells (the
+`SG13_dev` library, made one at a time in KLayout's Python) and join them. Each reads every device size from the
+netlists in `spice/`, so a new sizing needs no edit of the scripts. The bias and the level shifters stay schematic.
 
 ![canceller_core layout](doc/canceller_core_layout.png)
 
@@ -192,15 +192,27 @@ each end. The 31 C-DAC units sit in the middle 6 x 6 of an 8 x 8 array in point-
 has its centroid in the middle, and the outer ring and five inner places are dummies. The coupling capacitors of
 sec_p and sec_n are mirrored about the mid channel.
 
+![lnta layout](doc/lnta_layout.png)
+
+In the LNTA the four Cin units fill the west, their bottom plates on rf_in and their top plates joined in TopMetal1
+as inj. The inverter's fingers stand in rows contacted at both ends, the gate bars meeting an inj or gn spine on the
+west and the drains and sources running to the out, vdd and vss spines on the east, so out is on the far side of the
+fingers from inj. The replica and the reference diode stand in their own rows between the PMOS and NMOS rows, in the
+same orientation and between dummies. Rf runs from the out spine to the fb pin, which sits beside the inj pin, and
+the level above joins the two. Every port is labelled on metal, and so are gn, gr, outr, x and tail, which the
+benches probe. `doc/design_notes.rst` (Layout of the LNTA) gives the parasitics at inj, and the kit's `pre_layout`
+switch, which makes the extracted LNTA show less input capacitance than its schematic.
+
 ## Sign-off
 
-The project needs the `signoff` command on the PATH. It has two configurations, which `make ci` runs side by
+The project needs the `signoff` command on the PATH. It has three configurations, which `make ci` runs side by
 side:
 
 | configuration | kind | what it holds |
 |---|---|---|
-| `signoff/microcanceller.toml` | models | every row of the specification on the whole circuit, with the canceller core extracted from its layout and the LNTA, bias and level shifters as schematics; the project's own rows; the model bench; the two start-up faults and the model fault |
+| `signoff/microcanceller.toml` | models | every row of the specification on the whole circuit, with the canceller core and the LNTA extracted from their layouts and the bias and level shifters as schematics; the project's own rows; the model bench; the two start-up faults and the model fault |
 | `signoff/canceller_core.toml` | analog | DRC and LVS of the drawn core, its extraction, the `core` bench (canceller-path P1dB of the extracted core alone) and the layout fault |
+| `signoff/lnta.toml` | analog | DRC and LVS of the drawn LNTA, its extraction, the `lnta` bench (noise figure of the extracted LNTA alone with its bias schematic, its input capacitance and MIM bottom plates against the schematic) and the layout fault |
 
 `signoff run` simulates every bench at the corners and mismatch seeds of the locked limits and holds each figure
 to its row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
@@ -219,5 +231,5 @@ schematic, and the extracted figure beside it as `nf_degradation_extracted_db`.
 | `microcanceller/` | ngspice runner, code search, measurements, bench plumbing, the model and its block runs |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, planted faults (`tests/faults/`) and test inputs (`tests/cases/`) |
-| `layout/` | the layout script of the canceller core |
+| `layout/` | the layout scripts of the canceller core and the LNTA |
 | `doc/` | datasheet and its curves (`doc/figures.py`), design review, design notes, DAC sweep, held CW, mismatch, crossed-corner and model records, layout picture |
