@@ -351,8 +351,8 @@ def main():
     load_b = by_nodes("sg13_lv_nmos", "gr", "x", "vss")
     feedback, feed, tail_resistor = resistor("out", "fb"), resistor("gn", "gr"), resistor("vdd", "tail")
     inputs = mim("inj", "rf_in")
-    if len(inputs) not in (1, 2, 4):
-        raise SystemExit(f"{len(inputs)} input capacitors; the block holds 1, 2 or 4")
+    if not inputs:
+        raise SystemExit("no input capacitor from inj to rf_in")
     (couple,), (output,), (compensation,) = mim("inj", "gn"), mim("out", "vss"), mim("gr", "vss")
     drawn = {amp_p, amp_n, replica_p, replica_n, diode, pair_a, pair_b, load_a, load_b, feedback, feed,
              tail_resistor, couple, output, compensation, *inputs}
@@ -617,7 +617,7 @@ def main():
                               {source: low, drain: high}))
         x += servo_length[name] + 1.0
     pair_bottom = min(row.bottom for row in servo_rows)
-    canvas.box(NWELL, 0.0, pair_bottom - 0.6, x - 1.0 + 1.0, pair_rail + 0.5)
+    canvas.box(NWELL, 0.0, pair_bottom - 0.6, x, pair_rail + 0.5)
 
     x += 1.5
     load_top = active_top
@@ -637,6 +637,8 @@ def main():
             canvas.box(METAL[1], strip - 0.08, load_rail - 0.1, strip + 0.08, row.bottom)
         servo_rows.append(row)
         x += servo_length[name] + 1.0
+    if x > east:
+        raise SystemExit(f"the servo needs {x:.1f} um, {east:.1f} um stand west of the spines")
 
     # risers: straps at their strips, bars where no strap riser stands
     for row in servo_rows:
@@ -690,7 +692,7 @@ def main():
         canvas.place(kit_cell(name), x, y)
         return x, y, x + width, y + height
 
-    couple_width, couple_height = mim_size(couple)
+    couple_height = mim_size(couple)[1]
     cc_top = rb_y + rb_low - 2.0
     cc = place_mim(couple, input_x + 1.2, cc_top - couple_height)
     tab_y = cc[3] - 1.5
@@ -698,15 +700,15 @@ def main():
     canvas.via(input_x, tab_y, 2, 5)
     reach["gn"].append(tab_y)
 
-    side_w, side_h = mim_size(inputs[0])
+    side_width, side_height = mim_size(inputs[0])
     columns = 1 if len(inputs) == 1 else 2
     cin_east = input_x - 2.6 - 0.6
     cin_top = fb_y + 1.5
     cin = []
     for index, name in enumerate(inputs):
         row, column = divmod(index, columns)
-        x = cin_east - (columns - column) * side_w - (columns - 1 - column) * MIM_GAP
-        y = cin_top - (row + 1) * side_h - row * MIM_GAP
+        x = cin_east - (columns - column) * side_width - (columns - 1 - column) * MIM_GAP
+        y = cin_top - (row + 1) * side_height - row * MIM_GAP
         cin.append(place_mim(name, x, y))
     for first in cin:
         for second in cin:
@@ -742,7 +744,7 @@ def main():
     # Cout on out, Cs on gr, each bottom plate to the vss spine
     column_x = bus_x["gr"] + BUS / 2 + 4.2
     stack_x = column_x - 2.2
-    output_width, output_height = mim_size(output)
+    output_height = mim_size(output)[1]
     cout = place_mim(output, column_x, cin_top - output_height)
     y_out = sum(rows_p_drawn[0].straps["out"][0][2:]) / 2
     canvas.via(spine_x["out"], y_out, 3, 4)
@@ -751,7 +753,7 @@ def main():
     canvas.box(METAL[6], stack_x - 1.0, y_out - 1.0, cout[0] + 2.0, y_out + 1.0)
     canvas.label(6, "out", (cout[0] + cout[2]) / 2, (cout[1] + cout[3]) / 2)
 
-    compensation_width, compensation_height = mim_size(compensation)
+    compensation_height = mim_size(compensation)[1]
     cs = place_mim(compensation, column_x, cout[1] - MIM_GAP - compensation_height)
     band = (min(track_y.values()) - 1.5, max(track_y.values()) + 1.5)
 
