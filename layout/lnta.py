@@ -742,7 +742,7 @@ def main():
     canvas.box(METAL[6], beside[0][2] - 1.0, middle - 4.0, cc[0] + 1.0, middle + 4.0)
 
     # Cout on out, Cs on gr, each bottom plate to the vss spine
-    column_x = bus_x["gr"] + BUS / 2 + 4.2
+    column_x = max(bus_x["gr"] + BUS / 2 + 4.2, cc[2] + 0.6 + MIM_GAP + 0.6)
     stack_x = column_x - 2.2
     output_height = mim_size(output)[1]
     cout = place_mim(output, column_x, cin_top - output_height)
