@@ -141,7 +141,7 @@ Other targets:
 | `make crossed` | each block's shortest bench at four crossed corners, 4 at once; writes `doc/crossed_corners.rst` | |
 | `make layout` | the GDS of the core and the LNTA (`build/gds/`) and the schematics that LVS compares with them | about 10 s |
 | `make layout-picture` | the same, and `doc/canceller_core_layout.png` and `doc/lnta_layout.png` | |
-| `make extracted` | Magic's extraction of the core and the LNTA, and the copies with the fingers of each MOS merged that the configurations simulate (`build/extracted/`) | about 15 s |
+| `make extracted` | Magic's extraction of the core and the LNTA, and the copies with the fingers of each MOS merged that the configurations simulate (`build/extracted/`) | about 10 s |
 | `make model-records` | the model at every corner on the extracted core, 2 corners at once; writes `doc/model_records.rst` | about 10 minutes |
 | `make datasheet-figures` | the S11, NF and compression benches at tt and the model records; writes the curves in `doc/figures/` | about 20 minutes |
 
