@@ -18,14 +18,17 @@ LEAK_DELAY = 2.8e-9
 IIP3_PHASE = 135
 IIP3_CANCELLATION_DB = 20.0
 JAMMER_VOLTS = 0.05
-COMPRESSION_CODE = search.Code(2, 31, 31)
 
 
-def parameters(where):
-    """Block runs at the corner, each written to its parameter file and read back."""
+def parameters(where, two_tone):
+    """Block runs at the corner, each written to its parameter file and read back.
+
+    The LNTA's two-tone run is made only with two_tone, for the IIP3, and its parameter file
+    lacks the intermodulation section without it.
+    """
     core = core_block.run(where / "core")
     core_block.write(where / "core.npz", core)
-    lnta = lnta_block.block_parameters(where / "lnta", core["frequencies"])
+    lnta = lnta_block.block_parameters(where / "lnta", core["frequencies"], two_tone=two_tone)
     lnta_block.write(where / "lnta.json", lnta)
     return model.Model(model.read_transformer(bench.ROOT / "tb" / "transformer.sp"),
                        core_block.read(where / "core.npz"), lnta_block.read(where / "lnta.json"))
@@ -96,27 +99,10 @@ def match_rows(fitted):
     return {"s11_max_db": value}
 
 
-def compression_rows(where):
-    """Canceller gain against tap power from the cubic of the core's staircase, full code in Q2."""
-    found = core_distortion.compression(where / "compression", COMPRESSION_CODE)
-    _, cubic = core_distortion.fit_compression(found["tap_emf"], found["current"])
-    unit = found["tap_emf"][0] / math.sqrt(10 ** (found["tap_dbm"][0] / 10))
-    figures = {}
-    for dbm in (6, 12):
-        change = model.gain_change_db(cubic, unit * math.sqrt(10 ** (dbm / 10)))
-        figures[f"canceller_gain_{dbm}dbm_db"] = change
-    point = model.compression_point_dbm(cubic, unit)
-    print(f"canceller at {COMPRESSION_CODE}: c3 {cubic.real:.3g}{cubic.imag:+.3g}j /V^2, gain change "
-          f"{figures['canceller_gain_6dbm_db']:+.4f} dB at +6 dBm and {figures['canceller_gain_12dbm_db']:+.4f} dB "
-          f"at +12 dBm; the cubic alone takes 1 dB off at "
-          + (f"{point:.1f} dBm" if point is not None else "no power"))
-    return figures
-
-
 def intermodulation_rows(fitted, where, found):
     """Effective IIP3 gained at 20 dB of cancellation, half duplex, at the code of the -18 dBm leak."""
     code = found[IIP3_PHASE][0]
-    blocks = fitted.lnta["intermodulation"]
+    blocks = lnta_block.intermodulation_of(fitted.lnta)
     tones = model.HalfDuplex(tx=blocks["tx_frequency"], jammer=blocks["jammer_frequency"])
     cross = core_distortion.cross_modulation(where / "distortion", code, JAMMER_VOLTS)
     lnta, canceller = model.intermodulation_terms(fitted, code, tones, LEAK_DBM, blocks["k"], cross["k"][0])
@@ -133,16 +119,16 @@ def run():
     print(f"corner {levels['corner']}, vdd {levels['vdd']} V, vddh {levels['vddh']} V, "
           f"{levels['temp']} C, {bench.models()}")
     where = bench.folder("model")
-    fitted = parameters(where)
+    # the IIP3 row is held at tt only, and its runs are the longest here
+    typical = levels["corner"] == "tt"
+    fitted = parameters(where, two_tone=typical)
     circuit = circuit_gains(where / "circuit", list(model.full_code_codes().values()))
     figures = agreement_rows(fitted, circuit)
     band, found = band_rows(fitted)
     figures.update(band)
     figures.update(noise_rows(fitted))
     figures.update(match_rows(fitted))
-    figures.update(compression_rows(where))
-    # the IIP3 row is held at tt, and its transient is the longest run here
-    if levels["corner"] == "tt":
+    if typical:
         figures.update(intermodulation_rows(fitted, where, found)[0])
     print(f"CPU {bench.cpu_seconds():.0f} s")
     return figures

@@ -37,7 +37,7 @@ CHECK_CODES, CHECK_SEED = 48, 7
 def corner_run():
     levels = bench.corner()
     where = bench.folder("model_records")
-    fitted = model_bench.parameters(where)
+    fitted = model_bench.parameters(where, two_tone=levels["corner"] == "tt")
     codes = model.all_codes()
 
     # 1 degree sweep over every code

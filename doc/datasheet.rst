@@ -545,7 +545,8 @@ or at most 0.05 V forward. The figures of the compression bench and the held CW 
   (compression curve above, schematic, tt).
 
 The model adds the canceller's share alone, from transients of the extracted core between the transformer and a
-source that holds inj (``model`` bench, tt). The core's gain at full code in Q2 falls by 0.005 dB at +6 dBm and by
+source that holds inj (``model_compression`` bench for the compression, ``model`` bench for the cross-modulation,
+tt). The core's gain at full code in Q2 falls by 0.005 dB at +6 dBm and by
 0.018 dB at +12 dBm, and its cubic alone never takes 1 dB off the gain. These are smaller than the whole circuit's
 0.021 and 0.036 dB, which also carry the LNTA input's swing. For the half-duplex case the jammer on inj modulates
 the switches, through the body effect and the junctions that the triple well would have floated. That

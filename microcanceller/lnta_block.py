@@ -334,14 +334,17 @@ def intermodulation(where, name=None, reference=None):
 
 # all three
 
-def block_parameters(where, frequencies, name=None):
-    """Admittance, noise and intermodulation at the corner, with one reference run for all three."""
+def block_parameters(where, frequencies, name=None, two_tone=True):
+    """Admittance, noise and, with two_tone, intermodulation at the corner, with one reference run
+    for all three."""
     where = Path(where)
     reference = bench.lnta_reference(where, name)
-    return dict(corner=bench.corner(name)["corner"], reference_current=reference,
-                admittance=admittance(where, frequencies, name, reference),
-                noise=noise(where, frequencies, name, reference),
-                intermodulation=intermodulation(where, name, reference))
+    found = dict(corner=bench.corner(name)["corner"], reference_current=reference,
+                 admittance=admittance(where, frequencies, name, reference),
+                 noise=noise(where, frequencies, name, reference))
+    if two_tone:
+        found["intermodulation"] = intermodulation(where, name, reference)
+    return found
 
 
 # parameter file
@@ -357,6 +360,9 @@ SCHEMA = {
                         "jammer_lower_dbm": (float, ()), "tx": (complex, ()), "jammer": (complex, ()),
                         "im3": (complex, ()), "gain": (complex, ())},
 }
+# a file made without the two-tone run has no intermodulation section; a section that is there is
+# checked in full
+OPTIONAL = ("intermodulation",)
 
 
 def _numbers(value, complex_allowed):
@@ -413,6 +419,8 @@ def checked_parameters(parameters, stored=False):
                   reference_current=float(_array(parameters["reference_current"], float, (),
                                                  "reference_current", {}, stored)))
     for section, keys in SCHEMA.items():
+        if section in OPTIONAL and section not in parameters:
+            continue
         given = parameters.get(section)
         if not isinstance(given, dict):
             raise BlockError(f"parameters: no {section}")
@@ -437,7 +445,8 @@ def write(path, parameters):
     checked = checked_parameters(parameters)
     data = dict(corner=checked["corner"], reference_current=checked["reference_current"])
     for section, keys in SCHEMA.items():
-        data[section] = {key: _stored(checked[section][key]) for key in keys}
+        if section in checked:
+            data[section] = {key: _stored(checked[section][key]) for key in keys}
     Path(path).write_text(json.dumps(data, indent=1) + "\n")
 
 
@@ -455,3 +464,13 @@ def read(path):
         return checked_parameters(data, stored=True)
     except BlockError as exc:
         raise BlockError(f"{path}: {exc}") from exc
+
+
+def intermodulation_of(parameters):
+    """The intermodulation section of read parameters; a file made without the two-tone run fails."""
+    section = parameters.get("intermodulation") if isinstance(parameters, dict) else None
+    if section is None:
+        corner = parameters.get("corner", "?") if isinstance(parameters, dict) else "?"
+        raise BlockError(f"the LNTA parameters of {corner} have no intermodulation section, "
+                         f"because the two-tone run was not made")
+    return section

@@ -282,6 +282,46 @@ def test_write_fails_bad_parameters(tmp_path):
     assert not (tmp_path / "lnta.json").exists()
 
 
+
+def test_file_without_two_tone_reads_and_fails_where_needed(tmp_path):
+    given = parameters()
+    del given["intermodulation"]
+    path = tmp_path / "lnta.json"
+    lnta_block.write(path, given)
+    assert "intermodulation" not in json.loads(path.read_text())
+    found = lnta_block.read(path)
+    assert "intermodulation" not in found
+    assert np.array_equal(found["admittance"]["y"], given["admittance"]["y"])
+    with pytest.raises(BlockError, match="two-tone"):
+        lnta_block.intermodulation_of(found)
+    lnta_block.write(path, parameters())
+    assert lnta_block.intermodulation_of(lnta_block.read(path))["k"] == 2.4 - 1.9j
+
+
+@pytest.mark.parametrize("section", [None, {}, [], "none"])
+def test_an_intermodulation_section_that_is_there_is_checked(tmp_path, section):
+    path = tmp_path / "lnta.json"
+    lnta_block.write(path, parameters())
+    data = json.loads(path.read_text())
+    data["intermodulation"] = section
+    path.write_text(json.dumps(data))
+    with pytest.raises(BlockError):
+        lnta_block.read(path)
+
+
+@pytest.mark.parametrize("two_tone", [False, True])
+def test_block_parameters_make_the_two_tone_run_only_when_asked(tmp_path, monkeypatch, two_tone):
+    made = []
+    monkeypatch.setattr(lnta_block.bench, "lnta_reference", lambda where, name=None: 9.45e-3)
+    monkeypatch.setattr(lnta_block.bench, "corner", lambda name=None: {"corner": "ss_hot"})
+    monkeypatch.setattr(lnta_block, "admittance", lambda *arguments: made.append("admittance") or {})
+    monkeypatch.setattr(lnta_block, "noise", lambda *arguments: made.append("noise") or {})
+    monkeypatch.setattr(lnta_block, "intermodulation", lambda *arguments: made.append("two-tone") or {})
+    found = lnta_block.block_parameters(tmp_path, [2e9], two_tone=two_tone)
+    assert made == ["admittance", "noise"] + (["two-tone"] if two_tone else [])
+    assert ("intermodulation" in found) is two_tone
+
+
 # the block in ngspice
 
 @pytest.mark.slow

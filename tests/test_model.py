@@ -312,3 +312,90 @@ def test_antenna_port_needs_points_in_the_band():
     fitted = model.Model(lossless(0.5), synthetic_core(), synthetic_lnta())
     with pytest.raises(model.ModelError):
         fitted.antenna_port(search.ZERO, low=3e9, high=4e9)
+
+
+# the split between the model benches
+
+def test_iip3_row_fails_without_the_two_tone_section_before_any_run(tmp_path, monkeypatch):
+    import model as model_bench
+    from microcanceller import lnta_block
+
+    def no_run(*arguments):
+        raise AssertionError("cross-modulation run started")
+
+    monkeypatch.setattr(model_bench.core_distortion, "cross_modulation", no_run)
+    fitted = model.Model(lossless(0.5), synthetic_core(), dict(synthetic_lnta(), corner="tt"))
+    found = {model_bench.IIP3_PHASE: (search.Code(2, 12, 20), 30.0)}
+    with pytest.raises(lnta_block.BlockError, match="two-tone"):
+        model_bench.intermodulation_rows(fitted, tmp_path, found)
+
+
+@pytest.mark.parametrize("corner, two_tone", [("tt", True), ("ss_hot", False)])
+def test_model_bench_makes_the_iip3_runs_at_tt_only(tmp_path, monkeypatch, corner, two_tone):
+    import model as model_bench
+    asked = []
+    monkeypatch.setattr(model_bench.bench, "corner", lambda name=None: dict(corner=corner, vdd=1.2, vddh=3.3, temp=27))
+    monkeypatch.setattr(model_bench.bench, "folder", lambda name: tmp_path)
+    monkeypatch.setattr(model_bench, "parameters", lambda where, two_tone: asked.append(two_tone) or "fitted")
+    monkeypatch.setattr(model_bench, "circuit_gains", lambda where, codes: {})
+    monkeypatch.setattr(model_bench, "agreement_rows", lambda fitted, circuit: {"rdac_gain_error_db": 0.1})
+    monkeypatch.setattr(model_bench, "band_rows", lambda fitted: ({"band_cancellation_db": 25.0}, {}))
+    monkeypatch.setattr(model_bench, "noise_rows", lambda fitted: {})
+    monkeypatch.setattr(model_bench, "match_rows", lambda fitted: {})
+    monkeypatch.setattr(model_bench, "intermodulation_rows",
+                        lambda fitted, where, found: ({"iip3_gain_db": 9.9}, None))
+    figures = model_bench.run()
+    assert asked == [two_tone]
+    assert ("iip3_gain_db" in figures) is two_tone
+    assert not any(name.startswith("canceller_gain") for name in figures)
+
+
+# compression of the model
+
+def staircase(cubic, unit=0.7431, g1=2.54e-3 - 0.4e-3j, reverse=False):
+    powers = np.arange(13.0)
+    emf = unit * np.sqrt(10 ** (powers / 10))
+    current = g1 * emf * (1 + cubic * emf ** 2)
+    order = slice(None, None, -1) if reverse else slice(None)
+    return dict(tap_dbm=powers[order], tap_emf=emf[order], current=current[order])
+
+
+@pytest.mark.parametrize("cubic", [-0.004, 0.003 + 0.002j])
+def test_compression_rows_of_a_known_cubic(cubic):
+    import model_compression
+    figures = model_compression.compression_rows(staircase(cubic))
+    for dbm in (6, 12):
+        amplitude = 0.7431 * math.sqrt(10 ** (dbm / 10))
+        want = 20 * math.log10(abs(1 + cubic * amplitude ** 2))
+        assert figures[f"canceller_gain_{dbm}dbm_db"] == pytest.approx(want, rel=1e-6)
+    # -0.004 /V^2 takes 0.077 dB off at +6 dBm, so a factor of 2 or a swapped sign shows
+    if cubic == -0.004:
+        assert -0.09 < figures["canceller_gain_6dbm_db"] < -0.065
+    else:
+        assert figures["canceller_gain_6dbm_db"] > 0
+
+
+def test_compression_rows_read_the_scale_from_the_first_step():
+    import model_compression
+    # a staircase that starts 3 dB up gives the same gain change at the same power
+    shifted = staircase(-0.004)
+    shifted["tap_dbm"] = shifted["tap_dbm"] + 3.0
+    shifted["tap_emf"] = shifted["tap_emf"] * math.sqrt(10 ** 0.3)
+    shifted["current"] = (2.54e-3 - 0.4e-3j) * shifted["tap_emf"] * (1 - 0.004 * shifted["tap_emf"] ** 2)
+    plain = model_compression.compression_rows(staircase(-0.004))
+    assert model_compression.compression_rows(shifted)["canceller_gain_6dbm_db"] == pytest.approx(
+        plain["canceller_gain_6dbm_db"], rel=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan", "short"])
+def test_compression_rows_fail_a_missing_or_garbled_staircase(garble):
+    import model_compression
+    found = staircase(-0.004)
+    if garble == "missing":
+        del found["current"]
+    elif garble == "nan":
+        found["current"][4] = complex(math.nan, 0)
+    else:
+        found["tap_emf"] = found["tap_emf"][:-1]
+    with pytest.raises((KeyError, measure.MeasureError)):
+        model_compression.compression_rows(found)

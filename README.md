@@ -170,10 +170,22 @@ leak with a group delay, the canceller-path gain against tap power, and the half
 cancellation.
 
 The `model` bench (`benches/model.py`) compares each DAC at 31 with the other at 0, in all four quadrants, with
-the whole circuit in ngspice, and prints the rows of the specification. The planted fault `model_one_secondary`
-drives both transformer halves from one voltage and fails `model_cdac_phase`. `make model-records` runs the model at
-every corner and writes `doc/model_records.rst`: the 1 degree SI phase sweep over all codes, each DAC's reach, the
-channel edges against the leak's delay and the effective IIP3 against cancellation.
+the whole circuit in ngspice, and prints the rows of the specification: the four agreement rows, the band
+cancellation and the effective IIP3. It also prints the model's noise figure and S11. The IIP3 needs the LNTA's
+two-tone run and the core's cross-modulation transient, about 165 of the bench's 272 CPU seconds at tt, and both
+are made at tt only, where the IIP3 row is held. Elsewhere the LNTA's parameter file has no intermodulation section,
+and the IIP3 fails on such a file before any run. The IIP3 stays in this bench because its row names
+`model.iip3_gain_db`. The `model_compression` bench (`benches/model_compression.py`) makes the core's tap
+staircase alone (47 CPU seconds at tt) and prints the canceller gain at +6 and +12 dBm, so a fault on the agreement
+rows does not rerun it. Its project row `model_compression` holds the gain at +6 dBm to no more than 1 dB below its
+small-signal value at tt, and the bench gave -0.0046 dB there (`signoff sim`, extracted core).
+
+The planted fault `model_one_secondary` drives both transformer halves from one voltage and fails
+`model_cdac_phase`.
+
+`make model-records` runs the model at every corner and writes `doc/model_records.rst`: the 1 degree SI phase
+sweep over all codes, each DAC's reach, the channel edges against the leak's delay and the effective IIP3 against
+cancellation.
 
 ## Layout
 
@@ -210,7 +222,7 @@ side:
 
 | configuration | kind | what it holds |
 |---|---|---|
-| `signoff/microcanceller.toml` | models | every row of the specification on the whole circuit, with the canceller core and the LNTA extracted from their layouts and the bias and level shifters as schematics; the project's own rows; the model bench; the two start-up faults and the model fault |
+| `signoff/microcanceller.toml` | models | every row of the specification on the whole circuit, with the canceller core and the LNTA extracted from their layouts and the bias and level shifters as schematics; the project's own rows; the model benches `model` and `model_compression`; the two start-up faults and the model fault |
 | `signoff/canceller_core.toml` | analog | DRC and LVS of the drawn core, its extraction, the `core` bench (canceller-path P1dB of the extracted core alone) and the layout fault |
 | `signoff/lnta.toml` | analog | DRC and LVS of the drawn LNTA, its extraction, the `lnta` bench (noise figure of the extracted LNTA alone with its bias schematic, its input capacitance and MIM bottom plates against the schematic) and the layout fault |
 
