@@ -423,6 +423,15 @@ The planted fault ``model_one_secondary`` drives both transformer halves from on
 one winding, the centre tap dropped). It puts the C-DAC 22.6 degrees and the R-DAC 15.6 degrees off the whole
 circuit at tt and fails ``model_cdac_phase`` (``signoff sim`` on a patched copy).
 
+The planted fault ``secondary_swapped`` is a slip in the circuit rather than in the model. The top cell joins the
+canceller's sec_p port to the transformer's sec_n and its sec_n port to sec_p. Every switch still follows its code,
+so the gate checks of the whole-circuit runs pass, and the search still cancels, with its codes in the opposite
+quadrants. The model takes its code map from the core between the transformer's own ends, so every full-code gain
+of the whole circuit lies about 180 degrees from it. On a patched copy at tt (``signoff sim ... model``, extracted
+core and LNTA) the bench ran to its end and printed every figure, with the C-DAC 179.93 degrees and the R-DAC
+179.87 degrees off, while the gain errors stayed at 0.008 and 0.023 dB. ``model_cdac_phase`` and
+``model_rdac_phase`` fail, and the other model rows are met.
+
 Curves
 ------
 

@@ -62,8 +62,9 @@ one that gave the value. `signoff/pending` lists every row that is not met and e
 
 The analog configuration ended SIGNOFF PASS and the models configuration SIGNOFF OPEN, with only the full-scale row
 open. That row carries the records of its attempts (`out_of_reach`), and stays printed as unmet with its best
-figure. All four planted faults were caught: the two start-up faults, the model fault and the layout fault. CI took
-1520 s against its aim of 30 minutes, of which the whole circuit's rows took 1224 s and its faults 265 s. The
+figure. All four planted faults of that run were caught: the two start-up faults, the model fault and the layout
+fault. The circuit fault `secondary_swapped` came after that run, and has run only alone on a patched copy (Model,
+below). CI took 1520 s against its aim of 30 minutes, of which the whole circuit's rows took 1224 s and its faults 265 s. The
 compression bench and the core bench raise the tap to +12 dBm delivered in 1 dB steps, and the gain never falls by 1
 dB (the residual stays under 10.9 % of the leak), so +12 dBm is printed as a lower bound of the P1dB. A held +6 dBm
 CW run of 0.4 us gives the same canceller gain as the staircase within 0.001 dB at every corner (`doc/held_cw.rst`,
@@ -180,8 +181,13 @@ staircase alone (47 CPU seconds at tt) and prints the canceller gain at +6 and +
 rows does not rerun it. Its project row `model_compression` holds the gain at +6 dBm to no more than 1 dB below its
 small-signal value at tt, and the bench gave -0.0046 dB there (`signoff sim`, extracted core).
 
-The planted fault `model_one_secondary` drives both transformer halves from one voltage and fails
-`model_cdac_phase`.
+Two planted faults aim at the model. `model_one_secondary` is a slip in the model itself: it drives both
+transformer halves from one voltage and fails `model_cdac_phase`. `secondary_swapped` is a slip in the circuit: the
+top cell joins the canceller's sec_p port to the transformer's sec_n and its sec_n to sec_p. Every switch still
+follows its code, so the gate checks pass and the search still cancels in the other quadrants, but every full-code
+gain of the whole circuit turns by about 180 degrees against the model's code map, and `model_cdac_phase` fails
+(`model_rdac_phase` too). On a patched copy at tt the `model` bench printed every figure and put the C-DAC 179.93
+degrees and the R-DAC 179.87 degrees off the whole circuit (`signoff sim`, extracted core and LNTA).
 
 `make model-records` runs the model at every corner and writes `doc/model_records.rst`: the 1 degree SI phase
 sweep over all codes, each DAC's reach, the channel edges against the leak's delay and the effective IIP3 against
@@ -222,7 +228,7 @@ side:
 
 | configuration | kind | what it holds |
 |---|---|---|
-| `signoff/microcanceller.toml` | models | every row of the specification on the whole circuit, with the canceller core and the LNTA extracted from their layouts and the bias and level shifters as schematics; the project's own rows; the model benches `model` and `model_compression`; the two start-up faults and the model fault |
+| `signoff/microcanceller.toml` | models | every row of the specification on the whole circuit, with the canceller core and the LNTA extracted from their layouts and the bias and level shifters as schematics; the project's own rows; the model benches `model` and `model_compression`; the two start-up faults, the model fault and the circuit fault that the model catches |
 | `signoff/canceller_core.toml` | analog | DRC and LVS of the drawn core, its extraction, the `core` bench (canceller-path P1dB of the extracted core alone) and the layout fault |
 | `signoff/lnta.toml` | analog | DRC and LVS of the drawn LNTA, its extraction, the `lnta` bench (noise figure of the extracted LNTA alone with its bias schematic, its input capacitance and MIM bottom plates against the schematic) and the layout fault |
 
