@@ -96,14 +96,17 @@ sweep-dac:
 held-cw:
 	$(PYTHON) benches/held_cw.py
 
-# cancel bench over 20 mismatch seeds at tt and ss_hot, 6 at once; writes doc/mismatch.rst
+# cancel bench over 20 mismatch seeds at tt, ss_hot and ff_cold on the extracted core and LNTA,
+# 6 at once; writes doc/mismatch.rst
 MISMATCH_OPTIONS ?=
-mismatch:
+mismatch: extracted
 	$(PYTHON) benches/mismatch.py $(MISMATCH_OPTIONS)
 
-# each block's shortest bench at the crossed corners, 4 at once; writes doc/crossed_corners.rst
-crossed:
-	$(PYTHON) benches/crossed.py
+# each block's shortest bench at the crossed corners on the extracted core and LNTA, 4 at once;
+# writes doc/crossed_corners.rst
+CROSSED_OPTIONS ?=
+crossed: extracted
+	$(PYTHON) benches/crossed.py $(CROSSED_OPTIONS)
 
 # S11, NF across the band and the compression curve at tt, and the model records at every corner,
 # 2 runs at once; writes doc/figures/*.png and doc/model_records.rst

@@ -12,6 +12,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^([A-Za-z_][\w.]*) = (\S+)$")
 
+# the leaf cells as the sign-off simulates them: the drawn cells from make extracted, the rest
+# as schematics
+EXTRACTED = {"lnta": ROOT / "build" / "extracted" / "lnta_merged.spice",
+             "canceller_core": ROOT / "build" / "extracted" / "canceller_core_merged.spice"}
+SCHEMATIC = {"bias": ROOT / "spice" / "bias.sp", "levelshift": ROOT / "spice" / "levelshift.sp"}
+NETLISTS = ("the extracted canceller core and LNTA (``make extracted``, the fingers of each MOS merged) "
+            "with the bias and level shifters as schematics")
+
 
 class RecordError(RuntimeError):
     pass
@@ -35,11 +43,41 @@ def commit():
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                               text=True, check=True).stdout.strip()
         dirty = subprocess.run(["git", "status", "--porcelain", "--", "spice", "design", "benches", "tb",
-                                "microcanceller"], cwd=ROOT, capture_output=True, text=True,
+                                "microcanceller", "layout"], cwd=ROOT, capture_output=True, text=True,
                                check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as exc:
         raise RecordError(f"no git commit to name: {exc}") from exc
     return head + (" with uncommitted changes" if dirty else "")
+
+
+def extracted_netlist(where, extracted=None, schematic=None):
+    """One file of the leaf cells for $SIGNOFF_NETLIST: the extracted cells and the schematic ones.
+
+    A missing extraction, or one that does not hold its cell, is an error, so a record never falls
+    back to the schematic.
+    """
+    from microcanceller import bench
+
+    extracted = EXTRACTED if extracted is None else extracted
+    schematic = SCHEMATIC if schematic is None else schematic
+    parts = []
+    for cell, path in [*extracted.items(), *schematic.items()]:
+        path = Path(path)
+        if not path.is_file():
+            hint = ": run make extracted first" if cell in extracted else ""
+            raise RecordError(f"no {path}{hint}")
+        try:
+            found = bench.subcircuits([path])
+        except bench.BenchError as exc:
+            raise RecordError(str(exc)) from exc
+        if cell not in found:
+            raise RecordError(f"{path} holds no subcircuit {cell}")
+        kind = "extracted" if cell in extracted else "schematic"
+        parts.append(f"* {cell}, {kind}, from {path}\n" + path.read_text().rstrip("\n") + "\n")
+    target = Path(where) / "netlist.sp"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text("\n".join(parts))
+    return target
 
 
 def figures_from(text):

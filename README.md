@@ -138,8 +138,8 @@ Other targets:
 | `make cancel` | the main job above | one to four minutes |
 | `make sweep-dac` | sweeps the DAC size and writes `doc/sweep_dac.rst` | |
 | `make held-cw` | the compression bench with a held +6 dBm CW run at each corner, 2 at once; writes `doc/held_cw.rst` | about 15 minutes, 420 to 450 s a corner |
-| `make mismatch` | the cancel bench at tt and ss_hot with 20 mismatch seeds each, 6 at once; writes `doc/mismatch.rst` | about 25 minutes with 4 workers (150 to 220 s a sample at tt, 60 to 150 s at ss_hot) |
-| `make crossed` | each block's shortest bench at four crossed corners, 4 at once; writes `doc/crossed_corners.rst` | |
+| `make mismatch` | `make extracted`, then the cancel bench at tt, ss_hot and ff_cold with 20 mismatch seeds each on the extracted core and LNTA, 6 at once; writes `doc/mismatch.rst` | not timed on the extracted netlists (on the schematics, 150 to 220 s a sample at tt and 60 to 150 s at ss_hot) |
+| `make crossed` | `make extracted`, then each block's shortest bench at four crossed corners on the extracted core and LNTA, 4 at once; writes `doc/crossed_corners.rst` | |
 | `make layout` | the GDS of the core and the LNTA (`build/gds/`) and the schematics that LVS compares with them | about 10 s |
 | `make layout-picture` | the same, and `doc/canceller_core_layout.png` and `doc/lnta_layout.png` | |
 | `make extracted` | Magic's extraction of the core and the LNTA, and the copies with the fingers of each MOS merged that the configurations simulate (`build/extracted/`) | about 10 s |
@@ -147,7 +147,12 @@ Other targets:
 | `make datasheet-figures` | the S11, NF and compression benches at tt and the model records; writes the curves in `doc/figures/` | about 20 minutes |
 
 `make mismatch MISMATCH_OPTIONS="--corners tt --seeds 2"` runs a short check. Each sample has its own run folder
-(`build/benches/cancel/tt_seed7`).
+(`build/benches/cancel/tt_seed7`). `make crossed CROSSED_OPTIONS="--corners ff_hot_low --benches sparam,stability"`
+runs a short check of the crossed corners. Both records simulate the leaf cells as the sign-off does: they join
+`build/extracted/lnta_merged.spice`, `build/extracted/canceller_core_merged.spice` and the schematics of the bias
+and the level shifters into one netlist, hand it to each bench as `$SIGNOFF_NETLIST`, and take the corner from the
+project's own header. They stop before any run when an extracted netlist is missing. A short check overwrites the
+record, so restore it with `git checkout doc/` afterwards.
 
 ## Model
 
