@@ -549,3 +549,12 @@ Settling before the cross-modulation window
 Tolerance of the LNTA's two-tone run
    At reltol 1e-4 the LNTA's third-order coefficient moved by up to 1 dB from one 20 ns window to the next. Its deck
    runs at reltol 1e-5, and two jammer levels 3 dB apart then agree within 0.1 dB.
+
+Splitting the model bench
+   A planted fault reruns the bench of its row, and both model faults fail an agreement row of the ``model``
+   bench. We moved the core's compression staircase into its own ``model_compression`` bench (47 CPU s at tt), and
+   the LNTA's two-tone run is now made only at tt, where the IIP3 is computed. The IIP3 could not move with the
+   compression, because its locked row names ``model.iip3_gain_db``. So the ``model`` bench still makes the
+   two-tone and cross-modulation runs at tt, about 165 of its 272 CPU s, and each model fault still reruns them
+   (``signoff sim`` at tt, extracted core and LNTA, commit 6c192fe). Moving them out needs that row to name
+   another bench.
