@@ -62,8 +62,9 @@ one that gave the value. `signoff/pending` lists every row that is not met and e
 
 The analog configuration ended SIGNOFF PASS and the models configuration SIGNOFF OPEN, with only the full-scale row
 open. That row carries the records of its attempts (`out_of_reach`), and stays printed as unmet with its best
-figure. All four planted faults were caught: the two start-up faults, the model fault and the layout fault. CI took
-1520 s against its aim of 30 minutes, of which the whole circuit's rows took 1224 s and its faults 265 s. The
+figure. All four planted faults of that run were caught: the two start-up faults, the model fault and the layout
+fault. The circuit fault `secondary_swapped` came after that run, and has run only alone on a patched copy (Model,
+below). CI took 1520 s against its aim of 30 minutes, of which the whole circuit's rows took 1224 s and its faults 265 s. The
 compression bench and the core bench raise the tap to +12 dBm delivered in 1 dB steps, and the gain never falls by 1
 dB (the residual stays under 10.9 % of the leak), so +12 dBm is printed as a lower bound of the P1dB. A held +6 dBm
 CW run of 0.4 us gives the same canceller gain as the staircase within 0.001 dB at every corner (`doc/held_cw.rst`,
@@ -137,8 +138,8 @@ Other targets:
 | `make cancel` | the main job above | one to four minutes |
 | `make sweep-dac` | sweeps the DAC size and writes `doc/sweep_dac.rst` | |
 | `make held-cw` | the compression bench with a held +6 dBm CW run at each corner, 2 at once; writes `doc/held_cw.rst` | about 15 minutes, 420 to 450 s a corner |
-| `make mismatch` | the cancel bench at tt and ss_hot with 20 mismatch seeds each, 6 at once; writes `doc/mismatch.rst` | about 25 minutes with 4 workers (150 to 220 s a sample at tt, 60 to 150 s at ss_hot) |
-| `make crossed` | each block's shortest bench at four crossed corners, 4 at once; writes `doc/crossed_corners.rst` | |
+| `make mismatch` | `make extracted`, then the cancel bench at tt, ss_hot and ff_cold with 20 mismatch seeds each on the extracted core and LNTA, 6 at once; writes `doc/mismatch.rst` | not timed on the extracted netlists (on the schematics, 150 to 220 s a sample at tt and 60 to 150 s at ss_hot) |
+| `make crossed` | `make extracted`, then each block's shortest bench at four crossed corners on the extracted core and LNTA, 4 at once; writes `doc/crossed_corners.rst` | |
 | `make layout` | the GDS of the core and the LNTA (`build/gds/`) and the schematics that LVS compares with them | about 10 s |
 | `make layout-picture` | the same, and `doc/canceller_core_layout.png` and `doc/lnta_layout.png` | |
 | `make extracted` | Magic's extraction of the core and the LNTA, and the copies with the fingers of each MOS merged that the configurations simulate (`build/extracted/`) | about 10 s |
@@ -146,7 +147,12 @@ Other targets:
 | `make datasheet-figures` | the S11, NF and compression benches at tt and the model records; writes the curves in `doc/figures/` | about 20 minutes |
 
 `make mismatch MISMATCH_OPTIONS="--corners tt --seeds 2"` runs a short check. Each sample has its own run folder
-(`build/benches/cancel/tt_seed7`).
+(`build/benches/cancel/tt_seed7`). `make crossed CROSSED_OPTIONS="--corners ff_hot_low --benches sparam,stability"`
+runs a short check of the crossed corners. Both records simulate the leaf cells as the sign-off does: they join
+`build/extracted/lnta_merged.spice`, `build/extracted/canceller_core_merged.spice` and the schematics of the bias
+and the level shifters into one netlist, hand it to each bench as `$SIGNOFF_NETLIST`, and take the corner from the
+project's own header. They stop before any run when an extracted netlist is missing. A short check overwrites the
+record, so restore it with `git checkout doc/` afterwards.
 
 ## Model
 
@@ -170,10 +176,27 @@ leak with a group delay, the canceller-path gain against tap power, and the half
 cancellation.
 
 The `model` bench (`benches/model.py`) compares each DAC at 31 with the other at 0, in all four quadrants, with
-the whole circuit in ngspice, and prints the rows of the specification. The planted fault `model_one_secondary`
-drives both transformer halves from one voltage and fails `model_cdac_phase`. `make model-records` runs the model at
-every corner and writes `doc/model_records.rst`: the 1 degree SI phase sweep over all codes, each DAC's reach, the
-channel edges against the leak's delay and the effective IIP3 against cancellation.
+the whole circuit in ngspice, and prints the rows of the specification: the four agreement rows, the band
+cancellation and the effective IIP3. It also prints the model's noise figure and S11. The IIP3 needs the LNTA's
+two-tone run and the core's cross-modulation transient, about 165 of the bench's 272 CPU seconds at tt, and both
+are made at tt only, where the IIP3 row is held. Elsewhere the LNTA's parameter file has no intermodulation section,
+and the IIP3 fails on such a file before any run. The IIP3 stays in this bench because its row names
+`model.iip3_gain_db`. The `model_compression` bench (`benches/model_compression.py`) makes the core's tap
+staircase alone (47 CPU seconds at tt) and prints the canceller gain at +6 and +12 dBm, so a fault on the agreement
+rows does not rerun it. Its project row `model_compression` holds the gain at +6 dBm to no more than 1 dB below its
+small-signal value at tt, and the bench gave -0.0046 dB there (`signoff sim`, extracted core).
+
+Two planted faults aim at the model. `model_one_secondary` is a slip in the model itself: it drives both
+transformer halves from one voltage and fails `model_cdac_phase`. `secondary_swapped` is a slip in the circuit: the
+top cell joins the canceller's sec_p port to the transformer's sec_n and its sec_n to sec_p. Every switch still
+follows its code, so the gate checks pass and the search still cancels in the other quadrants, but every full-code
+gain of the whole circuit turns by about 180 degrees against the model's code map, and `model_cdac_phase` fails
+(`model_rdac_phase` too). On a patched copy at tt the `model` bench printed every figure and put the C-DAC 179.93
+degrees and the R-DAC 179.87 degrees off the whole circuit (`signoff sim`, extracted core and LNTA).
+
+`make model-records` runs the model at every corner and writes `doc/model_records.rst`: the 1 degree SI phase
+sweep over all codes, each DAC's reach, the channel edges against the leak's delay and the effective IIP3 against
+cancellation.
 
 ## Layout
 
@@ -210,7 +233,7 @@ side:
 
 | configuration | kind | what it holds |
 |---|---|---|
-| `signoff/microcanceller.toml` | models | every row of the specification on the whole circuit, with the canceller core and the LNTA extracted from their layouts and the bias and level shifters as schematics; the project's own rows; the model bench; the two start-up faults and the model fault |
+| `signoff/microcanceller.toml` | models | every row of the specification on the whole circuit, with the canceller core and the LNTA extracted from their layouts and the bias and level shifters as schematics; the project's own rows; the model benches `model` and `model_compression`; the two start-up faults, the model fault and the circuit fault that the model catches |
 | `signoff/canceller_core.toml` | analog | DRC and LVS of the drawn core, its extraction, the `core` bench (canceller-path P1dB of the extracted core alone) and the layout fault |
 | `signoff/lnta.toml` | analog | DRC and LVS of the drawn LNTA, its extraction, the `lnta` bench (noise figure of the extracted LNTA alone with its bias schematic, its input capacitance and MIM bottom plates against the schematic) and the layout fault |
 
