@@ -73,8 +73,9 @@ def run(name=None, held=False):
                        for index, group in enumerate(groups))
     probes, names = bench.gate_probes(gates)
 
-    reference = bench.lnta_reference(where, name)
+    reference, hints = bench.reference_run(where, name)
     text = bench.deck("compression", name, PYTHON=bench.python(), SCRIPT=Path(__file__).resolve(),
+                      NODESET=bench.nodeset(hints, levels["vddh"]),
                       ENVELOPE=bench.tap_envelope([(dbm, STEP) for dbm in TAP_DBM], RF_START, STOP),
                       TICKS=bench.ticks(RF_START - 0.5e-9, STOP), GATES=probes,
                       SAVES=saves, WRITES=writes, STEP=f"{GRID:.6g}", STOP=f"{STOP:.12g}",
@@ -179,14 +180,15 @@ def held_run(where, name, escale, tap_gain, gates):
     for stale in [held / "tones.txt", held / "scale.raw", held / "small_z.txt"]:
         stale.unlink(missing_ok=True)
     probes, names = bench.gate_probes(gates)
+    reference, hints = bench.reference_run(held, name)
     text = bench.deck("compression", name, PYTHON=bench.python(), SCRIPT=Path(__file__).resolve(),
+                      NODESET=bench.nodeset(hints, bench.corner(name)["vddh"]),
                       ENVELOPE=bench.tap_envelope([(HELD_DBM, HELD)], RF_START, HELD_STOP),
                       TICKS=bench.ticks(HELD_STOP - 3e-9, HELD_STOP), GATES=probes,
                       SAVES="save v(out) v(xdut.inj) v(env)", WRITES="", STEP=f"{GRID:.6g}",
                       STOP=f"{HELD_STOP:.12g}", START=f"{HELD_STOP - 5e-9:.12g}", MAXSTEP="10n")
     bench.run(text, held, "held")
-    bench.check_gates(held, "small", [CODE], gates, names, bench.corner(name)["vddh"],
-                      bench.lnta_reference(held, name))
+    bench.check_gates(held, "small", [CODE], gates, names, bench.corner(name)["vddh"], reference)
     tones = measure.read_vectors(held / "tones.txt", ["v(out)", "v(xdut.inj)", "v(env)"])
     if tones["scale"][-1] < HELD_STOP * (1 - 1e-9):
         raise bench.BenchError(f"held transient ends at {tones['scale'][-1]} s")

@@ -22,6 +22,9 @@ Xmixer out 0 mixer
 
 * steps of 10 ps at most while the tone is measured
 @TICKS@
+
+* near the on state, so that Newton reaches the operating point
+@NODESET@
 .control
 set wr_singlescale
 set wr_vecnames

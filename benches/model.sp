@@ -20,6 +20,9 @@ Vsense out 0 dc 0 ac 1 portnum 3 z0 1meg
 Xdut rf_in sec_p sec_n out r4 r3 r2 r1 r0 c4 c3 c2 c1 c0 rpol cpol vdd vddh 0 microcanceller
 Xmixer out 0 mixer
 
+
+* near the on state, so that Newton reaches the operating point
+@NODESET@
 .control
 set wr_singlescale
 set wr_vecnames

@@ -63,7 +63,8 @@ def run():
     if paths is not None:
         print("with the canceller core as its schematic:")
         schematic, _, _, _ = noise_run(where / "schematic_core", levels, NETLIST=bench.include_lines(paths),
-                                       gates=bench.switch_gates(paths), supply=bench.lnta_supply(paths))
+                                       paths=paths, gates=bench.switch_gates(paths),
+                                       supply=bench.lnta_supply(paths))
 
     full = {name: value for name, value in figure.items() if name != "off"}
     worst, worst_nf = measure.worst_max(full)

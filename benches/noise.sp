@@ -34,6 +34,9 @@ XRlone lone 0 0 rppd w=2u l=10u b=0
 Icold 0 cold dc 0 ac 1
 Rcold cold 0 50 dtemp=@ANTENNA_DTEMP@
 
+
+* near the on state, so that Newton reaches the operating point
+@NODESET@
 .control
 set wr_singlescale
 set wr_vecnames

@@ -27,6 +27,9 @@ Xmixer out 0 mixer
 Vinj inj injc dc 0
 Itest 0 inj dc 0 ac 0
 
+
+* near the on state, so that Newton reaches the operating point
+@NODESET@
 .control
 set wr_singlescale
 set wr_vecnames

@@ -25,7 +25,8 @@ def run():
     gates = bench.switch_gates(top="canceller", instance="xcanceller", canceller="xcanceller")
     supply = bench.lnta_supply(instance="xlnta")
     bench.settings_run("stability", where, list(SETTINGS.values()), gates=gates, supply=supply,
-                       HALF=f"{levels['vdd'] / 2:.3f}", POINTS=POINTS, START=f"{START:g}", STOP=f"{STOP:g}")
+                       placed=dict(bias="xbias", canceller="xcanceller"),
+                       POINTS=POINTS, START=f"{START:g}", STOP=f"{STOP:g}")
 
     margins = {}
     figures = {}

@@ -23,9 +23,8 @@ Xmixer out 0 mixer
 Vbreak inj fb dc 0 ac 1
 Ibreak 0 fb dc 0 ac 0
 
-* hints for the on state of the bias
-.nodeset v(xbias.n)=@HALF@ v(xbias.p)=@HALF@ v(xbias.s)=0
-
+* near the on state, so that Newton reaches the operating point
+@NODESET@
 .control
 set wr_singlescale
 set wr_vecnames

@@ -25,7 +25,7 @@ SERVO_KICK = 5e-6
 FLOOR = 6e-3
 REFERENCE_STOP = 4e-6
 # rhigh-fed nets of the switch array, read this long after the later ramp
-FABRIC = ("dump", "fp", "fn", "sum")
+FABRIC = bench.FABRIC
 SETTLE_AT = 2e-6
 
 
@@ -148,13 +148,8 @@ def fabric_nodes(nodes):
 
     A schematic core names them x...xswitches.dump, an extracted one x...xcore.xswitches_dump.
     """
-    local = {}
-    for node in nodes:
-        head, _, tail = node.rpartition(".")
-        if head.endswith(".xswitches") or head == "xswitches":
-            local[node] = tail
-        elif tail.startswith("xswitches_"):
-            local[node] = tail[len("xswitches_"):]
+    local = {node: bench.switch_array_net(node) for node in nodes}
+    local = {node: name for node, name in local.items() if name is not None}
     chosen = [node for node, name in local.items() if name in FABRIC]
     chosen += [node for node, name in local.items() if name.startswith("g")]
     missing = set(FABRIC) - {local[node] for node in chosen}

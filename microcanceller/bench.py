@@ -7,6 +7,7 @@ import re
 import sys
 from pathlib import Path
 
+from design.devices import FABRIC_RATIO
 from microcanceller import measure, ngspice, search
 
 ROOT = ngspice.ROOT
@@ -285,17 +286,20 @@ def gate_probes(gates, supply=None):
     return "\n".join(lines), names
 
 
-def settings_run(bench, where, codes, name=None, gates=None, supply=None, **values):
+def settings_run(bench, where, codes, name=None, gates=None, supply=None, paths=None, placed=None, **values):
     """Run benches/BENCH.sp over a fixed list of codes, checking every switch and the LNTA
-    current at each against an on-state reference made first."""
+    current at each against an on-state reference made first. paths are the netlist files of
+    the deck when they are not the default ones, and placed gives the flat paths of the bias
+    and canceller in it, for its nodeset (default: inside xdut)."""
     where = Path(where)
     for stale in where.glob("setting_gates_*.txt"):
         stale.unlink()
-    reference = lnta_reference(where, name)
+    reference, hints = reference_run(where, name)
     search.write_plan(where / "settings.raw", codes)
     gates = switch_gates() if gates is None else gates
     probes, names = gate_probes(gates, supply)
-    log = run(deck(bench, name, GATES=probes, **values), where, bench)
+    hinted = nodeset(hints, corner(name)["vddh"], paths, **(placed or {}))
+    log = run(deck(bench, name, GATES=probes, NODESET=hinted, **values), where, bench)
     check_gates(where, "setting", codes, gates, names, corner(name)["vddh"], reference)
     return log
 
@@ -470,10 +474,12 @@ def reference_top(paths=None):
 
 def reference_deck(name=None):
     """Every block of the top but the canceller, which reaches the LNTA through capacitors only,
-    from power-up: the bias starts by its own start-up, as on the board."""
+    from power-up: the bias starts by its own start-up, as on the board. It also prints the
+    bias nets at the end, where they sit at their operating point."""
     levels = corner(name)
     start, end = REFERENCE_RAMP
     supply = lnta_supply()
+    nets = bias_nets()
     return "\n".join([
         "* on-state reference of the LNTA current, from power-up",
         header(name), netlist(), reference_top(), ".options method=gear reltol=1e-4",
@@ -486,12 +492,14 @@ def reference_deck(name=None):
         "microcanceller_reference",
         "Xmixer out 0 mixer",
         ".control",
-        "save i(vlnta)",
+        "save i(vlnta) " + " ".join(f"v({TOP}.xbias.{net})" for net in nets),
         f"tran 10n {REFERENCE_STOP:.3e}",
         f"meas tran lnta_early find i(vlnta) at={REFERENCE_EARLY:.3e}",
         "let lnta_supply = i(vlnta)[length(i(vlnta)) - 1]",
         f"let lnta_devices = {current_sum(supply)}",
         "print lnta_supply lnta_devices",
+        *[f"let {BIAS_HINT}{net} = v({TOP}.xbias.{net})[length(i(vlnta)) - 1]" for net in nets],
+        *[f"print {BIAS_HINT}{net}" for net in nets],
         ".endc", ".end", ""])
 
 
@@ -524,13 +532,96 @@ def reference_current(supply, devices, early):
     return supply
 
 
-def lnta_reference(where, name=None):
-    """LNTA supply current of the on-state reference, from its own run in the bench's folder."""
+def reference_run(where, name=None):
+    """LNTA supply current of the on-state reference, from its own run in the bench's folder,
+    and the voltage of each bias net at its end."""
     log = run(reference_deck(name), where, "lnta_reference")
     current = reference_current(*read_reference(log))
     print(f"LNTA on-state reference {current * 1e3:.4f} mA; every AC run must be within "
           f"{LNTA_WINDOW[0]} to {LNTA_WINDOW[1]} of it")
-    return current
+    return current, read_bias_hints(log, bias_nets())
+
+
+def lnta_reference(where, name=None):
+    return reference_run(where, name)[0]
+
+
+# operating-point hints
+
+# The whole circuit needed gmin stepping at every corner, about ten times the Newton iterations
+# of a hinted run, because the bias has an off state and the fabric hangs on Mohm-range feeds.
+# Nodesets near the on state let Newton find it: the bias nets from the reference run, the
+# fabric at its share of vddh, and the cascode rail of each level shifter at half of vddh.
+BIAS_HINT = "hint_"
+FABRIC = ("dump", "fp", "fn", "sum")
+SHIFTER_RAIL, SHIFTER_SHARE = "mid", 0.5
+
+
+def bias_nets(paths=None):
+    """Inner nets of the bias cell, sorted; none is a port."""
+    cells = subcircuits(_paths(paths))
+    if "bias" not in cells:
+        raise BenchError("no bias subcircuit")
+    ports, cards = cells["bias"]
+    nets = set()
+    for card in cards:
+        fields = card.split()
+        nodes = [field for field in fields[1:] if "=" not in field]
+        nets.update(nodes[:-1])
+    nets -= set(ports) | {"0", "gnd"}
+    if not nets:
+        raise BenchError("bias cell has no inner nets")
+    return sorted(nets)
+
+
+def read_bias_hints(log, nets):
+    """{net: volts} of the bias nets printed once each by the reference deck."""
+    hints = {}
+    for net in nets:
+        found = re.findall(rf"^{BIAS_HINT}{re.escape(net)}\s*=\s*(\S+)", log, re.M)
+        if len(found) != 1:
+            raise BenchError(f"reference: bias net {net} printed {len(found)} times")
+        try:
+            hints[net] = float(found[0])
+        except ValueError as exc:
+            raise BenchError(f"reference: bias net {net} = {found[0]!r}") from exc
+        if not math.isfinite(hints[net]):
+            raise BenchError(f"reference: bias net {net} = {found[0]!r}")
+    return hints
+
+
+def switch_array_net(node):
+    """Local name in the switch array of a flat node, or None: a schematic core names its nets
+    x...xswitches.dump, an extracted one x...xcore.xswitches_dump."""
+    head, _, tail = node.rpartition(".")
+    if head.endswith(".xswitches") or head == "xswitches":
+        return tail
+    if tail.startswith("xswitches_"):
+        return tail[len("xswitches_"):]
+    return None
+
+
+def nodeset(bias_hints, vddh, paths=None, bias=f"{TOP}.xbias", canceller=f"{TOP}.xcanceller"):
+    """A .nodeset card for the bias nets, the fabric and every level shifter's cascode rail, with
+    the bias and canceller instances at the flat paths given."""
+    if not bias_hints:
+        raise BenchError("no bias nets to hint")
+    nodes = {node for _, _, flat in instances(paths, top="canceller", instance=canceller) for node in flat}
+    fabric = {}
+    for node in nodes:
+        local = switch_array_net(node)
+        if local in FABRIC:
+            fabric.setdefault(local, []).append(node)
+    if sorted(fabric) != sorted(FABRIC) or any(len(found) != 1 for found in fabric.values()):
+        raise BenchError(f"fabric nets found: {fabric}, want one each of {', '.join(FABRIC)}")
+    rails = [f"{canceller}.xls_{pin}.{SHIFTER_RAIL}" for pin in search.PINS]
+    missing = [rail for rail in rails if rail not in nodes]
+    if missing:
+        raise BenchError(f"level shifter rails not found: {', '.join(missing)}")
+    values = [(f"{bias}.{net}", volts) for net, volts in sorted(bias_hints.items())]
+    values += [(fabric[net][0], FABRIC_RATIO * vddh) for net in FABRIC]
+    values += [(rail, SHIFTER_SHARE * vddh) for rail in rails]
+    return ".nodeset " + " ".join(f"v({node})={volts:.4f}" for node, volts in values) + "\n"
 
 
 def _paths(paths):
@@ -600,13 +691,13 @@ def search_run(bench, where, name=None, leaks=None, extra=(), chosen=None, **val
         settings["chosen"] = chosen
     (where / "search.json").write_text(json.dumps(settings, indent=1))
     search.write_plan(where / "probe.raw", search.probe_codes())
-    reference = lnta_reference(where, name)
+    reference, hints = reference_run(where, name)
     gates = switch_gates()
     probes, names = gate_probes(gates)
     print(f"{ngspice.PROGRESS} search stage probe next, {len(search.probe_codes())} codes", file=sys.stderr,
           flush=True)
     log = run(deck(bench, name, PYTHON=python(), GATES=probes, STAGES=" ".join(("probe", *search.STAGES)),
-                   **values), where, bench)
+                   NODESET=nodeset(hints, corner(name)["vddh"]), **values), where, bench)
     folder_state = search.Folder(where)
     for stage in ("probe", *search.STAGES):
         check_gates(where, stage, folder_state.plan_codes(stage), gates, names, corner(name)["vddh"],

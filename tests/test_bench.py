@@ -210,3 +210,113 @@ def test_wrong_switch_names_the_first_switch_off_its_code():
     assert bench.wrong_switch({"vgs_0": [1.9], "vgs_1": [0.0]}, names, gates, pins, 3.3) == ""
     assert "xa" in bench.wrong_switch({"vgs_0": [0.5], "vgs_1": [0.0]}, names, gates, pins, 3.3)
     assert "want it off" in bench.wrong_switch({"vgs_0": [1.9], "vgs_1": [0.5]}, names, gates, pins, 3.3)
+
+
+# operating-point hints
+
+HINTS = CASES / "hints.sp"
+EXTRACTED_CORE = """.subckt canceller_core sec_p sec_n inj g vddh vss
+X0 xswitches_fp sec_p cap_cmim w=10u l=10u
+X1 xswitches_fn sec_n cap_cmim w=10u l=10u
+X2 inj xswitches_sum cap_cmim w=10u l=10u
+X3 vddh xswitches_dump vss rhigh w=0.5u l=10u b=0
+X4 xswitches_dump xswitches_sum vss rhigh w=0.5u l=10u b=0
+X5 xswitches_dump xswitches_fp vss rhigh w=0.5u l=10u b=0
+X6 xswitches_dump xswitches_fn vss rhigh w=0.5u l=10u b=0
+X7 xswitches_sum g xswitches_fp vss sg13_hv_nmos w=1u l=0.45u
+.ends canceller_core
+"""
+HINT_LOG = """lnta_supply = 7.5e-03
+hint_b = 8.8e-01
+hint_n =  4.5e-01
+hint_o = 3.1e-01
+hint_p = 5.3e-01
+"""
+
+
+def extracted_hints(tmp_path):
+    """The hints case with its core replaced by a flat core as Magic names it."""
+    text = HINTS.read_text()
+    start = text.index(".subckt canceller_core")
+    end = text.index(".ends canceller_core") + len(".ends canceller_core\n")
+    path = tmp_path / "hints_extracted.sp"
+    path.write_text(text[:start] + EXTRACTED_CORE + text[end:])
+    return path
+
+
+def nodeset_values(card):
+    fields = card.split()
+    assert fields[0] == ".nodeset"
+    values = {}
+    for field in fields[1:]:
+        node, volts = field.split("=")
+        assert node.startswith("v(") and node.endswith(")")
+        values[node[2:-1]] = float(volts)
+    return values
+
+
+def test_bias_nets_are_the_inner_nets():
+    assert bench.bias_nets([HINTS]) == ["b", "n", "o", "p"]
+
+
+def test_bias_nets_fail_without_a_bias():
+    with pytest.raises(bench.BenchError):
+        bench.bias_nets([CASES / "hierarchy.sp"])
+
+
+def test_read_bias_hints_in_either_order():
+    hints = bench.read_bias_hints(HINT_LOG, ["b", "n", "o", "p"])
+    assert hints == {"b": 0.88, "n": 0.45, "o": 0.31, "p": 0.53}
+    reordered = "\n".join(reversed(HINT_LOG.splitlines()))
+    assert bench.read_bias_hints(reordered, ["p", "o", "n", "b"]) == hints
+
+
+def test_read_bias_hints_fails_a_missing_repeated_or_garbled_net():
+    for log in (HINT_LOG.replace("hint_o", "hint_q"), HINT_LOG + "hint_b = 0.9\n",
+                HINT_LOG.replace("5.3e-01", "nan"), HINT_LOG.replace("5.3e-01", "0.5x"), ""):
+        with pytest.raises(bench.BenchError):
+            bench.read_bias_hints(log, ["b", "n", "o", "p"])
+
+
+def test_switch_array_net_in_either_form():
+    assert bench.switch_array_net("xdut.xcanceller.xcore.xswitches.dump") == "dump"
+    assert bench.switch_array_net("xdut.xcanceller.xcore.xswitches_sum") == "sum"
+    assert bench.switch_array_net("xswitches.fp") == "fp"
+    assert bench.switch_array_net("xdut.xcanceller.xls_r4.mid") is None
+    assert bench.switch_array_net("xdut.xbias.n") is None
+
+
+def test_nodeset_on_the_schematic_core():
+    values = nodeset_values(bench.nodeset({"b": 0.88, "n": 0.45}, 3.0, [HINTS]))
+    assert values["xdut.xbias.b"] == pytest.approx(0.88)
+    assert values["xdut.xbias.n"] == pytest.approx(0.45)
+    for net in ("dump", "fp", "fn", "sum"):
+        assert values[f"xdut.xcanceller.xcore.xswitches.{net}"] == pytest.approx(0.42 * 3.0)
+    assert values["xdut.xcanceller.xls_rpol.mid"] == pytest.approx(1.5)
+    assert len(values) == 2 + 4 + 12
+
+
+def test_nodeset_on_the_extracted_core_follows_vddh(tmp_path):
+    values = nodeset_values(bench.nodeset({"b": 1.1}, 3.6, [extracted_hints(tmp_path)]))
+    assert values["xdut.xcanceller.xcore.xswitches_sum"] == pytest.approx(0.42 * 3.6)
+    assert values["xdut.xcanceller.xls_c0.mid"] == pytest.approx(1.8)
+    assert values["xdut.xbias.b"] == pytest.approx(1.1)
+
+
+def test_nodeset_with_the_blocks_placed_in_the_deck():
+    values = nodeset_values(bench.nodeset({"n": 0.45}, 3.3, [HINTS], bias="xbias", canceller="xcanceller"))
+    assert values["xbias.n"] == pytest.approx(0.45)
+    assert values["xcanceller.xcore.xswitches.dump"] == pytest.approx(0.42 * 3.3)
+    assert values["xcanceller.xls_r0.mid"] == pytest.approx(1.65)
+
+
+def test_nodeset_fails_without_hints_a_fabric_net_or_a_shifter(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.nodeset({}, 3.0, [HINTS])
+    no_feed = tmp_path / "no_feed.sp"
+    no_feed.write_text(HINTS.read_text().replace(" fn ", " fx "))
+    no_shifter = tmp_path / "no_shifter.sp"
+    no_shifter.write_text(HINTS.read_text().replace("Xls_cpol cpol g_cpol g_cpolb vdd vddh vss levelshift\n", ""))
+    for path in (no_feed, no_shifter):
+        with pytest.raises(bench.BenchError):
+            bench.nodeset({"n": 0.45}, 3.0, [path])
