@@ -25,7 +25,7 @@ def run():
     gates = bench.switch_gates(top="canceller", instance="xcanceller", canceller="xcanceller")
     supply = bench.lnta_supply(instance="xlnta")
     bench.settings_run("stability", where, list(SETTINGS.values()), gates=gates, supply=supply,
-                       placed=dict(bias="xbias", canceller="xcanceller"),
+                       prefix="",
                        POINTS=POINTS, START=f"{START:g}", STOP=f"{STOP:g}")
 
     margins = {}

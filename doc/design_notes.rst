@@ -466,6 +466,20 @@ Operating points with the canceller
    Newton on its own (see Canceller), the reset is gone, and the benches still read the VGS of all 24 switches after
    every operating point and fail the run if one disagrees with its code.
 
+Operating point by Newton
+   Every operating point of the whole circuit needed dynamic gmin stepping at all four corners, 400 to 500 Newton
+   iterations each, and the cancel bench at ff_cold spent 124 of them in 284 s (extracted core and LNTA, nominal
+   models). Alone, the canceller converged by plain Newton in 63 iterations at code 0 and the LNTA with its bias
+   needed gmin stepping, so the high-gain loops of the bias and the LNTA's servo were the cause. Nodesets for the
+   bias nets alone were fragile: from rough values (p at 0.53 V) Newton converged in 25 iterations at ss_cold, but
+   from the exact on-state value of p (0.591 V) it never converged, even with 1000 iterations allowed. With every
+   net of the LNTA and bias set from the end of the on-state reference run that each bench makes anyway, the fabric
+   nets at 0.42 of vddh and each level shifter's cascode rail at half of vddh, three operating points (code 0 and
+   full code in Q2 and Q4) took 99 to 155 iterations in all at the four corners, against 567 to 1515 with gmin
+   stepping. The cancel bench at ff_cold then took 124 s and gave the same figures to the last printed digit
+   (21.224 dB, -14.353 and -17.515 dBm), and the sparam bench the same S11 (-10.155 dB at ss_cold). Every AC bench
+   still checks the switch gates and the LNTA current at each operating point.
+
 Transient step in the function bench
    Steps chosen by truncation error alone left the residual of a cancelled tone 10 % and 15 degrees off. Breakpoints
    every 10 ps over the measured window fixed it, and 2.5 ps agrees within 0.6 %.

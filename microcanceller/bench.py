@@ -286,11 +286,12 @@ def gate_probes(gates, supply=None):
     return "\n".join(lines), names
 
 
-def settings_run(bench, where, codes, name=None, gates=None, supply=None, paths=None, placed=None, **values):
+def settings_run(bench, where, codes, name=None, gates=None, supply=None, paths=None, prefix=f"{TOP}.",
+                 **values):
     """Run benches/BENCH.sp over a fixed list of codes, checking every switch and the LNTA
     current at each against an on-state reference made first. paths are the netlist files of
-    the deck when they are not the default ones, and placed gives the flat paths of the bias
-    and canceller in it, for its nodeset (default: inside xdut)."""
+    the deck when they are not the default ones, and prefix places the top's blocks in it, for
+    its nodeset."""
     where = Path(where)
     for stale in where.glob("setting_gates_*.txt"):
         stale.unlink()
@@ -298,7 +299,7 @@ def settings_run(bench, where, codes, name=None, gates=None, supply=None, paths=
     search.write_plan(where / "settings.raw", codes)
     gates = switch_gates() if gates is None else gates
     probes, names = gate_probes(gates, supply)
-    hinted = nodeset(hints, corner(name)["vddh"], paths, **(placed or {}))
+    hinted = nodeset(hints, corner(name)["vddh"], paths, prefix)
     log = run(deck(bench, name, GATES=probes, NODESET=hinted, **values), where, bench)
     check_gates(where, "setting", codes, gates, names, corner(name)["vddh"], reference)
     return log
@@ -475,11 +476,11 @@ def reference_top(paths=None):
 def reference_deck(name=None):
     """Every block of the top but the canceller, which reaches the LNTA through capacitors only,
     from power-up: the bias starts by its own start-up, as on the board. It also prints the
-    bias nets at the end, where they sit at their operating point."""
+    nets of the LNTA and bias at the end, where they sit at their operating point."""
     levels = corner(name)
     start, end = REFERENCE_RAMP
     supply = lnta_supply()
-    nets = bias_nets()
+    nets = hinted_nets()
     return "\n".join([
         "* on-state reference of the LNTA current, from power-up",
         header(name), netlist(), reference_top(), ".options method=gear reltol=1e-4",
@@ -492,14 +493,14 @@ def reference_deck(name=None):
         "microcanceller_reference",
         "Xmixer out 0 mixer",
         ".control",
-        "save i(vlnta) " + " ".join(f"v({TOP}.xbias.{net})" for net in nets),
+        "save i(vlnta) " + " ".join(f"v({TOP}.{net})" for net in nets),
         f"tran 10n {REFERENCE_STOP:.3e}",
         f"meas tran lnta_early find i(vlnta) at={REFERENCE_EARLY:.3e}",
         "let lnta_supply = i(vlnta)[length(i(vlnta)) - 1]",
         f"let lnta_devices = {current_sum(supply)}",
         "print lnta_supply lnta_devices",
-        *[f"let {BIAS_HINT}{net} = v({TOP}.xbias.{net})[length(i(vlnta)) - 1]" for net in nets],
-        *[f"print {BIAS_HINT}{net}" for net in nets],
+        *[f"let {HINT}{index} = v({TOP}.{net})[length(i(vlnta)) - 1]" for index, net in enumerate(nets)],
+        *[f"print {HINT}{index}" for index in range(len(nets))],
         ".endc", ".end", ""])
 
 
@@ -534,12 +535,12 @@ def reference_current(supply, devices, early):
 
 def reference_run(where, name=None):
     """LNTA supply current of the on-state reference, from its own run in the bench's folder,
-    and the voltage of each bias net at its end."""
+    and the voltage of each net of the LNTA and bias at its end."""
     log = run(reference_deck(name), where, "lnta_reference")
     current = reference_current(*read_reference(log))
     print(f"LNTA on-state reference {current * 1e3:.4f} mA; every AC run must be within "
           f"{LNTA_WINDOW[0]} to {LNTA_WINDOW[1]} of it")
-    return current, read_bias_hints(log, bias_nets())
+    return current, read_hints(log, hinted_nets())
 
 
 def lnta_reference(where, name=None):
@@ -548,45 +549,64 @@ def lnta_reference(where, name=None):
 
 # operating-point hints
 
-# The whole circuit needed gmin stepping at every corner, about ten times the Newton iterations
-# of a hinted run, because the bias has an off state and the fabric hangs on Mohm-range feeds.
-# Nodesets near the on state let Newton find it: the bias nets from the reference run, the
-# fabric at its share of vddh, and the cascode rail of each level shifter at half of vddh.
-BIAS_HINT = "hint_"
+# The whole circuit needed gmin stepping at every corner, with about ten times the Newton
+# iterations of a hinted run, because the bias and the LNTA's servo are high-gain loops and
+# the fabric hangs on rhigh feeds. Nodesets at the on state let Newton find it: the nets of the
+# LNTA and bias from the reference run, the fabric at its share of vddh, and the cascode rail of
+# each level shifter at half of vddh. Rough values for the bias alone were not enough: with the
+# servo left free, Newton failed from some of them and not from others.
+HINT = "hint_"
+HINTED_CELLS = ("lnta", "bias")
 FABRIC = ("dump", "fp", "fn", "sum")
 SHIFTER_RAIL, SHIFTER_SHARE = "mid", 0.5
 
 
-def bias_nets(paths=None):
-    """Inner nets of the bias cell, sorted; none is a port."""
-    cells = subcircuits(_paths(paths))
-    if "bias" not in cells:
-        raise BenchError("no bias subcircuit")
-    ports, cards = cells["bias"]
+def _inner(cell):
+    ports, cards = cell
     nets = set()
+    for card in cards:
+        nodes = [field for field in card.split()[1:] if "=" not in field]
+        nets.update(nodes[:-1])
+    return nets - set(ports) - {"0", "gnd"}
+
+
+def hinted_nets(paths=None):
+    """Nets of the LNTA and bias below the top, as instance.net, and the top's own nets that
+    join them (inj, ibias), sorted."""
+    cells = subcircuits(_paths(paths))
+    if "microcanceller" not in cells:
+        raise BenchError("no microcanceller subcircuit")
+    ports, cards = cells["microcanceller"]
+    nets, placed = set(), set()
     for card in cards:
         fields = card.split()
         nodes = [field for field in fields[1:] if "=" not in field]
-        nets.update(nodes[:-1])
-    nets -= set(ports) | {"0", "gnd"}
-    if not nets:
-        raise BenchError("bias cell has no inner nets")
+        model = nodes[-1]
+        if model not in HINTED_CELLS:
+            continue
+        if model not in cells:
+            raise BenchError(f"no {model} subcircuit")
+        placed.add(model)
+        nets.update(f"{fields[0]}.{net}" for net in _inner(cells[model]))
+        nets.update(node for node in nodes[:-1] if node not in ports and node not in ("0", "gnd"))
+    if placed != set(HINTED_CELLS):
+        raise BenchError(f"top places {sorted(placed)}, want {', '.join(HINTED_CELLS)}")
     return sorted(nets)
 
 
-def read_bias_hints(log, nets):
-    """{net: volts} of the bias nets printed once each by the reference deck."""
+def read_hints(log, nets):
+    """{net: volts} of the nets that the reference deck printed once each, in order."""
     hints = {}
-    for net in nets:
-        found = re.findall(rf"^{BIAS_HINT}{re.escape(net)}\s*=\s*(\S+)", log, re.M)
+    for index, net in enumerate(nets):
+        found = re.findall(rf"^{HINT}{index}\s*=\s*(\S+)", log, re.M)
         if len(found) != 1:
-            raise BenchError(f"reference: bias net {net} printed {len(found)} times")
+            raise BenchError(f"reference: net {net} printed {len(found)} times")
         try:
             hints[net] = float(found[0])
         except ValueError as exc:
-            raise BenchError(f"reference: bias net {net} = {found[0]!r}") from exc
+            raise BenchError(f"reference: net {net} = {found[0]!r}") from exc
         if not math.isfinite(hints[net]):
-            raise BenchError(f"reference: bias net {net} = {found[0]!r}")
+            raise BenchError(f"reference: net {net} = {found[0]!r}")
     return hints
 
 
@@ -601,11 +621,12 @@ def switch_array_net(node):
     return None
 
 
-def nodeset(bias_hints, vddh, paths=None, bias=f"{TOP}.xbias", canceller=f"{TOP}.xcanceller"):
-    """A .nodeset card for the bias nets, the fabric and every level shifter's cascode rail, with
-    the bias and canceller instances at the flat paths given."""
-    if not bias_hints:
-        raise BenchError("no bias nets to hint")
+def nodeset(hints, vddh, paths=None, prefix=f"{TOP}."):
+    """A .nodeset card for the hinted nets, the fabric and every level shifter's cascode rail,
+    with the blocks of the top placed under prefix (xdut. in most decks)."""
+    if not hints:
+        raise BenchError("no nets to hint")
+    canceller = f"{prefix}xcanceller"
     nodes = {node for _, _, flat in instances(paths, top="canceller", instance=canceller) for node in flat}
     fabric = {}
     for node in nodes:
@@ -618,7 +639,7 @@ def nodeset(bias_hints, vddh, paths=None, bias=f"{TOP}.xbias", canceller=f"{TOP}
     missing = [rail for rail in rails if rail not in nodes]
     if missing:
         raise BenchError(f"level shifter rails not found: {', '.join(missing)}")
-    values = [(f"{bias}.{net}", volts) for net, volts in sorted(bias_hints.items())]
+    values = [(f"{prefix}{net}", volts) for net, volts in sorted(hints.items())]
     values += [(fabric[net][0], FABRIC_RATIO * vddh) for net in FABRIC]
     values += [(rail, SHIFTER_SHARE * vddh) for rail in rails]
     return ".nodeset " + " ".join(f"v({node})={volts:.4f}" for node, volts in values) + "\n"

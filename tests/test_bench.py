@@ -227,11 +227,12 @@ X7 xswitches_sum g xswitches_fp vss sg13_hv_nmos w=1u l=0.45u
 .ends canceller_core
 """
 HINT_LOG = """lnta_supply = 7.5e-03
-hint_b = 8.8e-01
-hint_n =  4.5e-01
-hint_o = 3.1e-01
-hint_p = 5.3e-01
+hint_0 = 3.4e-01
+hint_1 =  3.5e-01
+hint_2 = 1.0e+00
+hint_3 = 5.4e-01
 """
+HINTED = ["ibias", "inj", "xbias.b", "xbias.n", "xbias.o", "xbias.p", "xlnta.gn", "xlnta.gr", "xlnta.outr"]
 
 
 def extracted_hints(tmp_path):
@@ -255,27 +256,32 @@ def nodeset_values(card):
     return values
 
 
-def test_bias_nets_are_the_inner_nets():
-    assert bench.bias_nets([HINTS]) == ["b", "n", "o", "p"]
+def test_hinted_nets_are_the_inner_nets_of_the_lnta_and_bias():
+    assert bench.hinted_nets([HINTS]) == HINTED
 
 
-def test_bias_nets_fail_without_a_bias():
-    with pytest.raises(bench.BenchError):
-        bench.bias_nets([CASES / "hierarchy.sp"])
-
-
-def test_read_bias_hints_in_either_order():
-    hints = bench.read_bias_hints(HINT_LOG, ["b", "n", "o", "p"])
-    assert hints == {"b": 0.88, "n": 0.45, "o": 0.31, "p": 0.53}
-    reordered = "\n".join(reversed(HINT_LOG.splitlines()))
-    assert bench.read_bias_hints(reordered, ["p", "o", "n", "b"]) == hints
-
-
-def test_read_bias_hints_fails_a_missing_repeated_or_garbled_net():
-    for log in (HINT_LOG.replace("hint_o", "hint_q"), HINT_LOG + "hint_b = 0.9\n",
-                HINT_LOG.replace("5.3e-01", "nan"), HINT_LOG.replace("5.3e-01", "0.5x"), ""):
+def test_hinted_nets_fail_without_an_lnta_or_a_top(tmp_path):
+    no_lnta = tmp_path / "no_lnta.sp"
+    no_lnta.write_text(HINTS.read_text().replace("Xlnta rf_in inj inj out ibias vdd vss lnta\n", ""))
+    for paths in ([no_lnta], [CASES / "hierarchy.sp"]):
         with pytest.raises(bench.BenchError):
-            bench.read_bias_hints(log, ["b", "n", "o", "p"])
+            bench.hinted_nets(paths)
+
+
+def test_read_hints_in_either_order():
+    nets = ["ibias", "inj", "xbias.b", "xbias.n"]
+    hints = bench.read_hints(HINT_LOG, nets)
+    assert hints == {"ibias": 0.34, "inj": 0.35, "xbias.b": 1.0, "xbias.n": 0.54}
+    reordered = "\n".join(reversed(HINT_LOG.splitlines()))
+    assert bench.read_hints(reordered, nets) == hints
+
+
+def test_read_hints_fails_a_missing_repeated_or_garbled_net():
+    nets = ["ibias", "inj", "xbias.b", "xbias.n"]
+    for log in (HINT_LOG.replace("hint_2", "hint_7"), HINT_LOG + "hint_0 = 0.9\n",
+                HINT_LOG.replace("5.4e-01", "nan"), HINT_LOG.replace("5.4e-01", "0.5x"), ""):
+        with pytest.raises(bench.BenchError):
+            bench.read_hints(log, nets)
 
 
 def test_switch_array_net_in_either_form():
@@ -287,9 +293,9 @@ def test_switch_array_net_in_either_form():
 
 
 def test_nodeset_on_the_schematic_core():
-    values = nodeset_values(bench.nodeset({"b": 0.88, "n": 0.45}, 3.0, [HINTS]))
+    values = nodeset_values(bench.nodeset({"xbias.b": 0.88, "inj": 0.34}, 3.0, [HINTS]))
     assert values["xdut.xbias.b"] == pytest.approx(0.88)
-    assert values["xdut.xbias.n"] == pytest.approx(0.45)
+    assert values["xdut.inj"] == pytest.approx(0.34)
     for net in ("dump", "fp", "fn", "sum"):
         assert values[f"xdut.xcanceller.xcore.xswitches.{net}"] == pytest.approx(0.42 * 3.0)
     assert values["xdut.xcanceller.xls_rpol.mid"] == pytest.approx(1.5)
@@ -297,15 +303,16 @@ def test_nodeset_on_the_schematic_core():
 
 
 def test_nodeset_on_the_extracted_core_follows_vddh(tmp_path):
-    values = nodeset_values(bench.nodeset({"b": 1.1}, 3.6, [extracted_hints(tmp_path)]))
+    values = nodeset_values(bench.nodeset({"xlnta.gr": 0.76}, 3.6, [extracted_hints(tmp_path)]))
     assert values["xdut.xcanceller.xcore.xswitches_sum"] == pytest.approx(0.42 * 3.6)
     assert values["xdut.xcanceller.xls_c0.mid"] == pytest.approx(1.8)
-    assert values["xdut.xbias.b"] == pytest.approx(1.1)
+    assert values["xdut.xlnta.gr"] == pytest.approx(0.76)
 
 
-def test_nodeset_with_the_blocks_placed_in_the_deck():
-    values = nodeset_values(bench.nodeset({"n": 0.45}, 3.3, [HINTS], bias="xbias", canceller="xcanceller"))
+def test_nodeset_with_the_blocks_at_the_top_of_the_deck():
+    values = nodeset_values(bench.nodeset({"xbias.n": 0.45, "ibias": 0.34}, 3.3, [HINTS], prefix=""))
     assert values["xbias.n"] == pytest.approx(0.45)
+    assert values["ibias"] == pytest.approx(0.34)
     assert values["xcanceller.xcore.xswitches.dump"] == pytest.approx(0.42 * 3.3)
     assert values["xcanceller.xls_r0.mid"] == pytest.approx(1.65)
 
@@ -319,4 +326,4 @@ def test_nodeset_fails_without_hints_a_fabric_net_or_a_shifter(tmp_path):
     no_shifter.write_text(HINTS.read_text().replace("Xls_cpol cpol g_cpol g_cpolb vdd vddh vss levelshift\n", ""))
     for path in (no_feed, no_shifter):
         with pytest.raises(bench.BenchError):
-            bench.nodeset({"n": 0.45}, 3.0, [path])
+            bench.nodeset({"xbias.n": 0.45}, 3.0, [path])

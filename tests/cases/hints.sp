@@ -1,4 +1,4 @@
-* bias, level shifter and canceller cells, the core as its schematic, for the operating-point hints
+* LNTA, bias, level shifter, canceller and top, the core as its schematic, for the operating-point hints
 .subckt bias ibias vdd vss
 XM1 b n vss vss sg13_lv_nmos w=1u l=1u
 XR n vss vss rppd w=0.5u l=10u b=0
@@ -38,3 +38,17 @@ Xls_c0 c0 g_c0 g_c0b vdd vddh vss levelshift
 Xls_rpol rpol g_rpol g_rpolb vdd vddh vss levelshift
 Xls_cpol cpol g_cpol g_cpolb vdd vddh vss levelshift
 .ends canceller
+.subckt lnta rf_in inj fb out ibias vdd vss
+XCin inj rf_in cap_cmim w=10u l=10u
+XMp out inj vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMn out gn vss vss sg13_lv_nmos w=1u l=0.13u
+XRf out fb vss rppd w=1u l=4u b=0
+XRb gn gr vss rppd w=0.5u l=10u b=0
+XMnr outr gr vss vss sg13_lv_nmos w=1u l=0.13u
+XMpd ibias ibias vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends lnta
+.subckt microcanceller rf_in sec_p sec_n out r4 r3 r2 r1 r0 c4 c3 c2 c1 c0 rpol cpol vdd vddh vss
+Xlnta rf_in inj inj out ibias vdd vss lnta
+Xbias ibias vdd vss bias
+Xcanceller sec_p sec_n inj r4 r3 r2 r1 r0 c4 c3 c2 c1 c0 rpol cpol vdd vddh vss canceller
+.ends microcanceller
