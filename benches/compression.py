@@ -13,7 +13,9 @@ from microcanceller import bench, measure, search  # noqa: E402
 from microcanceller.search import Code  # noqa: E402
 
 CODE = Code(2, 31, 31)
-TAP_DBM = list(bench.TAP_DBM)
+# The tone needs steps of about 2 ps, so each 5 ns step costs about 40 s of CPU. Below +6 dBm the
+# residual moves by a few % of itself a dB, and every 3 dB shows it there.
+TAP_DBM = [0, 3, 6, 8, 10, 11, 12]
 RF_START = 3e-6
 PERIODS, STEP = bench.TAP_PERIODS, bench.TAP_STEP
 STOP = RF_START + len(TAP_DBM) * STEP

@@ -480,6 +480,20 @@ Operating point by Newton
    (21.224 dB, -14.353 and -17.515 dBm), and the sparam bench the same S11 (-10.155 dB at ss_cold). Every AC bench
    still checks the switch gates and the LNTA current at each operating point.
 
+Compression staircase
+   The compression bench took 428 to 680 s of CPU a corner, and about 290 s of it at tt went to the 65 ns of the
+   tap staircase: 29,446 time points, about 2.2 ps each, because each 10 ps breakpoint starts the next step at a
+   tenth of the gap. Three cheaper schedules failed on a copy of the tt deck (extracted core, schematic LNTA). A 10 ps
+   step limit with no breakpoints, the run starting from the operating point, took 94 s but left the residual 1.4
+   to 4.1 times too large. Breakpoints every 20 ps left it 1.4 to 2 times too large. Breakpoints only over the last
+   2.5 ns of each step saved 17 % of the time and moved the residual by up to 1.1 %. The KLU solver gave the same
+   residuals within 0.4 % and no speed, because the device models take the time. The staircase now steps 0, 3, 6, 8,
+   10, 11 and 12 dBm instead of every dB, which keeps the steps that the figures read (0, 6 and 12 dBm). At tt
+   (extracted core and LNTA) the run fell from 490 to 286 s, and every figure stayed within its printed resolution:
+   lowest fabric junction 0.13813 and 0.13819 V, largest hv VGS 2.6749 and 2.6782 V, VDS 2.3565 and 2.3566 V,
+   small-signal residual 0.0033531 in both, gain at +6 dBm -0.0224 and -0.0222 dB. The core bench and the model keep
+   every dB.
+
 Transient step in the function bench
    Steps chosen by truncation error alone left the residual of a cancelled tone 10 % and 15 degrees off. Breakpoints
    every 10 ps over the measured window fixed it, and 2.5 ps agrees within 0.6 %.
