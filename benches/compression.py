@@ -13,7 +13,9 @@ from microcanceller import bench, measure, search  # noqa: E402
 from microcanceller.search import Code  # noqa: E402
 
 CODE = Code(2, 31, 31)
-TAP_DBM = list(bench.TAP_DBM)
+# The tone needs steps of about 2 ps, so each 5 ns step costs about 40 s of CPU. Below +6 dBm the
+# residual moves by a few % of itself a dB, and every 3 dB shows it there.
+TAP_DBM = [0, 3, 6, 8, 10, 11, 12]
 RF_START = 3e-6
 PERIODS, STEP = bench.TAP_PERIODS, bench.TAP_STEP
 STOP = RF_START + len(TAP_DBM) * STEP
@@ -73,8 +75,9 @@ def run(name=None, held=False):
                        for index, group in enumerate(groups))
     probes, names = bench.gate_probes(gates)
 
-    reference = bench.lnta_reference(where, name)
+    reference, hints = bench.reference_run(where, name)
     text = bench.deck("compression", name, PYTHON=bench.python(), SCRIPT=Path(__file__).resolve(),
+                      NODESET=bench.nodeset(hints, levels["vddh"]),
                       ENVELOPE=bench.tap_envelope([(dbm, STEP) for dbm in TAP_DBM], RF_START, STOP),
                       TICKS=bench.ticks(RF_START - 0.5e-9, STOP), GATES=probes,
                       SAVES=saves, WRITES=writes, STEP=f"{GRID:.6g}", STOP=f"{STOP:.12g}",
@@ -179,14 +182,15 @@ def held_run(where, name, escale, tap_gain, gates):
     for stale in [held / "tones.txt", held / "scale.raw", held / "small_z.txt"]:
         stale.unlink(missing_ok=True)
     probes, names = bench.gate_probes(gates)
+    reference, hints = bench.reference_run(held, name)
     text = bench.deck("compression", name, PYTHON=bench.python(), SCRIPT=Path(__file__).resolve(),
+                      NODESET=bench.nodeset(hints, bench.corner(name)["vddh"]),
                       ENVELOPE=bench.tap_envelope([(HELD_DBM, HELD)], RF_START, HELD_STOP),
                       TICKS=bench.ticks(HELD_STOP - 3e-9, HELD_STOP), GATES=probes,
                       SAVES="save v(out) v(xdut.inj) v(env)", WRITES="", STEP=f"{GRID:.6g}",
                       STOP=f"{HELD_STOP:.12g}", START=f"{HELD_STOP - 5e-9:.12g}", MAXSTEP="10n")
     bench.run(text, held, "held")
-    bench.check_gates(held, "small", [CODE], gates, names, bench.corner(name)["vddh"],
-                      bench.lnta_reference(held, name))
+    bench.check_gates(held, "small", [CODE], gates, names, bench.corner(name)["vddh"], reference)
     tones = measure.read_vectors(held / "tones.txt", ["v(out)", "v(xdut.inj)", "v(env)"])
     if tones["scale"][-1] < HELD_STOP * (1 - 1e-9):
         raise bench.BenchError(f"held transient ends at {tones['scale'][-1]} s")

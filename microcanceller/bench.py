@@ -7,6 +7,7 @@ import re
 import sys
 from pathlib import Path
 
+from design.devices import FABRIC_RATIO
 from microcanceller import measure, ngspice, search
 
 ROOT = ngspice.ROOT
@@ -285,17 +286,21 @@ def gate_probes(gates, supply=None):
     return "\n".join(lines), names
 
 
-def settings_run(bench, where, codes, name=None, gates=None, supply=None, **values):
+def settings_run(bench, where, codes, name=None, gates=None, supply=None, paths=None, prefix=f"{TOP}.",
+                 **values):
     """Run benches/BENCH.sp over a fixed list of codes, checking every switch and the LNTA
-    current at each against an on-state reference made first."""
+    current at each against an on-state reference made first. paths are the netlist files of
+    the deck when they are not the default ones, and prefix places the top's blocks in it, for
+    its nodeset."""
     where = Path(where)
     for stale in where.glob("setting_gates_*.txt"):
         stale.unlink()
-    reference = lnta_reference(where, name)
+    reference, hints = reference_run(where, name)
     search.write_plan(where / "settings.raw", codes)
     gates = switch_gates() if gates is None else gates
     probes, names = gate_probes(gates, supply)
-    log = run(deck(bench, name, GATES=probes, **values), where, bench)
+    hinted = nodeset(hints, corner(name)["vddh"], paths, prefix)
+    log = run(deck(bench, name, GATES=probes, NODESET=hinted, **values), where, bench)
     check_gates(where, "setting", codes, gates, names, corner(name)["vddh"], reference)
     return log
 
@@ -470,10 +475,12 @@ def reference_top(paths=None):
 
 def reference_deck(name=None):
     """Every block of the top but the canceller, which reaches the LNTA through capacitors only,
-    from power-up: the bias starts by its own start-up, as on the board."""
+    from power-up: the bias starts by its own start-up, as on the board. It also prints the
+    nets of the LNTA and bias at the end, where they sit at their operating point."""
     levels = corner(name)
     start, end = REFERENCE_RAMP
     supply = lnta_supply()
+    nets = hinted_nets()
     return "\n".join([
         "* on-state reference of the LNTA current, from power-up",
         header(name), netlist(), reference_top(), ".options method=gear reltol=1e-4",
@@ -486,12 +493,14 @@ def reference_deck(name=None):
         "microcanceller_reference",
         "Xmixer out 0 mixer",
         ".control",
-        "save i(vlnta)",
+        "save i(vlnta) " + " ".join(f"v({TOP}.{net})" for net in nets),
         f"tran 10n {REFERENCE_STOP:.3e}",
         f"meas tran lnta_early find i(vlnta) at={REFERENCE_EARLY:.3e}",
         "let lnta_supply = i(vlnta)[length(i(vlnta)) - 1]",
         f"let lnta_devices = {current_sum(supply)}",
         "print lnta_supply lnta_devices",
+        *[f"let {HINT}{index} = v({TOP}.{net})[length(i(vlnta)) - 1]" for index, net in enumerate(nets)],
+        *[f"print {HINT}{index}" for index in range(len(nets))],
         ".endc", ".end", ""])
 
 
@@ -524,13 +533,116 @@ def reference_current(supply, devices, early):
     return supply
 
 
-def lnta_reference(where, name=None):
-    """LNTA supply current of the on-state reference, from its own run in the bench's folder."""
+def reference_run(where, name=None):
+    """LNTA supply current of the on-state reference, from its own run in the bench's folder,
+    and the voltage of each net of the LNTA and bias at its end."""
     log = run(reference_deck(name), where, "lnta_reference")
     current = reference_current(*read_reference(log))
     print(f"LNTA on-state reference {current * 1e3:.4f} mA; every AC run must be within "
           f"{LNTA_WINDOW[0]} to {LNTA_WINDOW[1]} of it")
-    return current
+    return current, read_hints(log, hinted_nets())
+
+
+def lnta_reference(where, name=None):
+    return reference_run(where, name)[0]
+
+
+# operating-point hints
+
+# The whole circuit needed gmin stepping at every corner, with about ten times the Newton
+# iterations of a hinted run, because the bias and the LNTA's servo are high-gain loops and
+# the fabric hangs on rhigh feeds. Nodesets at the on state let Newton find it: the nets of the
+# LNTA and bias from the reference run, the fabric at its share of vddh, and the cascode rail of
+# each level shifter at half of vddh. Rough values for the bias alone were not enough: with the
+# servo left free, Newton failed from some of them and not from others.
+HINT = "hint_"
+HINTED_CELLS = ("lnta", "bias")
+FABRIC = ("dump", "fp", "fn", "sum")
+SHIFTER_RAIL, SHIFTER_SHARE = "mid", 0.5
+
+
+def _inner(cell):
+    ports, cards = cell
+    nets = set()
+    for card in cards:
+        nodes = [field for field in card.split()[1:] if "=" not in field]
+        nets.update(nodes[:-1])
+    return nets - set(ports) - {"0", "gnd"}
+
+
+def hinted_nets(paths=None):
+    """Nets of the LNTA and bias below the top, as instance.net, and the top's own nets that
+    join them (inj, ibias), sorted."""
+    cells = subcircuits(_paths(paths))
+    if "microcanceller" not in cells:
+        raise BenchError("no microcanceller subcircuit")
+    ports, cards = cells["microcanceller"]
+    nets, placed = set(), set()
+    for card in cards:
+        fields = card.split()
+        nodes = [field for field in fields[1:] if "=" not in field]
+        model = nodes[-1]
+        if model not in HINTED_CELLS:
+            continue
+        if model not in cells:
+            raise BenchError(f"no {model} subcircuit")
+        placed.add(model)
+        nets.update(f"{fields[0]}.{net}" for net in _inner(cells[model]))
+        nets.update(node for node in nodes[:-1] if node not in ports and node not in ("0", "gnd"))
+    if placed != set(HINTED_CELLS):
+        raise BenchError(f"top places {sorted(placed)}, want {', '.join(HINTED_CELLS)}")
+    return sorted(nets)
+
+
+def read_hints(log, nets):
+    """{net: volts} of the nets that the reference deck printed once each, in order."""
+    hints = {}
+    for index, net in enumerate(nets):
+        found = re.findall(rf"^{HINT}{index}\s*=\s*(\S+)", log, re.M)
+        if len(found) != 1:
+            raise BenchError(f"reference: net {net} printed {len(found)} times")
+        try:
+            hints[net] = float(found[0])
+        except ValueError as exc:
+            raise BenchError(f"reference: net {net} = {found[0]!r}") from exc
+        if not math.isfinite(hints[net]):
+            raise BenchError(f"reference: net {net} = {found[0]!r}")
+    return hints
+
+
+def switch_array_net(node):
+    """Local name in the switch array of a flat node, or None: a schematic core names its nets
+    x...xswitches.dump, an extracted one x...xcore.xswitches_dump."""
+    head, _, tail = node.rpartition(".")
+    if head.endswith(".xswitches") or head == "xswitches":
+        return tail
+    if tail.startswith("xswitches_"):
+        return tail[len("xswitches_"):]
+    return None
+
+
+def nodeset(hints, vddh, paths=None, prefix=f"{TOP}."):
+    """A .nodeset card for the hinted nets, the fabric and every level shifter's cascode rail,
+    with the blocks of the top placed under prefix (xdut. in most decks)."""
+    if not hints:
+        raise BenchError("no nets to hint")
+    canceller = f"{prefix}xcanceller"
+    nodes = {node for _, _, flat in instances(paths, top="canceller", instance=canceller) for node in flat}
+    fabric = {}
+    for node in nodes:
+        local = switch_array_net(node)
+        if local in FABRIC:
+            fabric.setdefault(local, []).append(node)
+    if sorted(fabric) != sorted(FABRIC) or any(len(found) != 1 for found in fabric.values()):
+        raise BenchError(f"fabric nets found: {fabric}, want one each of {', '.join(FABRIC)}")
+    rails = [f"{canceller}.xls_{pin}.{SHIFTER_RAIL}" for pin in search.PINS]
+    missing = [rail for rail in rails if rail not in nodes]
+    if missing:
+        raise BenchError(f"level shifter rails not found: {', '.join(missing)}")
+    values = [(f"{prefix}{net}", volts) for net, volts in sorted(hints.items())]
+    values += [(fabric[net][0], FABRIC_RATIO * vddh) for net in FABRIC]
+    values += [(rail, SHIFTER_SHARE * vddh) for rail in rails]
+    return ".nodeset " + " ".join(f"v({node})={volts:.4f}" for node, volts in values) + "\n"
 
 
 def _paths(paths):
@@ -600,13 +712,13 @@ def search_run(bench, where, name=None, leaks=None, extra=(), chosen=None, **val
         settings["chosen"] = chosen
     (where / "search.json").write_text(json.dumps(settings, indent=1))
     search.write_plan(where / "probe.raw", search.probe_codes())
-    reference = lnta_reference(where, name)
+    reference, hints = reference_run(where, name)
     gates = switch_gates()
     probes, names = gate_probes(gates)
     print(f"{ngspice.PROGRESS} search stage probe next, {len(search.probe_codes())} codes", file=sys.stderr,
           flush=True)
     log = run(deck(bench, name, PYTHON=python(), GATES=probes, STAGES=" ".join(("probe", *search.STAGES)),
-                   **values), where, bench)
+                   NODESET=nodeset(hints, corner(name)["vddh"]), **values), where, bench)
     folder_state = search.Folder(where)
     for stage in ("probe", *search.STAGES):
         check_gates(where, stage, folder_state.plan_codes(stage), gates, names, corner(name)["vddh"],
