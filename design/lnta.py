@@ -24,20 +24,22 @@ EXTENSION = 0.34              # um, outer source and drain
 
 @dataclass(frozen=True)
 class Sizing:
-    current: float = 8.5e-3       # A, inverter, sets the widths
+    # the widths are those of gmid_n and gmid_p at this current; the servo runs the inverter
+    # at about 11.2 mA at tt, so both devices sit deeper in inversion than these figures
+    current: float = 8.5e-3       # A
     length: float = 0.13          # um, both devices
-    gmid_n: float = 8.0           # 1/V
+    gmid_n: float = 9.0           # 1/V
     gmid_p: float = 7.0
     finger: float = 2.5           # um
     fingers_n: int = 64
     fingers_p: int = 128
     replica: int = 64             # inverter over its replica
     reference: int = 64           # inverter over the reference diode
-    rf: float = 111.0             # ohm
+    rf: float = 103.0             # ohm
     cin: float = 20e-12           # F, in 5 pF units
-    couple: float = 3.0e-12       # F, gate coupling to the NMOS
+    couple: float = 6.0e-12       # F, gate coupling to the NMOS
     feed: float = 20e3            # ohm, bias feed to the NMOS gate
-    cout: float = 2.5e-12         # F, output pole
+    cout: float = 3.5e-12         # F, output pole
     pair: tuple = (12.0, 0.5, 4)  # um, um, fingers: servo input pair, each side
     load: tuple = (1.0, 2.0, 2)   # servo mirror load, each side
     tail: float = 12e3            # ohm, servo tail resistor
@@ -141,19 +143,21 @@ def netlist(sizing=Sizing()):
     ] + [
         "",
         "* inverter",
-        f"* PMOS self-biased through Rf, gm/ID {p.gmid_p:g} at {p.current * 1e3:g} mA",
+        f"* PMOS self-biased through Rf, width for gm/ID {p.gmid_p:g} at {p.current * 1e3:g} mA",
         mos("XMp", "out", "inj", "vdd", "vdd", "sg13_lv_pmos", np_ * fp, p.length, np_),
-        f"* NMOS gate from the servo, gm/ID {p.gmid_n:g} at {p.current * 1e3:g} mA",
+        f"* NMOS gate from the servo, width for gm/ID {p.gmid_n:g} at {p.current * 1e3:g} mA; the wider",
+        "* NMOS bought noise figure at ss_hot for less S11 than a higher Rf",
         mos("XMn", "out", "gn", "vss", "vss", "sg13_lv_nmos", nn * fn, p.length, nn),
         f"* feedback, {p.rf:g} ohm sets the input match",
         f"XRf out fb vss rppd w={rf_width:g}u l={rf_length:.3f}u b=0",
     ] + ([
         "* output pole below the band: the feedback then looks inductive at inj and absorbs",
-        "* part of the gate capacitance",
+        "* part of the gate capacitance; it also takes the excess input conductance off ff_cold",
         f"XCout out vss cap_cmim w={cout_side:.2f}u l={cout_side:.2f}u",
     ] if p.cout > 0 else []) + [
         "",
-        "* NMOS gate tied to inj at RF; bottom plate on gn, away from the input",
+        "* NMOS gate tied to inj at RF; bottom plate on gn, away from the input. It forms a divider",
+        "* with the NMOS gate capacitance: 6 pF gave 0.07 dB less noise figure at ss_hot than 3 pF",
         f"XCc inj gn cap_cmim w={couple_side:.2f}u l={couple_side:.2f}u",
         f"* feed from the servo, {p.feed / 1e3:g} kohm keeps its noise and load at inj small",
         f"XRb gn gr vss rppd w={feed_width:g}u l={feed_length:.3f}u b=0",
