@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Power-up of the whole microcanceller: settling, bias current, start-up branch and hv voltages."""
 
+import math
 import os
 import re
 import sys
@@ -12,8 +13,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from microcanceller import bench, loop, measure  # noqa: E402
 
-# start-up devices of the bias: sense pull-up, keeper and kick
-BRANCH = {"xms1": "sg13_lv_pmos", "xmk": "sg13_lv_nmos", "xms3": "sg13_lv_nmos"}
+# start-up devices of the bias, known by their terminals: the sense pull-up (a PMOS from vdd to
+# the sense node, gate on the core node) and every NMOS gated by the sense node (keeper and kick)
+SENSE, CORE = "s", "n"
 LEAD = 0.2e-6        # s before the first ramp
 WINDOW = 12e-6       # s after the later ramp
 HOLD = 1e-6          # s that the current must stay in its band at the end
@@ -21,9 +23,15 @@ CHUNK = 40           # node voltages a wrdata file
 # reference kicks into the bias mirror gate and the servo output, released long before the end
 KICK_START, KICK_END, KICK_CURRENT = 0.2e-6, 0.7e-6, 20e-6
 SERVO_KICK = 5e-6
-# LNTA current that a reference with the servo off cannot reach; 7.8 mA is the lowest corner
-FLOOR = 6e-3
 REFERENCE_STOP = 4e-6
+# A kick that failed leaves the bias drawing leakage; the lowest on-state bias draws about 110 uA.
+DEAD_BIAS = 10e-6
+# The kicked reference must carry this share of the LNTA and bias currents of an operating point
+# hinted at the on state, or more; the two agree within 0.1 % at every corner, so a bias stuck at
+# half its current fails at any current. The upper side (1 / share) holds only while the
+# operating point is on: with the start-up cut it may land in the off state, and the bench must
+# then still report the dead bias as a figure.
+FLOOR_SHARE = 0.95
 # rhigh-fed nets of the switch array, read this long after the later ramp
 FABRIC = ("dump", "fp", "fn", "sum")
 SETTLE_AT = 2e-6
@@ -70,15 +78,29 @@ def cell_files(where):
     return paths + [top_file(where)]
 
 
-def check_branch(paths):
-    """Every start-up device must be in the bias cell with the model we probe."""
+def branch_devices(paths):
+    """The start-up devices of the bias cell as {instance: model}, found by their terminals.
+
+    Fails unless there is exactly one sense pull-up and exactly two NMOS gated by the sense
+    node, each with its source on vss.
+    """
     cells = bench.subcircuits(paths)
     if "bias" not in cells:
         raise bench.BenchError("no bias subcircuit")
-    models = {card.split()[0]: card.split() for card in cells["bias"][1]}
-    for name, model in BRANCH.items():
-        if name not in models or model not in models[name]:
-            raise bench.BenchError(f"bias has no start-up device {name} ({model})")
+    pullups, gated = {}, {}
+    for card in cells["bias"][1]:
+        fields = card.split()
+        if len(fields) < 6 or fields[5] not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            continue
+        drain, gate, source, body, model = fields[1:6]
+        if model == "sg13_lv_pmos" and gate == CORE and {drain, source} == {SENSE, "vdd"}:
+            pullups[fields[0]] = model
+        elif model == "sg13_lv_nmos" and gate == SENSE and "vss" in (drain, source) and body == "vss":
+            gated[fields[0]] = model
+    if len(pullups) != 1 or len(gated) != 2:
+        raise bench.BenchError(f"bias has {len(pullups)} sense pull-ups ({', '.join(pullups) or 'none'}) and "
+                               f"{len(gated)} NMOS gated by {SENSE} ({', '.join(gated) or 'none'}), want 1 and 2")
+    return {**pullups, **gated}
 
 
 def branch_probe(name, model):
@@ -101,6 +123,23 @@ def timing():
                 later=later, stop=later + WINDOW)
 
 
+def blocks():
+    """The LNTA and bias instances of the top, with vss on ground and their own supply pins."""
+    cards = []
+    for line in supply_top().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x") and fields[-1].lower() in ("lnta", "bias"):
+            nodes = ["0" if node == "vss" else node for node in fields[1:-1]]
+            cards.append(" ".join([fields[0], *nodes, fields[-1]]))
+    return cards
+
+
+def on_state_hints(vdd):
+    """.nodeset values near the on state of the bias and the servo."""
+    return (f"v(xbias.n)=0.45 v(xbias.b)={vdd - 0.2:.3f} v(xbias.p)={vdd - 0.55:.3f} v(xbias.s)=0 "
+            f"v(xlnta.gr)=0.7")
+
+
 def reference_deck(netlist, vdd):
     """LNTA and bias alone, as the top connects them, kicked into their on state.
 
@@ -114,17 +153,11 @@ def reference_deck(netlist, vdd):
         return (f"{name} {node} pwl(0 0 {KICK_START:.3e} 0 {KICK_START + 0.1e-6:.3e} {current:.3e} "
                 f"{KICK_END:.3e} {current:.3e} {KICK_END + 0.1e-6:.3e} 0)")
 
-    cards = []
-    for line in supply_top().splitlines():
-        fields = line.split()
-        if fields and fields[0].lower().startswith("x") and fields[-1].lower() in ("lnta", "bias"):
-            nodes = ["0" if node == "vss" else node for node in fields[1:-1]]
-            cards.append(" ".join([fields[0], *nodes, fields[-1]]))
     return "\n".join([
         "* on-state reference of the LNTA and the bias",
         bench.header(), netlist, ".options method=gear reltol=1e-4",
         f"Vvdd vdd 0 dc {vdd}", "Vlnta vdd vdd_lnta dc 0", "Vbias vdd vdd_bias dc 0",
-        "Rant rf_in 0 50", *cards, "Xmixer out 0 mixer",
+        "Rant rf_in 0 50", *blocks(), "Xmixer out 0 mixer",
         kick("Ikick", "xbias.p 0", KICK_CURRENT), kick("Iservo", "0 xlnta.gr", SERVO_KICK),
         ".control", f"tran 10n {REFERENCE_STOP:.3e}",
         "let op_lnta = i(vlnta)[length(i(vlnta)) - 1]", "let op_bias = i(vbias)[length(i(vbias)) - 1]",
@@ -133,14 +166,60 @@ def reference_deck(netlist, vdd):
         "print op_lnta op_bias op_sense op_servo", ".endc", ".end", ""])
 
 
-def read_op(log):
+def operating_point_deck(netlist, vdd):
+    """LNTA and bias alone in an operating point, their nodes hinted at the on state."""
+    return "\n".join([
+        "* operating point of the LNTA and the bias",
+        bench.header(), netlist, ".options method=gear reltol=1e-4",
+        f"Vvdd vdd 0 dc {vdd}", "Vlnta vdd vdd_lnta dc 0", "Vbias vdd vdd_bias dc 0",
+        "Rant rf_in 0 50", *blocks(), "Xmixer out 0 mixer",
+        f".nodeset {on_state_hints(vdd)}",
+        ".control", "op", "let op_lnta = i(vlnta)", "let op_bias = i(vbias)",
+        "print op_lnta op_bias", ".endc", ".end", ""])
+
+
+def read_op(log, names=("op_lnta", "op_bias", "op_sense", "op_servo")):
     values = {}
-    for name in ("op_lnta", "op_bias", "op_sense", "op_servo"):
+    for name in names:
         found = re.findall(rf"^{name} = (\S+)", log, re.M)
         if len(found) != 1:
             raise bench.BenchError(f"operating point: {name} printed {len(found)} times")
-        values[name] = float(found[0])
+        try:
+            values[name] = float(found[0])
+        except ValueError as exc:
+            raise bench.BenchError(f"operating point: {name} = {found[0]}") from exc
+        if not math.isfinite(values[name]):
+            raise bench.BenchError(f"operating point: {name} = {found[0]}")
     return values
+
+
+def kicked_reference(netlist, vdd, where):
+    """The kicked on-state reference: LNTA and bias currents, sense node and servo inputs."""
+    values = read_op(bench.run(reference_deck(netlist, vdd), where, "reference"))
+    if values["op_bias"] < DEAD_BIAS:
+        raise bench.BenchError(f"the kicked reference is not in the on state: bias {values['op_bias']:.3g} A")
+    return values
+
+
+def check_reference(kicked, operating, share=FLOOR_SHARE):
+    """Fails unless the kicked reference's LNTA and bias currents are at least share of the
+    operating point's, and, while the operating point is on, at most 1 / share of them.
+    Returns the two ratios."""
+    for label, values in (("kicked reference", kicked), ("operating point", operating)):
+        for name in ("op_lnta", "op_bias"):
+            value = values.get(name) if isinstance(values, dict) else None
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise bench.BenchError(f"{label}: {name} is {value!r}")
+    on = operating["op_bias"] >= DEAD_BIAS
+    ratios = {}
+    for name in ("op_lnta", "op_bias"):
+        low = share * max(operating[name], 0.0)
+        high = operating[name] / share if on else math.inf
+        if not low <= kicked[name] <= high:
+            raise bench.BenchError(f"the kicked reference is not in the on state: {name} {kicked[name]:.4g} A "
+                                   f"against {operating[name]:.4g} A in the operating point")
+        ratios[name] = kicked[name] / operating[name] if operating[name] > 0 else math.inf
+    return ratios
 
 
 def fabric_nodes(nodes):
@@ -194,11 +273,11 @@ def run():
           f"ramp {times['ramp'] * 1e6:g} us, vddh {times['delay'] * 1e6:+g} us after vdd")
 
     paths = cell_files(where)
-    check_branch(paths)
+    branch_cells = branch_devices(paths)
     devices = bench.hv_devices(paths=paths, top="microcanceller_supply")
     nodes = sorted({node for terminals in devices.values() for node in terminals[:3]} - {"0"})
     print(f"{len(devices)} sg13_hv devices, {len(nodes)} nodes")
-    branch = [branch_probe(name, model) for name, model in BRANCH.items()]
+    branch = [branch_probe(name, model) for name, model in branch_cells.items()]
     groups = chunks([f"v({node})" for node in nodes])
 
     vdd = levels["vdd"]
@@ -214,14 +293,12 @@ def run():
         STEP=f"{min(times['ramp'] / 50, 0.5e-6):.3e}", STOP=f"{times['stop']:.6e}"))
     bench.run(text, where, "startup")
 
-    # reference: the bias kicked into its on state
-    reference = read_op(bench.run(reference_deck(bench.netlist(), vdd), where, "reference"))
-    # a kick that failed leaves the bias drawing only leakage
-    if reference["op_bias"] < 10e-6:
-        raise bench.BenchError(f"the kicked reference is not in the on state: bias {reference['op_bias']:.3g} A")
-    if reference["op_lnta"] < FLOOR:
-        raise bench.BenchError(f"the kicked reference is not in the on state: LNTA {reference['op_lnta']:.3g} A, "
-                               f"servo inputs {reference['op_servo'] * 1e3:.1f} mV apart")
+    # reference: the bias kicked into its on state, no less than an operating point
+    reference = kicked_reference(bench.netlist(), vdd, where)
+    operating = read_op(bench.run(operating_point_deck(bench.netlist(), vdd), where, "operating"),
+                        ("op_lnta", "op_bias"))
+    shares = check_reference(reference, operating)
+    print(f"kicked reference over the operating point: LNTA {shares['op_lnta']:.4f}, bias {shares['op_bias']:.4f}")
 
     supplies = measure.read_vectors(where / "supplies.txt", ["i(vlnta)", "i(vbias)", "i(vvdd)", "i(vvddh)"])
     time = supplies["scale"]
@@ -238,7 +315,7 @@ def run():
 
     probes = measure.read_vectors(where / "branch.txt", branch)
     branch_current = sum(abs(float(probes[name][-1])) for name in branch)
-    for name, model in BRANCH.items():
+    for name, model in branch_cells.items():
         print(f"start-up {name} at the end: {abs(float(probes[branch_probe(name, model)][-1])) * 1e9:.3f} nA")
 
     waves = {}
