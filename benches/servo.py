@@ -8,24 +8,35 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from microcanceller import bench, loop, measure  # noqa: E402
+from startup import kicked_reference, on_state_hints  # noqa: E402
 
-# the replica NMOS whose gate is moved to the amplifier side of the break
-REPLICA, GATE = "xmnr", "gr"
+# the replica NMOS, whose gate moves to the amplifier side of the break
+MODEL, GATE, DRAIN, GROUND = "sg13_lv_nmos", "gr", "outr", "vss"
 START, STOP, POINTS = 1e3, 10e9, 40
-# LNTA current that only the on state reaches: the lowest corner (ss_cold) draws 7.8 mA, a dead bias
-# draws leakage, and a bias at half its current gives at most 5.4 mA (ff_cold)
-FLOOR = 6e-3
 # replica drain against the reference diode, in regulation
 ERROR = 0.02
+
+
+def is_replica(fields):
+    """True for a card of the replica NMOS: gate gr, body vss, between outr and vss.
+
+    An extraction names every device anew and may write a MOS with drain and source swapped,
+    so the device is known by its terminals alone.
+    """
+    if len(fields) < 6 or fields[5] != MODEL:
+        return False
+    drain, gate, source, body = fields[1:5]
+    return gate == GATE and body == GROUND and {drain, source} == {DRAIN, GROUND}
 
 
 def broken_lnta(paths):
     """The lnta subcircuit as lnta_servo, with the replica gate on a port of its own.
 
     The new ports are grs (replica gate, amplifier side) and gr (servo output). Fails unless
-    the replica is there with its gate on gr, and gr is an inner net.
+    exactly one device has the replica's terminals, and gr is an inner net.
     """
     cells = bench.subcircuits(paths)
     if "lnta" not in cells:
@@ -33,20 +44,17 @@ def broken_lnta(paths):
     ports, cards = cells["lnta"]
     if GATE in ports or "grs" in ports:
         raise bench.BenchError(f"lnta already has a port {GATE} or grs")
-    moved, lines = 0, []
-    for card in cards:
-        fields = card.split()
-        if fields[0] == REPLICA:
-            if len(fields) < 6 or fields[2] != GATE:
-                raise bench.BenchError(f"{REPLICA} has no gate on {GATE}: {card}")
-            fields[2] = "grs"
-            moved += 1
-        lines.append(" ".join(fields))
-    if moved != 1:
-        raise bench.BenchError(f"lnta has {moved} devices {REPLICA}, want 1")
-    if not any(GATE in card.split()[1:] for card in lines):
+    lines = [card.split() for card in cards]
+    found = [fields for fields in lines if is_replica(fields)]
+    if len(found) != 1:
+        names = ", ".join(fields[0] for fields in found) or "none"
+        raise bench.BenchError(f"lnta has {len(found)} devices with the replica's terminals ({MODEL}, gate "
+                               f"{GATE}, between {DRAIN} and {GROUND}, body {GROUND}): {names}; want 1")
+    found[0][2] = "grs"
+    if not any(GATE in fields[1:] for fields in lines):
         raise bench.BenchError(f"nothing is left on {GATE}")
-    return "\n".join([f".subckt lnta_servo {' '.join(ports)} grs {GATE}", *lines, ".ends lnta_servo", ""])
+    return "\n".join([f".subckt lnta_servo {' '.join(ports)} grs {GATE}",
+                      *(" ".join(fields) for fields in lines), ".ends lnta_servo", ""])
 
 
 def read_op(log):
@@ -63,11 +71,13 @@ def read_op(log):
     return values
 
 
-def check_on_state(values, floor=FLOOR, error=ERROR):
-    """Fails for an operating point below the LNTA floor or with the servo out of regulation."""
-    if not values["op_lnta"] >= floor:
-        raise bench.BenchError(f"operating point is not the on state: LNTA {values['op_lnta']:.4g} A, "
-                               f"floor {floor:.3g} A")
+def check_on_state(values, reference, error=ERROR):
+    """Fails for an operating point whose LNTA current is outside the window of the kicked
+    on-state reference at the same corner, or with the servo out of regulation."""
+    try:
+        bench.lnta_check(values["op_lnta"], reference)
+    except bench.BenchError as exc:
+        raise bench.BenchError(f"operating point is not the on state: {exc}") from exc
     offset = values["op_replica"] - values["op_reference"]
     if not abs(offset) <= error:
         raise bench.BenchError(f"servo out of regulation: replica {offset * 1e3:.1f} mV from the reference")
@@ -93,14 +103,14 @@ def run():
         (where / stale).unlink(missing_ok=True)
 
     files = paths()
-    nodeset = (f"v(xbias.n)=0.45 v(xbias.b)={vdd - 0.2:.3f} v(xbias.p)={vdd - 0.55:.3f} v(xbias.s)=0 "
-               f"v(xlnta.gr)=0.7")
+    nodeset = on_state_hints(vdd)
     text = bench.fill((bench.ROOT / "benches" / "servo.sp").read_text(), dict(
         HEADER=bench.header(), NETLIST="".join(f".include {path}\n" for path in files),
         BROKEN=broken_lnta(files), VDD=vdd, NODESET=nodeset,
         POINTS=POINTS, START=f"{START:g}", STOP=f"{STOP:g}"))
     values = read_op(bench.run(text, where, "servo"))
-    offset = check_on_state(values)
+    reference = kicked_reference("".join(f".include {path}\n" for path in files), vdd, where)
+    offset = check_on_state(values, reference["op_lnta"])
 
     voltage = measure.read_vectors(where / "voltage.txt", ["v(grs)", "v(gr)"], complex_values=True)
     current = measure.read_vectors(where / "current.txt", ["i(vbreak)"], complex_values=True)
@@ -113,7 +123,8 @@ def run():
                         loop.current_ratio_injected(current["i(vbreak)"]))
     margin, crossing = loop.phase_margin(frequency, gain)
     low = 20 * math.log10(abs(gain[0]))
-    print(f"LNTA {values['op_lnta'] * 1e3:.3f} mA, replica {offset * 1e3:+.2f} mV from the reference; "
+    print(f"LNTA {values['op_lnta'] * 1e3:.3f} mA, {values['op_lnta'] / reference['op_lnta']:.4f} of the kicked "
+          f"on-state reference; replica {offset * 1e3:+.2f} mV from the reference diode; "
           f"|T| {low:.1f} dB at {frequency[0]:g} Hz, crossing {crossing / 1e6:.2f} MHz, margin {margin:.1f} deg")
     print(f"CPU {bench.cpu_seconds():.0f} s")
     return {
