@@ -27,10 +27,10 @@ Block diagram
      +-----------------------------------------------------------------------------|------+
    antenna -- 50 ohm -- rf_in -- Cin 20 pF ----------------------------------------+-- inj
                                                                                    |
-                                                               LNTA: inverter, Rf 111 ohm, replica servo
+                                                               LNTA: inverter, Rf 103 ohm, replica servo
                                                                                    |
                                                                                   out -- mixer
-   bias: VGS over rppd, with start-up, sinks the LNTA reference current
+   bias: VGS over rppd and rhigh, with start-up, sinks the LNTA reference current
    r[4:0] c[4:0] rpol cpol (vdd levels) -- 12 level shifters -- g_* lines (0 or vddh)
        -- 100 kohm rhigh -- 24 switch gates
 
@@ -564,12 +564,12 @@ this design as follows. The numbers in parentheses are sections of that thesis.
      - Why
    * - Supply
      - LNTA drawing 8 mA from 1.8 V (4.4.1)
-     - LNTA and bias on vdd, 1.08 to 1.32 V (9.45 mA at tt), switch gates on vddh, 3.0 to 3.6 V
+     - LNTA and bias on vdd, 1.08 to 1.32 V (11.6 mA at tt, servo bench), switch gates on vddh, 3.0 to 3.6 V
      - the specification's rails. The gates need vddh because the channels sit at vb.
    * - LNTA
      - complementary cross-coupled common-gate stage with cascodes, behind an input transformer with k = 0.7 and a
        3.2 pF series capacitor (4.4.1)
-     - self-biased inverter with 111 ohm resistive feedback behind a 20 pF Cin, its current held by a replica servo
+     - self-biased inverter with 103 ohm resistive feedback behind a 20 pF Cin, its current held by a replica servo
      - the specification asks for an inverter LNTA. Cin is set by S11 against its MIM bottom plates.
    * - Injection point
      - after the series input capacitor (4.4.4)
@@ -614,3 +614,10 @@ this design as follows. The numbers in parentheses are sections of that thesis.
      - 0 dBm delivered into the primary, full scale a -15 dBm leak, 15 dB below the tap
      - the specification's tap and full scale. The canceller path must lose about 10 dB less than in the
        original's example, and the noise row limits the DAC admittance, so the full-scale row is unmet.
+   * - Bias
+     - beta-multiplier bias with start-up, as the specification asks
+     - threshold-referenced core (the VGS of a diode over an rppd with a short rhigh in series) with start-up, and a
+       long NMOS mirror that sinks the LNTA reference current
+     - a beta multiplier's current goes as 1/(mu Cox R^2), and measured it gave 0.65, 0.87 and 1.24 of its tt
+       current at ss_cold, ss_hot and ff_cold, against 0.93, 0.95 and 1.07 for the threshold-referenced core. Its
+       three attempts are in the design notes (Bias), and the departure is listed in ``signoff/pending``.

@@ -85,7 +85,8 @@ Match against noise at ss_hot
    Cout 2.5 pF and widths for 8.5 mA: -8.17 dB and 4.81 dB at ss_hot, margins of 0.17 and 0.19 dB. The noise figure
    at code 0 at tt rose from 3.11 to 3.71 dB with the lower Rf, while the degradation at full code fell from 0.93 to
    0.86 dB. A larger coupling capacitor (6 pF) gained only 0.05 dB of noise figure and was not kept.
-   Rf is now 111 ohm, paid for by more bias current at ss_hot (S11 at the slow corners).
+   Rf went to 111 ohm, paid for by more bias current at ss_hot (S11 at the slow corners), and is now 103 ohm
+   (Current for the noise figure at ss_hot).
 
 Servo offset
    The servo amplifier first had a 2/0.5 um mirror load, whose two sides sat at 0.4 and 0.67 V. The replica then ran
@@ -93,16 +94,76 @@ Servo offset
    ideal reference). A 1/2 um load brings its diode close to the output level: 3.1 mV at tt and 7.6 mV at ss_cold
    (servo bench), where the loop gain is lowest (19.6 dB).
 
+Current for the noise figure at ss_hot
+   The power row left 2.7 mW for the LNTA at tt (14.5 mW for both rails), and with it the noise figure at code 0
+   was to fall from 4.97 to 4.7 dB at ss_hot without S11 getting worse at any corner than -8.80, -8.30, -8.05 and
+   -8.70 dB at tt, ss_cold, ss_hot and ff_cold. Every trial below ran the sparam and noise benches on the extracted
+   core, with the trial's LNTA and bias netlists, in the order given.
+
+   1. More current alone. A bias sink of 171 uA instead of 140 uA, with the sizes kept, took the LNTA from 9.45 to
+      11.63 mA at tt but only from 8.51 to 9.97 mA at ss_hot, where the servo came near the end of its range
+      (loop gain 9 dB, replica 13 mV off). ss_hot gave 4.80 dB and -8.15 dB, but S11 at ff_cold fell from -8.70 to
+      -8.39 dB. The cause is the conductance at inj. For a susceptance B there, S11 is best at a conductance of
+      sqrt(400 + B^2) mS. At full code that is about 27 mS at ss_hot, where the LNTA and canceller show 24 mS, but
+      24 mS at ff_cold, where they already show 35 mS. More gm helps S11 at ss_hot only.
+   2. Widths with the current. Widths for 10.3 mA gave 4.55 dB but -7.68 dB at ss_hot. Widths for 9.5 mA lost S11 at
+      every corner (-8.34, -8.06, -7.90 and -7.90 dB), because the gate capacitance costs more than the
+      conductance gains.
+   3. Wider NMOS, lower Rf, larger Cout. The NMOS alone at gm/ID 9 gave 0.24 dB of noise figure for 0.25 dB of S11 at
+      ss_hot, while Rf from 111 to 120 ohm gave 0.19 dB for 0.30 dB, so a wider NMOS and a lower Rf together gain
+      noise figure at equal S11. S11 bought back with a narrower PMOS (gm/ID 6) cost more noise figure than with Rf
+      (0.25 dB for 0.31 dB). Cout leaves the noise figure alone. From 2.5 to 3 pF it took the LNTA's conductance at
+      inj at ff_cold from 34.3 to 31.7 mS and S11 there from -8.39 to -9.00 dB, while ss_hot moved by 0.08 dB. With
+      gm/ID 9, Rf 105 ohm and Cout 3.4 pF, ss_hot gave 4.70 dB and -8.05 dB and every other corner kept its S11.
+   4. Gate coupling and a bias that leans toward hot. The coupling capacitor from inj to the NMOS gate forms a
+      divider with the wider gate, and 6 pF instead of 3 pF gave 0.07 dB of noise figure at ss_hot at equal S11
+      (9 pF lost 0.05 dB of S11). A 12 % rhigh share in the bias resistor moves a few per cent of the current from
+      the cold to the hot corners (Bias, "Bias leaning toward hot"). Rf 103 ohm and Cout 3.5 pF then spend part of
+      the margin on S11.
+
+   We keep the fourth. The figures below are single ``signoff sim`` runs on commit 4a4eeb7 (servo bench on the
+   bench of commit 061c0fd), extracted core, schematic LNTA and bias:
+
+   ======== ======== ============ ========== ================ ==================
+   corner   LNTA mA  nf_off (dB)  S11 (dB)   LNTA loop (deg)  servo (deg)
+   ======== ======== ============ ========== ================ ==================
+   tt       11.57    3.70         -9.07      74.9             107.3
+   ss_cold  9.14     3.06         -8.38      74.3             108.1
+   ss_hot   10.64    4.67         -8.11      77.3             121.2
+   ff_cold  12.94    3.08         -8.83      74.5             104.9
+   ======== ======== ============ ========== ================ ==================
+
+   The LNTA current comes from the servo bench, and the loop margin is the worst of code 0 and full code
+   (stability bench). At tt the degradation at full code is 0.81 dB on the schematic core (noise bench) and the
+   power is 14.33 mW (power bench). At the crossed points the noise figure at code 0 is 4.72, 4.01, 3.59 and
+   3.05 dB at ff_hot_low, ss_bcs, ff_wcs and ss_cold_high (``python3 benches/noise.py`` with
+   ``MICROCANCELLER_CORNER`` set, schematic core, schematic LNTA), and 4.73 dB at ff_hot_low with the extracted core
+   in the same netlist. S11 at those points on the extracted core is -8.70, -8.96, -8.44 and -8.35 dB. The startup
+   bench (commit 32a7a08, extracted core, 1 us and 1 ms ramps, vddh 5 us before and after vdd) settles within
+   0.16, 1.46, 1.21 and 0.89 us at tt, ss_cold, ss_hot and ff_cold, with current ratios of 0.9998 to 1.0000 and
+   start-up branches of 0.047, 0.007, 0.011 and 0.172 uA.
+
 Bias
 ----
 
-The bias is a threshold-referenced source: a follower copies the VGS of M1 onto an rppd, and a PMOS mirror feeds
-that current back to M1. Its output goes through a long NMOS mirror (l = 1 um) that sinks 140 uA from the LNTA's
-reference diode. In the LNTA a 1:64 replica of the inverter and a PMOS-input amplifier hold the replica's PMOS
-diode at the voltage of that reference diode, so the inverter carries 64 times the bias current at the VDS of its
-own output. The LNTA current is 9.45, 7.81 and 8.51 mA at tt, ss_cold and ss_hot (servo bench, operating point,
-M1 at gm/ID 7 as in the last note below), and the servo's phase margin there is 111 to 123 degrees. The ff_cold
-servo run has not been repeated since that change (10.87 mA and 122 degrees before it).
+The bias is a threshold-referenced source: a follower copies the VGS of M1 onto a resistor (an rppd with a short
+rhigh in series), and a PMOS mirror feeds that current back to M1. Its output goes through a long NMOS mirror
+(l = 1 um) that sinks 171 uA from the LNTA's reference diode. In the LNTA a 1:64 replica of the inverter and a
+PMOS-input amplifier hold the replica's PMOS diode at the voltage of that reference diode, so the inverter carries
+64 times the bias current at the VDS of its own output. The LNTA current is 11.57, 9.14, 10.64 and 12.94 mA at tt,
+ss_cold, ss_hot and ff_cold, and the servo's phase margin there is 105 to 121 degrees (servo bench, operating
+point).
+
+The specification names a beta-multiplier bias, and this is a departure from it. A beta multiplier sets the gm of
+its own device, so its current goes as 1/(mu Cox R^2). The rppd is 10 % high at wcs, which alone takes 17 % off
+the current at both ss corners, and the mobility rise at cold takes more off at ss_cold. Measured, the beta
+multiplier gave 0.65, 0.87 and 1.24 of its tt current at ss_cold, ss_hot and ff_cold, against 0.93, 0.95 and 1.07
+for the threshold-referenced core, whose VGS rises at ss about as much as its resistor (the notes "Constant-gm
+reference with a servo" and "Threshold-referenced core at gm/ID 7" below). By those ratios, holding the LNTA's
+10.64 mA at ss_hot would take 12.2 mA at tt, about 15.1 mW for both rails, and would give 7.9 mA at ss_cold and
+15.2 mA at ff_cold, where S11 already suffers from too much conductance at inj (an estimate, not simulated). The
+three attempts at a beta multiplier are the first three notes below. The departure stands in ``signoff/pending``
+as ``bias_beta_multiplier``.
 
 Constant-gm reference with a servo
    The beta multiplier with a long output mirror and the servo held the LNTA at 8.68 mA at tt but 5.24 mA at
@@ -142,6 +203,22 @@ Threshold-referenced core at gm/ID 7
    bench, tt, schematic core): the cut kick leaves a current ratio of 0.0008 after the 1 us ramp, and the stuck
    sense node leaves the start-up branch at 216 uA.
 
+Bias leaning toward hot
+   With the LNTA's noise figure tightest at the hot corners and S11 at ff_cold already short of conductance margin
+   (LNTA, "Current for the noise figure at ss_hot"), a 1/0.5 um rhigh now sits in series with the rppd, 12 % of the
+   resistor at tt. Its -2300 ppm/K lowers the resistor at hot and raises it at cold. Into a fixed 0.45 V at ibias the
+   bias now gives 0.87, 0.97 and 1.07 of its tt current (175 uA) at ss_cold, ss_hot and ff_cold, and 0.93, 1.17,
+   0.80 and 0.87 at ff_hot_low, ss_bcs, ff_wcs and ss_cold_high. The previous sizing gives 0.91, 0.95, 1.07, 0.89,
+   1.14, 0.82 and 0.91 in the same run (transients of the bias alone, 1 us ramp, nominal models). The share costs
+   ss_cold S11 about 0.03 dB and buys ss_hot 0.02 dB of noise figure and 0.02 dB of S11 (sparam and noise benches,
+   extracted core, shares 0 and 0.1 at equal current at tt). With the LNTA the ratios are 0.79, 0.92 and 1.12,
+   because the sink mirror loses a few per cent at ss, where ibias sits lower. A 4 um sink mirror gained only 2 %
+   back at ss_cold, and a self-cascoded one left its lower devices in triode, so the 1 um mirror stays.
+   Both planted start-up faults still apply and are caught on a patched copy (startup bench, schematic LNTA and
+   bias, extracted core): the cut kick leaves current ratios of 0.0009 at tt after the 1 us ramps, and at most
+   0.0003 at ss_cold and ff_cold after every ramp, and the core starts by leakage at ss_hot, as before. The stuck sense node leaves the
+   start-up branch at 216 uA at tt and 167 uA at ss_cold.
+
 Keeper on the follower gate
    With the keeper on n, as in the beta multiplier, the core started by itself at tt after a 1 us ramp with the kick
    cut (startup bench on a patched copy), which would hide a broken start-up. Holding n low turns the follower fully
@@ -176,9 +253,19 @@ Start-up reference in an operating point
    ``.nodeset``. With the start-up branch cut, that operating point fell to the off state at ss_cold, so the bench
    stopped with an error instead of reporting the dead bias. The reference is now a short transient in which a
    20 uA pulse into the bias mirror gate starts the core and a 5 uA pulse into the servo output lifts the replica
-   gate, and both then hold their own on state to the end of the run. The bench fails a reference under 6 mA of
-   LNTA current, which is 0.77 of the lowest on-state current (ss_cold, 7.81 mA) and above half of the highest
-   (ff_cold).
+   gate, and both then hold their own on state to the end of the run. The bench first failed a reference under
+   6 mA of LNTA current (see the next note).
+
+Floors relative to the corner
+   With 12.94 mA at ff_cold, a bias stuck at half its current would have passed the fixed 6 mA floors of the
+   startup and servo benches. Each bench now holds its own on-state figure to a second one that reaches the on
+   state another way, at the same corner. The startup bench runs an operating point of the LNTA and bias alone
+   with their nodes hinted at the on state, and fails a kicked reference under 0.95 of its LNTA or bias current, or
+   over 1/0.95 of it while that operating point is on. The upper side is dropped when the operating point lands off,
+   which it may with the start-up cut, because the bench must then still print the dead bias as a figure. The servo
+   bench runs the same kicked reference and fails an operating point outside 0.95 to 1.05 of it. The two agree
+   within 0.02 % at every corner (startup and servo benches), and a dead bias is still failed outright when the
+   kicked reference draws under 10 uA of bias current.
 
 Canceller
 ---------
@@ -439,6 +526,15 @@ Extracted net names in the startup bench
    The fabric settling figure looked for nets under ``xswitches.``, which exist only in the schematic core, and
    the startup bench failed on the extracted core ("switch array nets not found"). Magic's flat netlist names
    them ``xswitches_dump`` and so on, and the bench now takes both forms.
+
+Devices found by their terminals
+   The servo bench broke its loop at the device named ``xmnr`` and the startup bench read the start-up devices
+   ``xms1``, ``xmk`` and ``xms3``, but an extraction renames every device and keeps only labelled nets. The servo
+   bench now takes the one sg13_lv_nmos with its gate on gr, its body on vss and its channel between outr and vss,
+   either way round, and fails unless exactly one device matches. The startup bench takes the one PMOS from vdd to
+   the sense node s with its gate on n, and the two NMOS gated by s with a terminal on vss, so the kick of the
+   planted cut-kick fault, whose drain is on a stray net, is still read. The unit tests run both on a copy of the
+   LNTA and bias with every device renumbered (``tests/cases/renamed.sp``). No drawn LNTA or bias has been run yet.
 
 Transient against AC in the function bench
    The function bench now compares each transient tone with the AC prediction for the same code and sources, as a
