@@ -139,7 +139,7 @@ Current for the noise figure at ss_hot
    3.05 dB at ff_hot_low, ss_bcs, ff_wcs and ss_cold_high (``python3 benches/noise.py`` with
    ``MICROCANCELLER_CORNER`` set, schematic core, schematic LNTA), and 4.73 dB at ff_hot_low with the extracted core
    in the same netlist. S11 at those points on the extracted core is -8.70, -8.96, -8.44 and -8.35 dB. The startup
-   bench (commit 32a7a08, extracted core, 1 us and 1 ms ramps, vddh 5 us before and after vdd) settles within
+   bench (commit 061c0fd, extracted core, 1 us and 1 ms ramps, vddh 5 us before and after vdd) settles within
    0.16, 1.46, 1.21 and 0.89 us at tt, ss_cold, ss_hot and ff_cold, with current ratios of 0.9998 to 1.0000 and
    start-up branches of 0.047, 0.007, 0.011 and 0.172 uA.
 
