@@ -474,10 +474,11 @@ Crossed corners
 bias and its start-up, the servo and the LNTA loop worked at all four. Two figures fell short, labelled by reading
 each record:
 
-- At ff transistors, 1.08 V and 125 C the LNTA noise figure at code 0 is 5.06 dB against the 5 dB row. The row is
-  met at the locked corners (4.97 dB at ss_hot), and the hot corners hold the least margin because the match at
-  ss_hot took Rf down to 111 ohm. It stays listed in ``signoff/pending``.
-- At ss transistors with bcs passives the -18 dBm cancellation is 23.3 dB, because the C-DAC reaches only
+- At ff transistors, 1.08 V and 125 C the LNTA noise figure at code 0 was 5.06 dB against the 5 dB row, because the
+  match at ss_hot had taken Rf down to 111 ohm. With the LNTA current of "Current for the noise figure at ss_hot"
+  it is 4.72 dB, and every crossed figure of the LNTA and bias improved or held (``python3 benches/crossed.py
+  --workers 2`` on commit a8f44e9, which rewrote the record).
+- At ss transistors with bcs passives the -18 dBm cancellation is 23.2 dB, because the C-DAC reaches only
   -17.22 dBm with the small bcs capacitors, as at ff_cold.
 
 Code search and benches

@@ -93,7 +93,7 @@ Three figures have little room: S11 and the noise figure at ss_hot (0.05 and 0.0
 ff_cold (1.4 dB), where the C-DAC falls short of the plan's -17 dBm reach. They pull against each other through the
 C unit and Rf (`doc/design_notes.rst`). The records outside CI are `doc/mismatch.rst` (20 seeds at tt and ss_hot,
 lowest 32.2 and 30.5 dB), `doc/crossed_corners.rst` (four crossed corners; the noise figure at ff, 1.08 V and
-125 C is 5.06 dB, listed in `signoff/pending`), `doc/held_cw.rst` and `doc/sweep_dac.rst`, all schematic, and `doc/model_records.rst` (the model on the extracted
+125 C is 4.72 dB), `doc/held_cw.rst` and `doc/sweep_dac.rst`, all schematic, and `doc/model_records.rst` (the model on the extracted
 core at every corner: the 1 degree SI phase sweep gives 30.7 dB at tt, and the model agrees with the whole circuit
 within 0.024 dB and 0.21 degrees at 48 drawn codes at every corner).
 
