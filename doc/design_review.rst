@@ -5,7 +5,8 @@ The plan was read against the requirements by reviewers who had no part in it. T
 hand and with small network calculations, with no circuit simulation, and reported only faults they could show. A
 second reading of the plan added row 11. A review of the first landing, which read every netlist, bench and
 measurement and ran single benches on a copy, added rows 12 to 19, and a reading of the revised plan added rows 20 to
-24. Each row names the run or test that covers the case now.
+24. A review of the drawn core and the model, run again in CI from a clean clone, added rows 25 to 29, and a reading of
+the plan for margins and the drawn LNTA added rows 30 to 37. Each row names the run or test that covers the case now.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +183,92 @@ measurement and ran single benches on a copy, added rows 12 to 19, and a reading
      - The planted layout fault is a wiring slip that LVS catches: the drains of the R-DAC's MSB steering pair go to
        each other's tracks.
      - ``[[fault]]`` ``layout_drains_swapped``, ``fails = "lvs"``
+   * - 25
+     - The margins at ss_hot were thinner than the extraction still to come: the noise figure at code 0 kept 0.03 dB and
+       S11 0.05 dB on a schematic LNTA, and at ff, 1.08 V and 125 C, inside the specified range, the noise figure was
+       5.06 dB.
+     - serious
+     - About 2.5 mW more at tt for the LNTA's transconductance, less capacitance that the canceller shows at inj, margin
+       budgets of 4.7 dB and -8.5 dB at the corners, and the crossed points held to every binding row.
+     - ``noise`` and ``sparam`` benches at every corner on the extracted LNTA and core; ``make crossed`` on the
+       extracted netlists (``doc/crossed_corners.rst``)
+   * - 26
+     - The -18 dBm row was limited by reach at both extreme corners: the C-DAC reached -17.50 dBm at ff_cold and the
+       R-DAC -17.27 dBm at ss_hot, and the worst phase at ff_cold took c31 in every seed tried.
+     - serious
+     - Each DAC at -17 dBm or better at every corner and seed, paid by the capacitance cut at inj and the LNTA's
+       transconductance.
+     - ``cancel`` bench (``full_scale_r_dbm``, ``full_scale_c_dbm``) at every corner and seed; ``make mismatch`` at
+       tt, ss_hot and ff_cold (``doc/mismatch.rst``)
+   * - 27
+     - The specification names a beta-multiplier bias, the design has a threshold-referenced core, and nothing said so.
+     - serious
+     - The threshold-referenced core stays (row 31), and the departure is written down.
+     - ``signoff/pending`` row ``bias_beta_multiplier``; the datasheet's table of changes; design notes, Bias
+   * - 28
+     - No planted circuit fault moved a figure of the model: both start-up faults move none, and
+       ``model_one_secondary`` is a slip in the model itself.
+     - serious
+     - A circuit slip that only the model's code map sees (row 32).
+     - ``[[fault]]`` ``secondary_swapped``, ``fails = "spec:model_cdac_phase"``
+   * - 29
+     - CI took 1886 s on 8 cores, over its 30 minute aim, before the LNTA was drawn. The whole circuit's operating
+       point needed gmin stepping at every corner, and the compression and function runs took 418 to 751 s each.
+     - serious
+     - Nodesets from the on-state reference run let Newton reach every operating point, the compression staircase
+       keeps the steps that its figures read, and the model's own compression run is a bench of its own.
+     - CI time printed by ``.ci/run`` and recorded in the README; design notes (Operating point by Newton,
+       Compression staircase)
+   * - 30
+     - The margin budgets did not close with more current alone: 24 % more LNTA current gave about -8.29 dB and 4.66 dB
+       at ss_hot, and Rf trades 0.4 dB of S11 for 0.2 dB of noise figure.
+     - serious
+     - The extra power goes to the noise figure, and at least 80 fF less capacitance at inj carries S11. S11 is
+       budgeted at the crossed points too.
+     - ``sparam`` bench (``canceller_pf``) and ``noise`` bench at every corner; ``make crossed``
+   * - 31
+     - A beta multiplier would spend the whole power budget at ss_hot: its current goes as 1/(mu Cox R^2), so the ss
+       corners sit near 0.75 of tt and holding ss_hot needs about 18 mW at tt.
+     - serious
+     - The threshold-referenced core stays, with the departure recorded (row 27). The start-up and servo benches hold
+       each corner's LNTA current against that corner's own kicked on-state reference instead of a fixed 6 mA floor.
+     - ``startup`` and ``servo`` benches; their unit tests (a bias at half and at twice its current fails)
+   * - 32
+     - The circuit slip first suggested for the model, one level shifter's outputs crossed, stops every AC bench at
+       its gate check before a model figure is printed, and a crash is no catch.
+     - serious
+     - sec_p and sec_n exchanged on the canceller's instance in the top cell: the gate checks pass, the search still
+       cancels in the other quadrants, and every full-code gain turns by about 180 degrees against the model.
+     - ``[[fault]]`` ``secondary_swapped`` (both phase rows fail by about 180 degrees on a patched copy)
+   * - 33
+     - The servo bench broke its loop at the device named xmnr, which an extraction renames, so servo_stability would
+       fail at every corner on a drawn LNTA.
+     - serious
+     - The replica is found by its terminals (gate gr, body vss, channel between outr and vss), and the start-up
+       bench's branch devices likewise.
+     - ``servo`` and ``startup`` benches on the extracted LNTA; unit tests on ``tests/cases/renamed.sp``
+   * - 34
+     - A high-reach mode cannot meet the full-scale row without failing NF degradation: a -15 dBm reach needs about
+       6 mS at inj and 1.25 to 1.45 dB, at every full code the pins can select.
+     - serious
+     - No such mode. The full-scale row stays out of reach with its record.
+     - none; ``signoff/pending`` row ``microcanceller:spec:full_scale``
+   * - 35
+     - CI had no room for a third configuration and the extracted LNTA in every run.
+     - minor
+     - As row 29, and one run of each long bench timed on the extracted LNTA before it went into CI.
+     - CI time in the README; design notes (Operating point by Newton, Compression staircase)
+   * - 36
+     - The estimate of inj could not see the largest parasitic of the drawn inverter: its inj to out coupling is
+       multiplied by the gain, and 3.5 fF of it costs 0.05 dB of S11 at ss_hot.
+     - minor
+     - The LNTA's input capacitance at 2.2 GHz, extracted against schematic, is held at 20 fF or less, and out lies on
+       the far side of the fingers from inj. The extraction writes pre_layout=0, which takes the kit's own layout
+       estimate out of each MOS, so the wiring that the layout adds is printed beside it as well.
+     - ``lnta`` bench (rows ``lnta_input_capacitance`` and ``lnta_wiring``)
+   * - 37
+     - The plan put Rf on inj, but fb and inj are separate ports so that the stability bench can break the loop, and
+       drawn onto inj Rf would fail LVS.
+     - minor
+     - Rf runs from out to fb, and fb is a pin of its own beside inj that the top joins to inj.
+     - LVS of ``signoff/lnta.toml``; ``stability`` bench
