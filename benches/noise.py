@@ -58,11 +58,11 @@ def run():
     where = bench.folder("noise")
     figure, admittance, ratio, kelvin = noise_run(where, levels)
 
-    # the specification holds the degradation on the schematic core; extracted beside it
-    paths = bench.schematic_core(where / "schematic_core")
+    # the specification holds the degradation on the schematic; extracted beside it
+    paths = bench.schematic_cells(where / "schematic")
     if paths is not None:
-        print("with the canceller core as its schematic:")
-        schematic, _, _, _ = noise_run(where / "schematic_core", levels, NETLIST=bench.include_lines(paths),
+        print("with the LNTA and the canceller core as their schematics:")
+        schematic, _, _, _ = noise_run(where / "schematic", levels, NETLIST=bench.include_lines(paths),
                                        paths=paths, gates=bench.switch_gates(paths),
                                        supply=bench.lnta_supply(paths))
 

@@ -554,6 +554,13 @@ Operating points with the canceller
    Newton on its own (see Canceller), the reset is gone, and the benches still read the VGS of all 24 switches after
    every operating point and fail the run if one disagrees with its code.
 
+Schematic netlist of the noise bench
+   The noise bench takes the NF degradation from a run with the core's schematic, because the specification holds that
+   row on the schematic. Once the LNTA was drawn, that run still carried the extracted LNTA, since it dropped only
+   the core from signoff's netlist. It now puts every drawn cell back as its schematic, where a cell counts as drawn
+   when its cards differ from its own schematic's. At tt (commit after the LNTA was drawn) the degradation is 0.815 dB
+   on the schematics and 0.810 dB with the extracted LNTA and core.
+
 Operating point by Newton
    Every operating point of the whole circuit needed dynamic gmin stepping at all four corners, 400 to 500 Newton
    iterations each, and the cancel bench at ff_cold spent 124 of them in 284 s (extracted core and LNTA, nominal

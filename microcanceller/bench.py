@@ -666,33 +666,45 @@ def include_lines(paths):
     return "".join(f".include {path}\n" for path in paths)
 
 
-def schematic_core(where):
-    """Netlist files with the drawn core as its schematic, or None when it is not drawn.
+# drawn cells, and the schematic files that stand for each
+DRAWN = {"lnta": ("lnta",), "canceller_core": ("rdac", "cdac", "switches")}
 
-    Under signoff the netlist carries canceller_core extracted; a figure that the specification
-    holds on the schematic takes the same netlist without it, and the core's own cells.
+
+def schematic_cells(where):
+    """Netlist files with every drawn cell of signoff's netlist as its schematic, or None when it
+    carries none.
+
+    A cell counts as drawn where its cards differ from its own schematic's. A figure that the
+    specification holds on the schematic takes the same netlist without the drawn cells, and
+    their own cells in their place.
     """
     given = os.environ.get("SIGNOFF_NETLIST")
-    if not given or "canceller_core" not in subcircuits([Path(given)]):
+    if not given:
         return None
-    kept, skipping = [], False
+    cells = subcircuits([Path(given)])
+    own = subcircuits([ROOT / "spice" / f"{cell}.sp" for cell in DRAWN])
+    drawn = [cell for cell in DRAWN if cell in cells and cells[cell] != own[cell]]
+    if not drawn:
+        return None
+    kept, skipping = [], None
     for line in Path(given).read_text().splitlines():
         fields = line.lower().split()
-        if fields[:2] == [".subckt", "canceller_core"]:
-            skipping = True
+        if fields[:1] == [".subckt"] and len(fields) > 1 and fields[1] in drawn:
+            skipping = fields[1]
         elif skipping and fields[:1] == [".ends"]:
-            skipping = False
+            skipping = None
             continue
         if not skipping:
             kept.append(line)
     if skipping:
-        raise BenchError(f"{given}: canceller_core has no .ends")
+        raise BenchError(f"{given}: {skipping} has no .ends")
     where = Path(where)
     where.mkdir(parents=True, exist_ok=True)
-    cells = where / "cells_schematic_core.sp"
-    cells.write_text("\n".join(kept) + "\n")
-    return ([cells] + [ROOT / "spice" / f"{cell}.sp" for cell in ("rdac", "cdac", "switches")]
-            + [ROOT / path for path in HIERARCHY])
+    schematic = where / "cells_schematic.sp"
+    schematic.write_text("\n".join(kept) + "\n")
+    leaves = set(subcircuits([schematic]))
+    return ([schematic] + [ROOT / "spice" / f"{leaf}.sp" for cell in drawn for leaf in DRAWN[cell]]
+            + [ROOT / path for path in HIERARCHY if Path(path).stem not in leaves])
 
 
 # code search

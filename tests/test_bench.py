@@ -163,32 +163,44 @@ XM1 out in vss vss sg13_hv_nmos w=1u l=0.45u
 """
 
 
-def test_schematic_core_drops_the_extracted_core(tmp_path, monkeypatch):
+def test_schematic_cells_drop_the_drawn_lnta_and_core(tmp_path, monkeypatch):
     given = tmp_path / "cells.spice"
     given.write_text(EXTRACTED)
     monkeypatch.setenv("SIGNOFF_NETLIST", str(given))
-    paths = bench.schematic_core(tmp_path / "run")
-    cells = bench.subcircuits(paths[:1])
-    assert set(cells) == {"lnta", "levelshift"}
-    assert [path.name for path in paths[1:4]] == ["rdac.sp", "cdac.sp", "switches.sp"]
+    paths = bench.schematic_cells(tmp_path / "run")
+    assert set(bench.subcircuits(paths[:1])) == {"levelshift"}
+    assert [path.name for path in paths[1:5]] == ["lnta.sp", "rdac.sp", "cdac.sp", "switches.sp"]
     assert bench.ROOT / "spice" / "canceller_core.sp" in paths
+    assert set(bench.subcircuits(paths)) >= {"lnta", "canceller_core", "rdac", "cdac", "switches", "levelshift"}
 
 
-def test_schematic_core_is_none_without_a_drawn_core(tmp_path, monkeypatch):
-    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    assert bench.schematic_core(tmp_path) is None
+def test_schematic_cells_keep_a_cell_that_is_its_own_schematic(tmp_path, monkeypatch):
     given = tmp_path / "cells.spice"
-    given.write_text(EXTRACTED.replace("canceller_core", "other_core"))
+    lnta = (bench.ROOT / "spice" / "lnta.sp").read_text()
+    given.write_text(lnta + EXTRACTED.split(".ends lnta\n")[1])
     monkeypatch.setenv("SIGNOFF_NETLIST", str(given))
-    assert bench.schematic_core(tmp_path) is None
+    paths = bench.schematic_cells(tmp_path / "run")
+    assert set(bench.subcircuits(paths[:1])) == {"lnta", "levelshift"}
+    assert [path.name for path in paths[1:4]] == ["rdac.sp", "cdac.sp", "switches.sp"]
+    assert bench.ROOT / "spice" / "lnta.sp" not in paths
 
 
-def test_schematic_core_fails_an_unended_core(tmp_path, monkeypatch):
+def test_schematic_cells_are_none_without_a_drawn_cell(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert bench.schematic_cells(tmp_path) is None
+    given = tmp_path / "cells.spice"
+    lnta = (bench.ROOT / "spice" / "lnta.sp").read_text()
+    given.write_text(lnta + EXTRACTED.split(".ends lnta\n")[1].replace("canceller_core", "other_core"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(given))
+    assert bench.schematic_cells(tmp_path) is None
+
+
+def test_schematic_cells_fail_an_unended_cell(tmp_path, monkeypatch):
     given = tmp_path / "cells.spice"
     given.write_text(EXTRACTED.split(".ENDS canceller_core")[0])
     monkeypatch.setenv("SIGNOFF_NETLIST", str(given))
     with pytest.raises(bench.BenchError):
-        bench.schematic_core(tmp_path / "run")
+        bench.schematic_cells(tmp_path / "run")
 
 
 # tap staircase

@@ -240,7 +240,7 @@ side:
 `signoff run` simulates every bench at the corners and mismatch seeds of the locked limits and holds each figure
 to its row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in `signoff/pending`, which is the one list of what is not met or not built yet. The noise
-bench prints `nf_degradation_db` from a run with the core's schematic, as the specification holds that row on the
+bench prints `nf_degradation_db` from a run with the LNTA and the core as their schematics, as the specification holds that row on the
 schematic, and the extracted figure beside it as `nf_degradation_extracted_db`.
 
 ## Layout of the repository
