@@ -94,6 +94,8 @@ class Canvas:
 
     def via(self, x, y, low, high):
         """Via stack from metal low up to metal high, one via a level, with landing pads."""
+        # on the 0.01 um grid, or snapping the edges can leave a 0.185 um via
+        x, y = snap(x, 0.01), snap(y, 0.01)
         for level in range(low, high + 1):
             half = 0.82 if level == 6 else (0.36 if level == 5 and high == 6 else 0.23)
             self.box(METAL[level], x - half, y - half, x + half, y + half)
@@ -240,8 +242,9 @@ def trimmed(cell, keep):
         layer = (polygon.layer, polygon.datatype)
         if strip is not None and layer in (METAL[1], (8, 2)):
             continue
+        # the strip is no wider than its contacts, so both ends need the 0.05 um endcap
         if strip is not None and layer == CONT and not any(
-                y0 >= low - 1e-6 and y1 <= high + 1e-6 for low, high in spans[strip]):
+                y0 >= low + 0.05 - 1e-6 and y1 <= high - 0.05 + 1e-6 for low, high in spans[strip]):
             continue
         copy.add(polygon.copy())
     for label in cell.labels:
@@ -741,20 +744,12 @@ def main():
     middle = (low_y + high_y) / 2
     canvas.box(METAL[6], beside[0][2] - 1.0, middle - 4.0, cc[0] + 1.0, middle + 4.0)
 
-    # Cout on out, Cs on gr, each bottom plate to the vss spine
+    # Cs on gr at the top of the column and Cout on out below it. Cs keeps its size when Cc and
+    # Cout grow, so the top of Cout stays clear of Cc for its line.
     column_x = max(bus_x["gr"] + BUS / 2 + 4.2, cc[2] + 0.6 + MIM_GAP + 0.6)
     stack_x = column_x - 2.2
-    output_height = mim_size(output)[1]
-    cout = place_mim(output, column_x, cin_top - output_height)
-    y_out = sum(rows_p_drawn[0].straps["out"][0][2:]) / 2
-    canvas.via(spine_x["out"], y_out, 3, 4)
-    canvas.hwire(4, spine_x["out"], stack_x, y_out, 0.6)
-    canvas.via(stack_x, y_out, 4, 6)
-    canvas.box(METAL[6], stack_x - 1.0, y_out - 1.0, cout[0] + 2.0, y_out + 1.0)
-    canvas.label(6, "out", (cout[0] + cout[2]) / 2, (cout[1] + cout[3]) / 2)
-
-    compensation_height = mim_size(compensation)[1]
-    cs = place_mim(compensation, column_x, cout[1] - MIM_GAP - compensation_height)
+    cs = place_mim(compensation, column_x, cin_top - mim_size(compensation)[1])
+    cout = place_mim(output, column_x, cs[1] - MIM_GAP - mim_size(output)[1])
     band = (min(track_y.values()) - 1.5, max(track_y.values()) + 1.5)
 
     def free(y0, y1, avoid):
@@ -763,23 +758,30 @@ def main():
             for y in ((y0 + y1) / 2 + 0.5 * step, (y0 + y1) / 2 - 0.5 * step):
                 if y0 <= y <= y1 and not band[0] - 1.5 <= y <= band[1] + 1.5 and all(abs(y - a) >= 3 for a in avoid):
                     return y
-        raise SystemExit("no free height for a MIM connection")
+        raise SystemExit(f"no free height for a MIM connection between {y0:.1f} and {y1:.1f} um")
 
-    # Cs's lines stay above Cc, off its gn plate
-    for mim_box, avoid in ((cout, [y_out]), (cs, [])):
-        y_vss = free(max(mim_box[1], cc[3] + 1.0) + 1.5, mim_box[3] - 1.5, avoid)
-        canvas.box(METAL[5], stack_x - 0.36, y_vss - 0.5, mim_box[0] - 0.3, y_vss + 0.5)
-        canvas.via(stack_x, y_vss, 4, 5)
-        canvas.hwire(4, spine_x["vss"], stack_x, y_vss, 0.6)
-        canvas.via(spine_x["vss"], y_vss, 3, 4)
-        reach["vss"].append(y_vss)
-        if mim_box is cs:
-            y_gr = free(max(cs[1], cc[3] + 1.0) + 1.5, cs[3] - 1.5, [y_vss])
-            canvas.via(bus_x["gr"], y_gr, 3, 4)
-            canvas.hwire(4, bus_x["gr"], stack_x, y_gr, 0.6)
-            canvas.via(stack_x, y_gr, 4, 6)
-            canvas.box(METAL[6], stack_x - 1.0, y_gr - 1.0, cs[0] + 2.0, y_gr + 1.0)
-            reach["gr"].append(y_gr)
+    def line(level, y, x0, x1, net):
+        """Metal4 from a spine or bus at x0 to the stack at x1, and on up to the MIM's plate."""
+        canvas.via(x0, y, 3, 4)
+        canvas.hwire(4, x0, x1, y, 0.6)
+        reach[net].append(y)
+        if level == 5:
+            canvas.via(x1, y, 4, 5)
+            canvas.box(METAL[5], x1 - 0.36, y - 0.5, column_x - 0.3, y + 0.5)
+        else:
+            canvas.via(x1, y, 4, 6)
+            canvas.box(METAL[6], x1 - 1.0, y - 1.0, column_x + 2.0, y + 1.0)
+
+    y_vss = free(cs[1] + 1.5, cs[3] - 1.5, [])
+    line(5, y_vss, spine_x["vss"], stack_x, "vss")
+    line(6, free(cs[1] + 1.5, cs[3] - 1.5, [y_vss]), bus_x["gr"], stack_x, "gr")
+
+    # Cout's line runs above Cc, off its gn plate, so the out spine is carried down past the
+    # servo; its bottom plate takes vss from the Cs plate across the gap
+    line(6, free(max(cout[1], cc[3] + 1.0) + 1.5, cout[3] - 1.5, []), spine_x["out"], stack_x, "out")
+    middle = (column_x + min(cs[2], cout[2])) / 2
+    canvas.box(METAL[5], middle - 5.0, cout[3], middle + 5.0, cs[1])
+    canvas.label(6, "out", (cout[0] + cout[2]) / 2, (cout[1] + cout[3]) / 2)
 
     # spines and buses
     for net, x in spine_x.items():
