@@ -477,30 +477,164 @@ servo, Rb and Cc. The gate bars of the inverter meet a Metal2 spine on the west 
 and the drain and source straps run east to Metal3 spines (out, vdd, vss), so out leaves on the far side of the
 fingers from inj. Each row is contacted at both ends of its fingers, and the bar between two rows serves both. With
 about 7 ohm/sq of gate poly and the 0.16 um Metal1 over the bars, we estimate 3 ohm of gate resistance for the PMOS
-and less for the NMOS. Rf lies over the rows with its out head on the out spine and its fb head under the fb pin,
-which sits on TopMetal1 beside the inj pin. The block is 213 x 120 um (0.0255 mm2), DRC clean and LVS matched in
-``signoff/lnta.toml``.
+and less for the NMOS, whose bars are half as long. Rf lies over the rows with its out head on the out spine and its
+fb head under the fb pin, which sits on TopMetal1 beside the inj pin. Cs and Cout stand in a column east of the
+spines, Cs at the top. On the sizing of "Current for the noise figure at ss_hot" (NMOS 64 fingers of 4.02 um, Cc a
+63.19 um square, Cout a 48.25 um square) the block is 240 x 126 um (0.0301 mm2), DRC clean and LVS matched in
+``signoff/lnta.toml``, and the layout fault is caught by LVS.
+
+Cs above Cout
+   The first drawing had Cout at the top of the east column and Cs below it, with both of Cs's lines (vss and gr)
+   run above Cc to keep them off its gn plate. With the new sizing Cs's top edge came within 9.9 um of Cc's, which
+   left 5.8 um beside the servo channel for the two lines, and the script stopped with "no free height for a MIM
+   connection". Cs now stands at the top, because its size does not follow Cc or Cout. Cout below it needs one
+   line only (out), from the out spine, which is carried down past the servo to a height above Cc. Cout's bottom
+   plate takes vss from the Cs plate across the 3 um gap.
+
+Rules met by chance
+   Two rules that the old sizes had met by chance failed on the new ones. With 4.02 um NMOS fingers, 32 contacts of
+   the cut strips sat 0.045 um inside the end of their Metal1, where M1.c1 asks 0.05 um because the strip is no
+   wider than its contact. A cut strip now keeps only the contacts that meet the endcap. A trial with larger
+   capacitors put a via stack off the 0.01 um grid, and snapping its edges left a 0.185 um via (V3.a and V4.a).
+   Via stacks are now centred on the 0.01 um grid.
+
+Sizes near the drawn one
+   We drew a few sizings near the drawn one from scratch copies of the netlist and ran DRC and LVS on each (not
+   extraction). Every one was DRC clean and LVS matched.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sizing
+        - Block
+      * - Cc and Cout with 20 % more capacitance (69.22 and 52.86 um squares)
+        - 250 x 132 um
+      * - Cc a 75.00 um square, Cout a 57.90 um square
+        - 261 x 137 um
+      * - Cc a 57.70 um square, Cout a 44.00 um square
+        - 230 x 120 um
+      * - NMOS in 80 fingers of 4.02 um
+        - 240 x 126 um
+      * - NMOS and its replica with 4.5 um fingers
+        - 240 x 127 um
+      * - Rf 4.4 um long
+        - 240 x 126 um
+
+   The kit allows at most 5625 um2 in one MIM (rule MIM.g), so Cc can grow to a 75 um square (about 8.4 pF) as one
+   device. A Cc of 75.83 um failed that rule, and a larger Cc must come as units in the netlist, which the script
+   does not draw today.
 
 The kit's layout estimate in the MOS models
    The extraction writes ``pre_layout=0`` on every MOS, which takes out of the model the kit's own estimate of the
-   layout around the device. At inj that estimate is worth 309 fF (lnta bench, ss_hot: 58.2 fF of amplifier input
-   capacitance from the drawn netlist with ``pre_layout=1`` and no parasitic capacitors, -250.7 fF with
-   ``pre_layout=0``, against 58.5 fF from the schematic without its wire estimates). Magic adds back 114 fF of
-   wiring, so the extracted LNTA shows 244 fF less input capacitance than its schematic at ss_hot (280 fF at tt),
-   and the budget of at most 20 fF more holds through the models alone. The lnta bench therefore also reads each
-   netlist's wiring against the same netlist without its parasitic capacitors: the drawn wiring adds 113 to 115 fF
-   at the four corners, and the schematic's estimates 38 to 49 fF. That comparison is printed as the stretch row
-   ``lnta_wiring`` (65 to 75 fF over the estimate). On the whole circuit (extracted core and LNTA, code 0 and full
-   code, sparam and noise benches) S11 moves from -8.80 to -10.60 dB at tt and from -8.05 to -9.73 dB at ss_hot,
-   and the noise figure at code 0 from 3.91 to 3.80 dB at tt and from 4.97 to 4.82 dB at ss_hot. With the drawn
-   netlist run with ``pre_layout=1``, that is the kit's estimate kept and Magic's wiring added on top, S11 is
-   -8.64 dB at tt and -7.94 dB at ss_hot, and the noise figure 3.93 and 4.99 dB. Which of the two the silicon
-   follows depends on how much of the kit's estimate Magic's extraction covers, and we have no measurement of it.
+   layout around the device. The lnta bench reads it as the amplifier input capacitance at 2.2 GHz of the drawn
+   netlist without its parasitic capacitors, with ``pre_layout=0`` against ``pre_layout=1`` (the latter equals the
+   schematic without its wire estimates). At inj the estimate is worth 382 fF at tt, 361 fF at ss_cold, 338 fF at
+   ss_hot and 432 fF at ff_cold (at ss_hot -303.0 against 34.8 fF). Magic adds back 135 to 139 fF of wiring, so the
+   extracted LNTA shows 270 to 347 fF less input capacitance than its schematic, and the budget of at most 20 fF
+   more holds through the models alone. The lnta bench therefore also reads each netlist's wiring against the same
+   netlist without its parasitic capacitors, printed as the stretch row ``lnta_wiring``. Which of the two the
+   silicon follows depends on how much of the kit's estimate Magic's extraction covers, and we have no measurement
+   of it. We therefore give every figure three ways: the extracted netlist as signed off (extracted), the schematic
+   with its wire estimates (schematic), and the extracted netlist run with ``pre_layout=1``, the kit's estimate kept
+   and Magic's wiring added on top (bound).
+
+   The lnta bench (``signoff run signoff/lnta.toml``, extracted, and ``signoff sim`` with ``-D merged_lnta`` for the
+   bound) gives on the layout of commit f214cda:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - nf_db (dB)
+        - input_added_ff (fF)
+        - wiring_added_ff (fF)
+        - plate_ratio
+        - nf_db, bound (dB)
+        - input_added_ff, bound (fF)
+      * - tt
+        - 3.49
+        - -304.2
+        - 77.3
+        - 0.88
+        - 3.59
+        - 72.3
+      * - ss_cold
+        - 2.85
+        - -290.6
+        - 70.0
+        - 0.88
+        - 2.94
+        - 65.7
+      * - ss_hot
+        - 4.37
+        - -269.5
+        - 68.2
+        - 0.88
+        - 4.50
+        - 64.4
+      * - ff_cold
+        - 2.92
+        - -346.9
+        - 85.3
+        - 0.88
+        - 3.00
+        - 79.0
+
+   The schematic gives nf_db 3.58, 2.94, 4.49 and 2.98 dB at the same corners. On the bound the input capacitance
+   row (at most 20 fF more than the schematic) would be missed by 44 to 59 fF.
+
+   On the whole circuit (``signoff sim signoff/microcanceller.toml``, sparam bench s11_max_db and noise bench
+   nf_off_db, canceller core extracted in every run, same commit) the three netlists of the LNTA give:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - S11, extracted (dB)
+        - S11, schematic (dB)
+        - S11, bound (dB)
+        - NF, extracted (dB)
+        - NF, schematic (dB)
+        - NF, bound (dB)
+      * - tt
+        - -11.05
+        - -9.07
+        - -8.87
+        - 3.60
+        - 3.70
+        - 3.72
+      * - ss_cold
+        - -10.41
+        - -8.38
+        - -8.27
+        - 2.96
+        - 3.06
+        - 3.07
+      * - ss_hot
+        - -9.96
+        - -8.11
+        - -8.00
+        - 4.53
+        - 4.67
+        - 4.68
+      * - ff_cold
+        - -9.96
+        - -8.83
+        - -8.67
+        - 3.00
+        - 3.08
+        - 3.10
+
+   The schematic runs used a copy of the configuration without the lnta cell. Against the schematic, the layout
+   costs 0.11 to 0.20 dB of S11 and at most 0.02 dB of noise figure on the bound, and gains 1.1 to 2.0 dB of S11
+   and 0.08 to 0.14 dB of noise figure as extracted. At ss_hot the bound sits at -7.9994 dB against the S11 row's
+   -8 dB. The old sizing (NMOS 188 um, Cc 44.67 um) gave -8.05 dB on the schematic, -9.73 dB extracted and -7.94 dB
+   on the bound at ss_hot.
 
 Wiring at inj
    The first drawing gave each 64-finger row its own gate bars at both ends (0.54 um of poly), with the source
    strap low and the drain strap high over the active. Its wiring added 144 fF at inj (lnta bench, ss_hot,
-   extracted), with 43 fF from inj to vdd, 9 fF from inj to out and 4 fF from gn to out, both of which the gain
+   extracted, old sizing), with 43 fF from inj to vdd, 9 fF from inj to out and 4 fF from gn to out, both of which the gain
    multiplies. Attempt 2 shared one thin bar (0.3 um of poly, Metal1 no wider than the contacts) between
    neighbouring rows and put the drain strap in the middle of the fingers, away from the bars: 132 fF. A PMOS stack
    alone showed that each row of strips couples about 8 fF to the gate fingers in Magic, so attempt 3 kept the
@@ -508,12 +642,16 @@ Wiring at inj
    118 fF. Attempt 4 cut the source strips the same way, under their two straps: 114 fF. The largest remaining
    share is the TopMetal1 fringe of the Cin top plates to the substrate, 8.1 fF for one 57.7 um unit alone and about
    23 of the 28 fF from inj to vss for the block. On the first drawing a 6 um wider rf_in plate around the block
-   moved 7 fF of it onto rf_in at the cost of 18 fF more on rf_in, so it was not kept.
+   moved 7 fF of it onto rf_in at the cost of 18 fF more on rf_in, so it was not kept. On the new sizing the
+   wiring adds 135 to 139 fF at inj (lnta bench, extracted, four corners). Against the old drawing on the old
+   netlist, extracted the same way, gn to vss rose from 37.6 to 55.0 fF with the larger Cc plate, inj to vss from
+   27.7 to 29.4 fF and inj to out from 4.4 to 5.2 fF.
 
 Bottom plates
-   The kit's cap_cmim has no plate-to-substrate capacitance, and the extraction adds it: rf_in carries 113.4 fF to
-   vss against 128.5 fF by the cap_rfcmim oxide estimate for the four Cin plates (0.88), and gn 37.7 fF, of which
-   about 21 fF is the Cc plate and the rest the NMOS gate bars. The lnta bench prints the lowest ratio as
+   The kit's cap_cmim has no plate-to-substrate capacitance, and the extraction adds it: rf_in carries 113.1 fF to
+   vss against 128.5 fF by the cap_rfcmim oxide estimate for the four Cin plates (0.88), and gn 55.0 fF against
+   37.3 fF for the Cc plate (1.48), the rest being the NMOS gate bars and the gn spine (lnta bench, extracted, the
+   same at every corner). The lnta bench prints the lowest ratio as
    ``plate_ratio`` and holds it at 0.5 or more (row ``lnta_bottom_plates``).
 
 Dummies
