@@ -221,10 +221,11 @@ In the LNTA the four Cin units fill the west, their bottom plates on rf_in and t
 as inj. The inverter's fingers stand in rows contacted at both ends, the gate bars meeting an inj or gn spine on the
 west and the drains and sources running to the out, vdd and vss spines on the east, so out is on the far side of the
 fingers from inj. The replica and the reference diode stand in their own rows between the PMOS and NMOS rows, in the
-same orientation and between dummies. Rf runs from the out spine to the fb pin, which sits beside the inj pin, and
-the level above joins the two. Every port is labelled on metal, and so are gn, gr, outr, x and tail, which the
-benches probe. `doc/design_notes.rst` (Layout of the LNTA) gives the parasitics at inj, and the kit's `pre_layout`
-switch, which makes the extracted LNTA show less input capacitance than its schematic.
+same orientation and between dummies. Cc lies under the servo, and Cs and Cout stand in a column on the east, Cs
+above Cout. Rf runs from the out spine to the fb pin, which sits beside the inj pin, and the level above joins the
+two. Every port is labelled on metal, and so are gn, gr, outr, x and tail, which the benches probe.
+`doc/design_notes.rst` (Layout of the LNTA) gives the parasitics at inj, and the kit's `pre_layout` switch, which
+makes the extracted LNTA show less input capacitance than its schematic.
 
 ## Sign-off
 
