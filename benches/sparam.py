@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""S11 at the antenna port from 1.8 to 2.2 GHz, and the net capacitance at inj at code 0."""
+"""S11 at the antenna port from 1.8 to 2.2 GHz, the net capacitance at inj at code 0 and the
+canceller's own share of it."""
 
 import math
 import sys
@@ -26,7 +27,7 @@ def run():
         stale.unlink()
     bench.settings_run("sparam", where, list(SETTINGS.values()), PROBED=bench.probed_top())
 
-    worst, figures, rest = {}, {}, {}
+    worst, figures, rest, alone = {}, {}, {}, {}
     for index, (name, code) in enumerate(SETTINGS.items()):
         table = measure.read_vectors(where / f"s11_{index}.txt", ["v(rf_in)", "i(vport)"],
                                      complex_values=True)
@@ -46,10 +47,11 @@ def run():
         voltage = probe["v(inj)"][0]
         rest[name] = measure.admittance(voltage, 1.0 + probe["i(vport)"][0])
         canceller = measure.admittance(voltage, probe["i(vinj)"][0])
+        alone[name] = measure.capacitance_pf(voltage, probe["i(vinj)"][0], BAND[1])
         omega = 2 * math.pi * BAND[1]
         print(f"     at inj, 2.2 GHz: LNTA and canceller {rest[name].real * 1e3:.2f} mS and "
               f"{rest[name].imag / omega * 1e12:.3f} pF; canceller alone {canceller.real * 1e3:.2f} mS "
-              f"and {canceller.imag / omega * 1e12:.3f} pF; total with the antenna branch "
+              f"and {alone[name]:.3f} pF; total with the antenna branch "
               f"{(1 / voltage).imag / omega * 1e12:.3f} pF")
 
     name, value = measure.worst_max(worst)
@@ -59,6 +61,7 @@ def run():
     result.update(figures)
     result["inj_pf"] = rest["off"].imag / (2 * math.pi * BAND[1]) * 1e12
     result["inj_ms"] = rest["off"].real * 1e3
+    result["canceller_pf"] = alone["off"]
     return result
 
 

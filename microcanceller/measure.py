@@ -216,6 +216,18 @@ def admittance(voltage, current):
     return result if result.size > 1 else complex(result[0])
 
 
+def capacitance_pf(voltage, current, frequency):
+    """Capacitance in pF that a node shows at one frequency, from its voltage and the current
+    into it; an inductive node gives a negative value."""
+    frequency = _real(np.atleast_1d(frequency), "frequency", 1)[0]
+    if frequency <= 0:
+        raise MeasureError(f"capacitance: frequency {frequency}")
+    node = admittance(voltage, current)
+    if not isinstance(node, complex):
+        raise MeasureError("capacitance: want one voltage and one current")
+    return node.imag / (2 * math.pi * frequency) * 1e12
+
+
 # compression
 
 def compression_point(tap_dbm, residual, leak, threshold=COMPRESSED):

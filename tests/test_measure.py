@@ -182,6 +182,30 @@ def test_admittance():
         measure.admittance(0.0, 1.0)
 
 
+def test_capacitance_of_a_capacitor_beside_a_resistor():
+    omega = 2 * math.pi * 2.2e9
+    voltage = 0.3 - 0.1j
+    current = voltage * (1 / 1e3 + 1j * omega * 0.25e-12)
+    assert measure.capacitance_pf(voltage, current, 2.2e9) == pytest.approx(0.25, rel=1e-9)
+    assert measure.capacitance_pf(voltage, 2 * current, 2.2e9) == pytest.approx(0.5, rel=1e-9)
+    # the same current read at half the frequency is twice the capacitance
+    assert measure.capacitance_pf(voltage, current, 1.1e9) == pytest.approx(0.5, rel=1e-9)
+
+
+def test_capacitance_catches_a_reversed_current_and_an_inductor():
+    omega = 2 * math.pi * 2.2e9
+    assert measure.capacitance_pf(1.0, -1j * omega * 0.25e-12, 2.2e9) == pytest.approx(-0.25)
+    assert measure.capacitance_pf(1.0, 1 / (1j * omega * 10e-9), 2.2e9) < 0
+
+
+@pytest.mark.parametrize("voltage, current, frequency", [
+    (0.0, 1j, 2.2e9), (1.0, 1j, 0.0), (1.0, 1j, -2.2e9), (1.0, complex("nan"), 2.2e9),
+    (1.0, 1j, float("nan")), ([1.0, 1.0], [1j, 1j], 2.2e9), ([], [], 2.2e9), ("one", 1j, 2.2e9)])
+def test_capacitance_rejects_bad_input(voltage, current, frequency):
+    with pytest.raises(MeasureError):
+        measure.capacitance_pf(voltage, current, frequency)
+
+
 # compression
 
 def test_compression_point_known_answer():
