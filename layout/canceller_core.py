@@ -27,6 +27,7 @@ RISER = 0.5             # Metal3 riser width
 TAP_GAP = 1.02          # hv device active to its tap, past the thick-oxide edge
 RHIGH_GAP = 1.0         # gate bar to the gate resistor's implants
 JOIN_ROOM = 12.0        # bottom channel joins beside the C-DAC
+SUM_METAL = 5           # sum tracks, clear of the Metal2 dump track beside them
 
 
 # netlists
@@ -149,11 +150,12 @@ def transform(point, origin, flip):
 
 # hv switch with its tap, gate bar and gate resistor
 
-def switch_group(gdstk, name, device, rhigh, tap):
+def switch_group(gdstk, name, device, rhigh, tap, channel="source"):
     """One steering or polarity switch as a cell, and the local points that the routing needs.
 
     The device sits with its active area from y = 0 up; the gate bar and the gate resistor are
-    above it, the tap below. Odd diffusion strips carry the drain, even ones the source.
+    above it, the tap below. Odd diffusion strips carry the drain, even ones the source. The
+    terminal named by channel, which goes to the mid channel below, is strapped at the bottom.
     """
     cell = gdstk.Cell(name)
     canvas = Canvas(cell)
@@ -165,7 +167,8 @@ def switch_group(gdstk, name, device, rhigh, tap):
     left, right = active[0], active[2]
 
     # source and drain straps on Metal2
-    straps = {"source": (0.5, 1.1), "drain": (height - 1.1, height - 0.5)}
+    outer = "drain" if channel == "source" else "source"
+    straps = {channel: (0.5, 1.1), outer: (height - 1.1, height - 0.5)}
     for index, strip in enumerate(strips):
         role = "drain" if index % 2 else "source"
         low, high = straps[role]
@@ -300,21 +303,32 @@ def main():
         "c": ["XMcp", "XMcn"] + [f"XMc{bit}{side}" for bit in range(4, -1, -1) for side in "sd"],
     }
     gap = 2.0
-    tracks_mid = {"sum": 6.0, "dump": 4.5, "fn": 3.0, "fp": 1.5, "vss": 0.0}
+    tracks_mid = {"sum": 6.5, "dump": 4.5, "fn": 3.0, "fp": 1.5, "vss": 0.0}
     tap_height = 0.6
     base = tracks_mid["sum"] + TRACK / 2 + 1.2 + tap_height + TAP_GAP
     outer = {}
     groups = {}
     x_end = {}
+    made = {}
+    length = {}
+    for row, names in rows.items():
+        length[row] = JOIN_ROOM if row == "c" else 3.0 + 3.2 * len(fabric)
+        for name in names:
+            gate = mos[name][0][1]
+            # steering drains (sum, dump) and polarity sources (fp, fn) face the mid channel
+            channel = "source" if name in ("XMrp", "XMrn", "XMcp", "XMcn") else "drain"
+            made[name] = switch_group(gdstk, f"sw_{name[1:]}", kit[device_cell[name]],
+                                      kit[rhigh_cell[feeds[gate][0]]], kit[tap_cell[name]], channel)
+            length[row] += made[name][1]["right"] - made[name][1]["left"] + gap
+    # both rows end at the mid-channel joins, so the sum and dump tracks span the steering pairs only
     for row, names in rows.items():
         flip = row == "c"
-        x = 0.0
+        x = max(length.values()) - length[row]
         for name in names:
             if name == "XMc4s":
                 x += JOIN_ROOM
             gate = mos[name][0][1]
-            group, points = switch_group(gdstk, f"sw_{name[1:]}", kit[device_cell[name]],
-                                         kit[rhigh_cell[feeds[gate][0]]], kit[tap_cell[name]])
+            group, points = made[name]
             library.add(group)
             origin = (x - points["left"], -base if flip else base)
             canvas.place(group, origin[0], origin[1], flip=flip)
@@ -361,8 +375,11 @@ def main():
 
     # mid channel: R half above the vss track, C half mirrored below
     x_join = x_right + 2.0
-    levels = [sign * y for net, y in tracks_mid.items() for sign in ((1,) if net == "vss" else (1, -1))]
-    for index, net in enumerate(("sum", "dump", "fn", "fp")):
+    levels = [sign * y for net, y in tracks_mid.items() if net != "sum"
+              for sign in ((1,) if net == "vss" else (1, -1))]
+    sum_landings = {1: [x_join], -1: [x_join]}
+    canvas.vwire(SUM_METAL, x_join, -tracks_mid["sum"], tracks_mid["sum"], TRACK)
+    for index, net in enumerate(("dump", "fn", "fp"), 1):
         xj = x_join + 1.0 * index
         canvas.vwire(3, xj, -tracks_mid[net], tracks_mid[net], RISER)
         canvas.via(xj, tracks_mid[net], 2, 3)
@@ -384,10 +401,10 @@ def main():
         canvas.via(xj, bottom_far[net], 2, 3)
 
     # switch risers: the net on the channel side goes to the mid channel, the other one out
-    def riser(x, y_from, y_to):
+    def riser(x, y_from, y_to, high=3):
         canvas.vwire(3, x, min(y_from, y_to), max(y_from, y_to), RISER)
         canvas.via(x, y_from, 2, 3)
-        canvas.via(x, y_to, 2, 3)
+        canvas.via(x, y_to, 2 if high == 3 else 3, high)
 
     for name, (origin, points, flip) in groups.items():
         nodes = mos[name][0]
@@ -395,7 +412,10 @@ def main():
         sign = -1 if flip else 1
         for role, net in (("drain", drain), ("source", source)):
             x, y = transform(points[role], origin, flip)
-            if net in tracks_mid:
+            if net == "sum":
+                riser(x, y, sign * tracks_mid[net], SUM_METAL)
+                sum_landings[sign].append(x)
+            elif net in tracks_mid:
                 riser(x, y, sign * tracks_mid[net])
             elif flip:
                 riser(x, y, bottom_near[net])
@@ -404,7 +424,11 @@ def main():
     for x, y, net in fabric_risers:
         canvas.via(x, y, 1, 3)
         canvas.vwire(3, x, tracks_mid[net], y, RISER)
-        canvas.via(x, tracks_mid[net], 2, 3)
+        if net == "sum":
+            canvas.via(x, tracks_mid[net], 3, SUM_METAL)
+            sum_landings[1].append(x)
+        else:
+            canvas.via(x, tracks_mid[net], 2, 3)
 
     # R-DAC: one row of interdigitated units with a dummy at each end
     unit = kit["rppd_unit"]
@@ -466,9 +490,10 @@ def main():
     canvas.vwire(5, array_x - 9.5, bar, bottom_far["cdac_in"], 1.0)
     canvas.via(array_x - 9.5, bottom_far["cdac_in"], 2, 5)
 
-    # coupling, output and dump capacitors beside the mid channel, sec_p and sec_n mirrored
-    placements = {"XCdcp": (0, 1), "XCdcn": (0, -1), "XCout": (1, 1), "XCdump": (1, -1)}
-    mim_x = [x_join + 12.0]
+    # output and dump capacitors next to the mid channel, which keeps the sum track short, then the
+    # coupling capacitors, sec_p and sec_n mirrored
+    placements = {"XCout": (0, 1), "XCdump": (0, -1), "XCdcp": (1, 1), "XCdcn": (1, -1)}
+    mim_x = [x_join + 6.0]
     widths = {}
     for name, (column, sign) in placements.items():
         widths.setdefault(column, 0.0)
@@ -495,14 +520,19 @@ def main():
             canvas.via(stub_x, track(plus), 2, 6)
         else:
             canvas.label(6, plus, x + size / 2, y + size / 2)
-        if minus in tracks_mid or minus == "vss":
+        if minus == "sum":
+            canvas.vwire(SUM_METAL, x + 1.5, track(minus), edge + sign * 0.6, 1.0)
+            sum_landings[1].append(x + 1.5)
+        elif minus in tracks_mid or minus == "vss":
             level = 0.0 if minus == "vss" else track(minus)
-            canvas.vwire(5, x + 10.0, level, edge + sign * 0.6, 1.0)
-            canvas.via(x + 10.0, level, 2, 5)
+            canvas.vwire(5, x + 1.5, level, edge + sign * 0.6, 1.0)
+            canvas.via(x + 1.5, level, 2, 5)
         else:
             canvas.label(5, minus, x + size / 2, y + size / 2)
 
     canvas.tracks(levels)
+    for sign, xs in sum_landings.items():
+        canvas.hwire(SUM_METAL, min(xs) - 0.5, max(xs) + 0.5, sign * tracks_mid["sum"], TRACK)
     library.add(top)
     for cell in kit.values():
         library.add(cell)
