@@ -15,12 +15,13 @@ WEIGHTS = {bit: 2 ** bit for bit in reversed(range(BITS))}
 UNITS = sum(WEIGHTS.values())
 
 # Unit elements at scale 1. A search over the DAC and switch sizes at tt and ss_hot set the first
-# sizes (3600 ohm, 22 fF). The R unit is now 1.25 times smaller, so that the R-DAC reaches -17 dBm
+# sizes (3600 ohm, 22 fF). The R unit is now 1.29 times smaller, so that the R-DAC reaches -17 dBm
 # at ss_hot, where the rppd corner and the switches at 125 C cost it 2 dB against tt. The C unit
-# is 1.15 times larger, because the bigger R-DAC loads the shared coupling node and the MIM corner
-# alone costs the C-DAC 1 dB at ff_cold. Each step of C costs S11 at the slow corners at full code.
-R_UNIT = 2880.0               # ohm
-C_UNIT = 25.4e-15             # F
+# is 1.2 times larger, because the bigger R-DAC loads the shared coupling node and the MIM corner
+# alone costs the C-DAC 1 dB at ff_cold. Each step of either costs S11 at the slow corners at full
+# code and widens the steering switches on sum.
+R_UNIT = 2800.0               # ohm
+C_UNIT = 26.3e-15             # F
 RPPD_WIDTH = 1.0              # um
 
 # Fabric level as a fraction of vddh, the low end of the range that keeps the switch junctions

@@ -22,16 +22,17 @@ MODEL = "sg13_hv_nmos"
 @dataclass(frozen=True)
 class Sizing:
     steering: float = 0.15        # on-resistance over its rung; wider adds junctions on sum
-    polarity: float = 0.125       # on-resistance over the whole R-DAC
-    steering_c: float = 0.07      # on-resistance over the reactance of its plate
+    polarity: float = 0.09        # on-resistance over the whole R-DAC, low for the reach at ss_hot
+    steering_c: float = 0.15      # on-resistance over the reactance of its plate, as for the R-DAC
     polarity_c: float = 0.065     # on-resistance over the reactance of the whole C-DAC
-    cdc: float = 1.4e-12          # F, a little below resonance with each half
-    cout: float = 1.95e-12        # F, sum to inj
-    dump: float = 4.2e-12         # F, dump to vss
+    cdc: float = 1.8e-12          # F, close to resonance with each half
+    cout: float = 1.7e-12         # F, sum to inj
+    dump: float = 1.5e-12         # F, dump to vss
     divider: float = 60e3         # ohm, vddh to vss
     feed: float = 20e3            # ohm, fabric level to fp, fn and sum
     gate: float = 100e3           # ohm, gate line to each gate
-    finger: float = 5.0           # um
+    finger: float = 5.0           # um, polarity switches
+    units_a_finger: int = 2       # units of weight that one steering finger carries
 
 
 def gate_lines():
@@ -57,12 +58,18 @@ def on_resistance_width():
     return float(at_zero + (at_high - at_zero) * fabric / 1.5)
 
 
+def steering_fingers(weight, sizing):
+    """Finger count of a steering switch. The two LSB switches keep two fingers, so that sum and
+    the dump stay on the inner diffusion."""
+    return max(2, weight // sizing.units_a_finger)
+
+
 def widths(sizing, scale):
     """Switch widths in um: steering per bit of each DAC, and polarity per DAC."""
     ronw = on_resistance_width()
     unit_r = devices.unit_resistance(scale)
     unit_z = 1 / (2 * math.pi * FREQUENCY * devices.unit_capacitance(scale))
-    # one finger of the LSB switch, two a weight, so the array scales exactly
+    # half the LSB switch on the grid, so every width is an exact multiple of it
     finger_r = ronw / (sizing.steering * unit_r) / 2
     finger_c = ronw / (sizing.steering_c * unit_z) / 2
     finger_r, finger_c = (max(0.3, round(f / devices.FINGER_GRID) * devices.FINGER_GRID)
@@ -83,14 +90,16 @@ def netlist(scale=devices.SCALE, sizing=Sizing()):
         "* canceller switch array: coupling capacitors, fabric level, polarity and steering switches",
         f".subckt switches {' '.join(ports())}",
         "",
-        "* coupling, -j57 ohm against the +j47 ohm of each half at 2 GHz: the net -j10 ohm, shared by",
-        "* both DACs, lowers the real admittance that they show at inj at full code",
+        f"* coupling, -j{1 / (2 * math.pi * FREQUENCY * sizing.cdc):.0f} ohm against the +j47 ohm of each half "
+        "at 2 GHz. Near resonance",
+        "* the C-DAC axis turns toward a right angle with the R-DAC axis, which the obtuse quadrants need.",
         devices.cmim("XCdcp", "fp", "sec_p", sizing.cdc),
         devices.cmim("XCdcn", "fn", "sec_n", sizing.cdc),
         "* output coupling, bottom plate on sum: at inj its substrate capacitance would add to the",
-        "* LNTA input capacitance that sets S11, while sum already carries about 1 pF of junctions",
+        "* LNTA input capacitance that sets S11, while on sum it is one more load of the steering junctions",
         devices.cmim("XCout", "inj", "sum", sizing.cout),
-        "* dump, AC ground for the unselected rungs and plates; its bottom plate sits on vss",
+        "* dump for the unselected rungs and plates, bottom plate on vss. It is small, so at full code",
+        "* the off dump switches load the rungs and plates through it less.",
         devices.cmim("XCdump", "dump", "vss", sizing.dump),
         "",
         f"* fabric level {ratio:g} of vddh, held on the dump. The divider and feeds are low enough",
@@ -125,17 +134,17 @@ def netlist(scale=devices.SCALE, sizing=Sizing()):
               "sum on the inner diffusion"]
     for bit, weight in devices.WEIGHTS.items():
         lines += switch(f"XMr{bit}s", "sum", f"rung{bit}", f"g_r{bit}", size["rung"][bit],
-                        f"rung {bit} to sum", 2 * weight)
+                        f"rung {bit} to sum", steering_fingers(weight, sizing))
         lines += switch(f"XMr{bit}d", "dump", f"rung{bit}", f"g_r{bit}b", size["rung"][bit],
-                        f"rung {bit} to dump", 2 * weight)
+                        f"rung {bit} to dump", steering_fingers(weight, sizing))
 
     lines += ["", f"* C-DAC steering, Ron {100 * sizing.steering_c:g}% of its plate reactance "
               "at 2 GHz and tt"]
     for bit, weight in devices.WEIGHTS.items():
         lines += switch(f"XMc{bit}s", "sum", f"plate{bit}", f"g_c{bit}", size["plate"][bit],
-                        f"plate {bit} to sum", 2 * weight)
+                        f"plate {bit} to sum", steering_fingers(weight, sizing))
         lines += switch(f"XMc{bit}d", "dump", f"plate{bit}", f"g_c{bit}b", size["plate"][bit],
-                        f"plate {bit} to dump", 2 * weight)
+                        f"plate {bit} to dump", steering_fingers(weight, sizing))
 
     wires = [("sec_p", 12), ("sec_n", 12), ("fp", 15), ("fn", 15), ("sum", 20), ("dump", 20),
              ("inj", 15), ("rdac_in", 5), ("cdac_in", 5)]
