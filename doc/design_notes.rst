@@ -293,6 +293,64 @@ C-DAC reach on the extracted core
    ss_hot (from -8.13) and nf_off 4.97 dB at ss_hot (from 4.97), so the three rows are met with little room
    between them.
 
+Less capacitance on sum
+   The junctions of the steering switches on sum load inj through Cout at every code, and at full code they shunt
+   the current of both DACs. At code 0 the canceller showed 0.239, 0.245, 0.248 and 0.231 pF at inj at tt,
+   ss_cold, ss_hot and ff_cold (sparam bench, canceller_pf, 2.2 GHz, extracted core). The plan asks for 80 fF less
+   at every corner, and for each DAC to reach -17 dBm and the -18 dBm row to give 23 dB at every corner and seed,
+   with the NF degradation at tt at most 0.92 dB. We compared trial netlists on the project's Python model, fitted
+   by block runs of the extracted core and the LNTA at each corner with nominal models, and ran the benches on the
+   sizing we kept. There the model agrees with the cancel bench within 0.03 dB on each DAC's reach and 0.4 dB on
+   the -18 dBm row, and with the sparam bench within 0.5 fF at inj.
+
+   1. C-DAC steering at 14 % of its plate reactance instead of 7 %. The canceller fell to 189 and 195 fF at tt and
+      ss_hot and S11 at ss_hot rose to -8.51 dB, but the NF degradation at tt rose from 0.87 to 0.94 dB
+      (extracted), because a lighter sum hands more of the R-DAC's real admittance to inj. The larger steering
+      resistance also turns the C axis toward the R axis, so the angle between them in Q2 and Q4 opened from 116 to
+      122 degrees at ss_hot. In those quadrants a DAC must reach the leak over the sine of that angle, and the
+      -18 dBm row at ss_hot fell to 21.6 dB with the R-DAC at 31.
+   2. Most of the new layout of sum (Layout of the canceller core, "Sum net", all but the strap side and the
+      finger size), the C-DAC steering at 15 % and Cout at 1.7 pF. The canceller fell to 160, 163, 167 and 154 fF,
+      76 to 82 fF below where it started, the NF degradation to 0.85 dB and S11 at ss_hot to -8.83 dB. The
+      smaller Cout cost reach, though: the R-DAC reached -17.16 dBm at ss_hot and the C-DAC -17.42 dBm at ff_cold,
+      and the -18 dBm row at ss_hot was 18.0 dB.
+   3. Reach from parts that do not sit on sum, paid for by the room that attempt 2 left. The dump went from 4.2 to
+      1.5 pF. At full code the off dump switches load the rungs and plates through it, and at 2 pF it already
+      gave both DACs 0.2 to 0.3 dB with no change in S11 or noise. Note that the load on the transformer now changes
+      a little with the code, because the dump is no longer a firm AC ground for the unselected branches. Cdc went
+      from 1.4 to 1.8 pF, close to resonance with each half, which turns the C axis back by 2 to 5 degrees at the
+      extreme corners for about 0.05 dB of NF degradation. The R polarity switches went from 12.5 to 9 % of the
+      R-DAC, the units to 2800 ohm and 26.3 fF, and the steering fingers to two units of weight each, so that
+      sum stays within the 80 fF.
+
+   This third sizing is kept. On the benches (extracted core, schematic LNTA, bias and level shifters; the
+   cancellation and reach are the worst of the nominal run and the three mismatch samples of signoff sim):
+
+   ======================================== ========= ========= ========= =========
+   figure                                   tt        ss_cold   ss_hot    ff_cold
+   ======================================== ========= ========= ========= =========
+   canceller at inj, code 0, before (pF)    0.239     0.245     0.248     0.231
+   canceller at inj, code 0, now (pF)       0.156     0.160     0.163     0.150
+   R-DAC reach, weakest quadrant (dBm)      -14.70    -15.05    -16.45    -13.74
+   C-DAC reach, weakest quadrant (dBm)      -15.97    -15.11    -15.57    -16.86
+   -18 dBm leak, worst phase (dB)           31.7      31.4      24.5      29.5
+   S11, worst setting (dB)                  -9.20     -8.79     -8.69     -8.95
+   noise figure at code 0 (dB)              3.85      3.15      4.88      3.19
+   ======================================== ========= ========= ========= =========
+
+   The NF degradation at tt is 0.899 dB on the schematic core (0.909 dB extracted, noise bench), against 0.89 dB
+   before. S11 before was -8.80, -8.30, -8.05 and -8.70 dB, and the noise figure at code 0 3.91, 3.21, 4.97 and
+   3.23 dB. The full-scale figure at tt moved from 11.9 to 12.1 dB. The row at ss_hot still has the least room:
+   its worst phase is 0 degrees in Q2 with the R-DAC at 31. Between the eight SI phases of the row the model shows
+   a deeper hole there. A -18 dBm leak swept in 3 degree steps is cancelled by 17.8 dB at worst at ss_hot (at 342
+   degrees, 23.0 dB before) and by 30.2 dB at ff_cold (21.0 dB before), because the obtuse angle of attempt 1
+   stays and the R-DAC at ss_hot reaches only 0.5 dB past the leak over the sine of that angle.
+
+   The compression bench still finds no 1 dB drop up to +12 dBm at any corner, and the largest hv VGS and VDS at
+   the peak are 2.64 V (ff_cold) and 2.33 V (ss_hot). The power at tt is 11.80 mW, and the phase margin with the
+   antenna open is 77.9 degrees at worst (ss_cold, stability bench). The function, startup and model benches,
+   ``make crossed`` and ``make sweep-dac`` have not been run again on this sizing.
+
 Noise figure degradation against full scale
 -------------------------------------------
 
@@ -378,6 +436,18 @@ Channel parasitics and S11
    each. Each track now ends at its last landing, and the joins between the two halves of the bottom channel sit
    beside the C-DAC instead of at the far end. The wiring fell to 1237 fF (sum 158 to 117 fF, plate4 163 to
    110 fF) and S11 rose to -8.10 dB at ss_cold and -7.67 dB at ss_hot.
+
+Sum net
+   Extraction put 115 fF of wiring on sum, against the 36 fF that the schematic estimates. The sum track ran on
+   Metal2 beside the dump track over the whole length of both switch rows and on to Cout at the far end, and each
+   steering switch had its sum strap on the far side of the device, so its riser crossed the device. Now Cout and
+   the dump capacitor sit next to the mid channel and the coupling capacitors beyond them, both rows end at the
+   joins, the sum tracks run on Metal5, the steering switches have their sum and dump straps on the channel side,
+   and each steering finger carries two units of weight instead of half a unit, which shortens the rows. Sum
+   carries 60 fF of wiring, and sum with the rungs and plates, which join it at full code, 170 fF to vss and the
+   dump against 240 fF before.
+   On the same circuit these steps took about 25 fF off the canceller's capacitance at inj at code 0 at tt. The
+   core now measures 301 by 206 um (0.062 mm2) against 389 by 192 um (0.074 mm2).
 
 Crossed corners
 ---------------

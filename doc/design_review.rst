@@ -113,9 +113,10 @@ measurement and ran single benches on a copy, added rows 12 to 19, and a reading
      - The R-DAC reached -17.74 dBm at ss_hot in seed 2 and the C-DAC -17.6 dBm at ff_cold, so the -18 dBm row at
        ss_hot (21.8 dB) was limited by reach.
      - serious
-     - R unit 2880 ohm, C unit 25.4 fF and the fabric at 0.42 of vddh. The C-DAC still reaches only -17.50 dBm at
-       ff_cold (extracted core), where the MIM corner alone costs about 1 dB; a larger unit costs S11 at the slow corners. Recorded
-       in the design notes.
+     - Less capacitance on sum (C-DAC steering at 15 % of its plate, the sum net redrawn), which pays for a smaller
+       dump, Cdc near resonance, wider R polarity switches and units of 2800 ohm and 26.3 fF. Each DAC now reaches
+       -17 dBm or better at every corner and seed, the R-DAC -16.45 dBm at ss_hot and the C-DAC -16.86 dBm at
+       ff_cold (extracted core). Recorded in the design notes.
      - ``cancel`` bench prints each DAC's reach at every corner and seed; ``make mismatch``
    * - 15
      - The whole-circuit transient fell 6 to 12 dB short of the AC search at the slow corners because the fabric was
