@@ -701,6 +701,22 @@ The kit's layout estimate in the MOS models
    -8 dB. The old sizing (NMOS 188 um, Cc 44.67 um) gave -8.05 dB on the schematic, -9.73 dB extracted and -7.94 dB
    on the bound at ss_hot.
 
+   With the canceller core resized as well (Canceller, Less capacitance on sum), the bound also keeps ``pre_layout=1``
+   on the core's extracted switches, which carry the same switch. On the merged design (``signoff sim``, nominal
+   models, ``-D merged_lnta`` and ``-D merged_core`` pointing at copies of the merged netlists with ``pre_layout=1``):
+
+   ======== ================== ============== ================== ==============
+   corner   S11, extracted     NF, extracted  S11, bound         NF, bound
+   ======== ================== ============== ================== ==============
+   tt       -11.49 dB          3.55 dB        -9.22 dB           3.67 dB
+   ss_cold                                    -8.73 dB           3.02 dB
+   ss_hot   -10.79 dB          4.46 dB        -8.60 dB           4.61 dB
+   ff_cold                                    -8.88 dB           3.06 dB
+   ======== ================== ============== ================== ==============
+
+   So even on the bound S11 keeps at least 0.6 dB and the noise figure at code 0 at least 0.39 dB from their rows,
+   and both meet the plan's margins of -8.5 dB and 4.7 dB. The signed-off figures are the extracted ones.
+
 Wiring at inj
    The first drawing gave each 64-finger row its own gate bars at both ends (0.54 um of poly), with the source
    strap low and the drain strap high over the active. Its wiring added 144 fF at inj (lnta bench, ss_hot,
