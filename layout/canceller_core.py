@@ -32,15 +32,19 @@ SUM_METAL = 5           # sum tracks, clear of the Metal2 dump track beside them
 
 # netlists
 
+KINDS = ("rppd", "rhigh", "cap_cmim", "cparasitic", "sg13_hv_nmos", "sg13_lv_nmos", "sg13_lv_pmos")
+
+
 def devices(cell):
-    """Instance lines of one leaf subcircuit: name -> (nodes, model, parameters)."""
+    """Instance lines of one leaf subcircuit: name -> (nodes, model, parameters), wire loads left out."""
     found = {}
     for line in (ROOT / "spice" / f"{cell}.sp").read_text().splitlines():
         words = line.split()
         if not words or not words[0].upper().startswith("X"):
             continue
-        model = next(i for i, word in enumerate(words) if word in
-                     ("rppd", "rhigh", "cap_cmim", "sg13_hv_nmos", "sg13_lv_nmos", "cparasitic"))
+        model = next((i for i, word in enumerate(words) if word in KINDS), None)
+        if model is None:
+            raise SystemExit(f"{cell}.sp: no known model in {line!r}")
         if words[model] == "cparasitic":
             continue
         values = dict(word.split("=") for word in words[model + 1:])

@@ -8,7 +8,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from canceller_core import CONT, METAL, POLY, TEXT, VIA, boxes, load_pcells, picture  # noqa: E402
+from canceller_core import (CONT, METAL, POLY, TEXT, VIA, boxes, devices, load_pcells, microns,  # noqa: E402
+                            picture)
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "lnta.gds"
@@ -19,7 +20,6 @@ ACTIVE = (1, 0)
 NWELL = (31, 0)
 TOPVIA = (125, 0)
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-KINDS = MOS_MODELS + ("rppd", "cap_cmim", "cparasitic")
 
 ROW_FINGERS = 64        # longest finger row of the inverter
 TAP = 1.0               # tap rail height
@@ -37,27 +37,6 @@ MIM_GAP = 3.0           # MIM to MIM, plate edges
 
 
 # netlist
-
-def devices():
-    """Instance lines of spice/lnta.sp: name -> (nodes, model, parameters), wire loads left out."""
-    found = {}
-    for line in (ROOT / "spice" / "lnta.sp").read_text().splitlines():
-        words = line.split()
-        if not words or not words[0].upper().startswith("X"):
-            continue
-        model = next((i for i, word in enumerate(words) if word in KINDS), None)
-        if model is None:
-            raise SystemExit(f"lnta.sp: no known model in {line!r}")
-        if words[model] == "cparasitic":
-            continue
-        values = dict(word.split("=") for word in words[model + 1:])
-        found[words[0]] = (words[1:model], words[model], values)
-    return found
-
-
-def microns(text):
-    return float(text.rstrip("u"))
-
 
 def split(count, most):
     """Finger counts of the two or more rows that carry one device, each even and at most most."""
@@ -322,7 +301,7 @@ def main():
     parser.add_argument("--no-picture", action="store_true")
     args = parser.parse_args()
 
-    netlist = devices()
+    netlist = devices("lnta")
     mos = {name: line for name, line in netlist.items() if line[1] in MOS_MODELS}
     resistors = {name: line for name, line in netlist.items() if line[1] == "rppd"}
     mims = {name: line for name, line in netlist.items() if line[1] == "cap_cmim"}

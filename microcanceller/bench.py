@@ -504,20 +504,23 @@ def reference_deck(name=None):
         ".endc", ".end", ""])
 
 
+def printed(log, label, what):
+    """The number that the reference deck printed exactly once as label = value."""
+    found = re.findall(rf"^{re.escape(label)}\s*=\s*(\S+)", log, re.M)
+    if len(found) != 1:
+        raise BenchError(f"reference: {what} printed {len(found)} times")
+    try:
+        value = float(found[0])
+    except ValueError as exc:
+        raise BenchError(f"reference: {what} = {found[0]!r}") from exc
+    if not math.isfinite(value):
+        raise BenchError(f"reference: {what} = {found[0]!r}")
+    return value
+
+
 def read_reference(log):
     """(supply, devices, early) currents printed by the reference deck; each exactly once."""
-    values = {}
-    for label in ("lnta_supply", "lnta_devices", "lnta_early"):
-        found = re.findall(rf"^{label}\s*=\s*(\S+)", log, re.M)
-        if len(found) != 1:
-            raise BenchError(f"reference: {label} printed {len(found)} times")
-        try:
-            values[label] = float(found[0])
-        except ValueError as exc:
-            raise BenchError(f"reference: {label} = {found[0]!r}") from exc
-        if not math.isfinite(values[label]):
-            raise BenchError(f"reference: {label} = {found[0]!r}")
-    return values["lnta_supply"], values["lnta_devices"], values["lnta_early"]
+    return tuple(printed(log, label, label) for label in ("lnta_supply", "lnta_devices", "lnta_early"))
 
 
 def reference_current(supply, devices, early):
@@ -596,18 +599,7 @@ def hinted_nets(paths=None):
 
 def read_hints(log, nets):
     """{net: volts} of the nets that the reference deck printed once each, in order."""
-    hints = {}
-    for index, net in enumerate(nets):
-        found = re.findall(rf"^{HINT}{index}\s*=\s*(\S+)", log, re.M)
-        if len(found) != 1:
-            raise BenchError(f"reference: net {net} printed {len(found)} times")
-        try:
-            hints[net] = float(found[0])
-        except ValueError as exc:
-            raise BenchError(f"reference: net {net} = {found[0]!r}") from exc
-        if not math.isfinite(hints[net]):
-            raise BenchError(f"reference: net {net} = {found[0]!r}")
-    return hints
+    return {net: printed(log, f"{HINT}{index}", f"net {net}") for index, net in enumerate(nets)}
 
 
 def switch_array_net(node):
