@@ -25,78 +25,91 @@ design follows the passive canceller of Self-interference Cancellation Technique
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (`make ci`, 1520 s on 8 cores) in a clean clone of commit
-ea077fa, whose circuits, layout, benches and model are the ones here. "Extracted" means that the canceller core (R-DAC,
-C-DAC and switch array) is simulated from its layout, extracted by Magic with the fingers of each switch merged,
-while the LNTA, the bias and the level shifters are schematics with estimated wire loads and MIM bottom plates.
-The NF degradation comes from the core's schematic, as the specification holds it there. The worst corner is the
-one that gave the value. `signoff/pending` lists every row that is not met and every item not built yet.
+Every figure below comes from one run of `.ci/run` (`make ci`, 1239 s on 8 cores) in a clean clone of commit
+33d2b6f, whose circuits, layout, benches and model are the ones here. "Extracted" means that the LNTA and the
+canceller core (R-DAC, C-DAC and switch array) are simulated from their layouts, extracted by Magic with the fingers
+of each MOS merged, while the bias and the level shifters are schematics with estimated wire loads and MIM bottom
+plates. The NF degradation comes from the LNTA's and the core's schematics, as the specification holds it there. The
+worst corner is the one that gave the value. `signoff/pending` lists every row that is not met and every item not
+built as the specification gives it.
 
 | Figure | Limit | Value | Worst corner | From | Status |
 |---|---|---|---|---|---|
-| Cancellation, -18 dBm CW leak, best code, worst of 8 SI phases, 3 mismatch seeds | at least 20 dB | 21.4 dB | ff_cold, seed 1 | extracted | met |
-| Whole circuit in a transient from power-up, SI phase 135 degrees, tt | at least 20 dB | 39.8 dB | tt | extracted | met |
-| The same transient, every corner | at least 20 dB | 22.4 dB | ff_cold | extracted | met |
-| LNTA noise figure, canceller at code 0 | at most 5 dB | 4.97 dB | ss_hot | extracted | met |
-| NF degradation at full code, worst quadrant, tt | at most 1.0 dB | 0.89 dB (0.87 extracted) | tt | schematic | met |
-| S11, 1.8 to 2.2 GHz, code 0 and full code in each quadrant | at most -8 dB | -8.05 dB | ss_hot | extracted | met |
+| Cancellation, -18 dBm CW leak, best code, worst of 8 SI phases, 3 mismatch seeds | at least 20 dB | 23.0 dB | ss_hot, seed 3 | extracted | met |
+| Whole circuit in a transient from power-up, SI phase 135 degrees, tt | at least 20 dB | 40.3 dB | tt | extracted | met |
+| The same transient, every corner | at least 20 dB | 28.9 dB | ss_hot | extracted | met |
+| LNTA noise figure, canceller at code 0 | at most 5 dB | 4.46 dB | ss_hot | extracted | met |
+| NF degradation at full code, worst quadrant, tt | at most 1.0 dB | 0.835 dB (0.803 extracted) | tt | schematic | met |
+| S11, 1.8 to 2.2 GHz, code 0 and full code in each quadrant | at most -8 dB | -9.91 dB | ff_cold | extracted | met |
 | Canceller-path P1dB at the primary, full code, whole circuit | at least +6 dBm | above +12 dBm | every corner | extracted | met |
-| Canceller-path P1dB of the extracted core alone, worst quadrant (analog configuration) | at least +6 dBm | above +12 dBm | every corner | extracted | met |
-| Power of both rails, tt | at most 16 mW | 11.8 mW | tt | extracted | met |
-| Phase margin of the LNTA loop, antenna open, code 0 and full code | at least 45 deg | 78.0 deg | ss_cold | extracted | met |
-| Start-up settling after the later ramp | at most 10 us | 0.59 us | ss_cold | extracted | met |
-| LNTA current after power-up over its on-state reference | 0.95 to 1.05 | 1.000 | every corner | extracted | met |
+| Power of both rails, tt | at most 16 mW | 14.33 mW | tt | extracted | met |
+| Phase margin of the LNTA loop, antenna open, code 0 and full code | at least 45 deg | 71.6 deg | ff_cold | extracted | met |
+| Start-up settling after the later ramp | at most 10 us | 1.44 us | ss_cold | extracted | met |
+| LNTA current after power-up over its on-state reference | 0.95 to 1.05 | 0.9998 to 1.0000 | every corner | extracted | met |
 | Start-up branch current after power-up | at most 1 uA | 0.17 uA | ff_cold | extracted | met |
-| Full scale: -15 dBm leak, worst of 8 SI phases, tt, 3 seeds (project row) | at least 20 dB | 11.9 dB | tt | extracted | unmet |
-| Transient against AC residual, % of the leak (project row) | at most 0.5 % | 0.38 % | ss_hot | extracted | met |
-| Transient at the SI phase that the AC search cancels least (project row) | at least 20 dB | 21.2 dB | ff_cold | extracted | met |
-| Fabric and switch gates 2 us after the later supply ramp (project row) | at most 5 mV | 0.62 mV | ss_cold | extracted | met |
-| Servo phase margin (project row) | at least 45 deg | 109 deg | ff_cold | extracted | met |
-| Largest sg13_hv abs(VGS), abs(VDS) over power-up, both rail orders (project rows) | at most 3.3 V | 2.19 V, 2.40 V | ff_cold | extracted | met |
-| Largest sg13_hv abs(VGS), abs(VDS) at the compression point (project rows) | at most 3.3 V | 2.75 V, 2.45 V | ff_cold, ss_hot | extracted | met |
-| Canceller core DRC and LVS (analog configuration) | zero errors, match | clean, 119 devices and 29 ports match | | layout | met |
-| Model against the whole circuit, R-DAC at 31 (C-DAC at 0), worst quadrant, tt | at most 0.5 dB and 3 deg | 0.023 dB, 0.15 deg | tt | model, extracted core | met |
-| Model against the whole circuit, C-DAC at 31 (R-DAC at 0), worst quadrant, tt | at most 0.5 dB and 3 deg | 0.008 dB, 0.08 deg | tt | model, extracted core | met |
-| Model cancellation 2.5 MHz either side of 2 GHz, 2.8 ns leak delay, worst of 8 SI phases, tt | at least 18 dB | 25.8 dB | tt | model, extracted core | met |
-| Model effective IIP3 gain at 20 dB cancellation, half duplex, tt (stretch row) | at least 8 dB | 9.98 dB | tt | model, extracted core | met |
+| Model against the whole circuit, R-DAC at 31 (C-DAC at 0), worst quadrant, tt | at most 0.5 dB and 3 deg | 0.020 dB, 0.11 deg | tt | model, extracted | met |
+| Model against the whole circuit, C-DAC at 31 (R-DAC at 0), worst quadrant, tt | at most 0.5 dB and 3 deg | 0.009 dB, 0.06 deg | tt | model, extracted | met |
+| Model cancellation 2.5 MHz either side of 2 GHz, 2.8 ns leak delay, worst of 8 SI phases, tt | at least 18 dB | 24.8 dB | tt | model, extracted | met |
+| Model effective IIP3 gain at 20 dB cancellation, half duplex, tt (stretch row) | at least 8 dB | 9.96 dB | tt | model, extracted | met |
+| Full scale: -15 dBm leak, worst of 8 SI phases, tt, 3 seeds (project row) | at least 20 dB | 11.8 dB | tt, seed 3 | extracted | unmet |
+| Transient against AC residual, % of the leak (project row) | at most 0.5 % | 0.40 % | ss_hot | extracted | met |
+| Transient at the SI phase that the AC search cancels least (project row) | at least 20 dB | 26.3 dB | ss_hot | extracted | met |
+| Fabric and switch gates 2 us after the later supply ramp (project row) | at most 5 mV | 0.14 mV | ss_cold | extracted | met |
+| Servo phase margin (project row) | at least 45 deg | 104.7 deg | ff_cold | extracted | met |
+| Largest sg13_hv abs(VGS), abs(VDS) over power-up, both rail orders (project rows) | at most 3.3 V | 2.15 V, 2.40 V | ff_cold | extracted | met |
+| Largest sg13_hv abs(VGS), abs(VDS) at the compression point (project rows) | at most 3.3 V | 2.64 V, 2.33 V | ff_cold, ss_hot | extracted | met |
+| Model canceller gain at +6 dBm over small signal, full code in Q2, tt (project row) | at least -1 dB | -0.011 dB | tt | model, extracted | met |
+| Canceller core: DRC, LVS and canceller-path P1dB of the core alone, worst quadrant | zero errors, match, at least +6 dBm | clean, 119 devices and 29 ports, above +12 dBm | every corner | layout, extracted | met |
+| LNTA: DRC, LVS and its noise figure alone (bias schematic, 50 ohm at 290 K, mixer load) | zero errors, match, at most 5.0 dB | clean, 19 devices and 7 ports, 4.37 dB | ss_hot | layout, extracted | met |
+| LNTA input capacitance at 2.2 GHz, extracted less schematic (project row) | at most 20 fF | -270 fF | ss_hot | extracted | met |
+| Wiring that the LNTA layout adds at its input over the schematic's estimate (stretch row) | at most 20 fF | 85 fF | ff_cold | extracted | missed |
+| Extracted capacitance on the MIM bottom-plate nets over the oxide estimate (project row) | at least 0.5 | 0.88 | every corner | extracted | met |
 
-The analog configuration ended SIGNOFF PASS and the models configuration SIGNOFF OPEN, with only the full-scale row
-open. That row carries the records of its attempts (`out_of_reach`), and stays printed as unmet with its best
-figure. All four planted faults of that run were caught: the two start-up faults, the model fault and the layout
-fault. The circuit fault `secondary_swapped` came after that run, and has run only alone on a patched copy (Model,
-below). CI took 1520 s against its aim of 30 minutes, of which the whole circuit's rows took 1224 s and its faults 265 s. The
-compression bench and the core bench raise the tap to +12 dBm delivered in 1 dB steps, and the gain never falls by 1
-dB (the residual stays under 10.9 % of the leak), so +12 dBm is printed as a lower bound of the P1dB. A held +6 dBm
-CW run of 0.4 us gives the same canceller gain as the staircase within 0.001 dB at every corner (`doc/held_cw.rst`,
-schematic).
+The analog configurations `canceller_core` and `lnta` ended SIGNOFF PASS and the models configuration SIGNOFF
+OPEN, with only the full-scale row open. That row carries the records of its attempts (`out_of_reach`) and stays
+printed as unmet with its best figure. All six planted faults were caught: the two start-up faults, the model fault,
+the circuit fault that swaps sec_p and sec_n on the canceller (both model phase rows off by 179.9 degrees) and the
+two layout faults. CI took 1239 s against its aim of 30 minutes; the models configuration spent 960 s on its rows
+and 240 s on its faults, with the two analog configurations beside it. The compression bench and the core bench
+raise the tap to +12 dBm delivered, and the gain never falls by 1 dB, so +12 dBm is printed as a lower bound of
+the P1dB.
 
-The figures by corner (same run):
+The figures by corner (same run, extracted LNTA and core unless named):
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Cancellation, -18 dBm leak, worst of 3 seeds (dB) | 34.8 | 35.4 | 25.4 | 21.4 |
-| R-DAC reach, weakest quadrant, worst of 3 seeds (dBm) | -15.35 | -15.57 | -17.27 | -14.37 |
-| C-DAC reach, weakest quadrant, worst of 3 seeds (dBm) | -16.44 | -15.46 | -15.68 | -17.50 |
-| NF at code 0 (dB) | 3.91 | 3.21 | 4.97 | 3.23 |
-| NF degradation, worst quadrant, schematic core (dB) | 0.89 | 0.91 | 1.21 | 0.68 |
-| Canceller real admittance at inj, full code, worst quadrant (mS) | 3.36 | 3.69 | 4.03 | 3.04 |
-| S11 worst, code 0 and full code (dB) | -8.80 | -8.30 | -8.05 | -8.70 |
-| LNTA current, servo bench (mA) | 9.45 | 7.81 | 8.51 | 10.5 |
-| LNTA loop phase margin (deg) | 78.9 | 78.0 | 81.1 | 78.6 |
-| Servo phase margin (deg) | 111 | 113 | 123 | 109 |
-| Transient at 135 degrees (dB) | 39.8 | 38.9 | 42.9 | 22.4 |
-| Transient at the AC-worst phase (dB), and that phase | 34.5 (180) | 35.0 (225) | 26.0 (0) | 21.2 (315) |
-| Transient against AC residual (% of the leak) | 0.30 | 0.31 | 0.38 | 0.26 |
-| Fabric and gates 2 us after the ramps (mV) | 0.03 | 0.62 | 0.05 | 0.01 |
-| Lowest fabric voltage at +12 dBm (V) | 0.14 | 0.00 | -0.05 | 0.32 |
+| Cancellation, -18 dBm leak, worst of 3 seeds (dB) | 32.0 | 31.8 | 23.0 | 28.8 |
+| R-DAC reach, weakest quadrant, worst of 3 seeds (dBm) | -14.61 | -14.92 | -16.24 | -13.72 |
+| C-DAC reach, weakest quadrant, worst of 3 seeds (dBm) | -15.99 | -15.13 | -15.54 | -16.86 |
+| NF at code 0 (dB) | 3.55 | 2.91 | 4.46 | 2.96 |
+| NF degradation, worst quadrant, schematic (dB) | 0.84 | 0.86 | 1.18 | 0.65 |
+| Canceller real admittance at inj, full code, worst quadrant (mS) | 3.65 | 3.99 | 4.45 | 3.26 |
+| Canceller capacitance at inj, code 0, 2.2 GHz (pF) | 0.156 | 0.160 | 0.163 | 0.150 |
+| S11 worst, code 0 and full code (dB) | -11.49 | -11.07 | -10.79 | -9.91 |
+| LNTA current, servo bench (mA) | 11.57 | 9.14 | 10.64 | 12.94 |
+| LNTA noise figure alone, lnta bench (dB) | 3.49 | 2.85 | 4.37 | 2.92 |
+| LNTA loop phase margin (deg) | 72.5 | 72.2 | 75.4 | 71.6 |
+| Servo phase margin (deg) | 107.1 | 108.0 | 121.1 | 104.7 |
+| Transient at 135 degrees (dB) | 40.3 | 35.0 | 28.9 | 30.3 |
+| Transient at the AC-worst phase (dB), and that phase | 33.2 (270) | 32.9 (45) | 26.3 (0) | 29.2 (315) |
+| Transient against AC residual (% of the leak) | 0.31 | 0.36 | 0.40 | 0.28 |
+| Fabric and gates 2 us after the ramps (mV) | 0.014 | 0.14 | 0.12 | 0.018 |
+| Lowest fabric junction at +12 dBm (V) | 0.22 | 0.08 | 0.03 | 0.40 |
 
-Three figures have little room: S11 and the noise figure at ss_hot (0.05 and 0.03 dB), and the -18 dBm row at
-ff_cold (1.4 dB), where the C-DAC falls short of the plan's -17 dBm reach. They pull against each other through the
-C unit and Rf (`doc/design_notes.rst`). The records outside CI are `doc/mismatch.rst` (20 seeds at tt and ss_hot,
-lowest 32.2 and 30.5 dB), `doc/crossed_corners.rst` (four crossed corners; the noise figure at ff, 1.08 V and
-125 C is 4.72 dB), `doc/held_cw.rst` and `doc/sweep_dac.rst`, all schematic, and `doc/model_records.rst` (the model on the extracted
-core at every corner: the 1 degree SI phase sweep gives 30.7 dB at tt, and the model agrees with the whole circuit
-within 0.024 dB and 0.21 degrees at 48 drawn codes at every corner).
+Every margin that the plan sets is met: the noise figure at code 0 keeps at least 0.24 dB under 4.7 dB, S11 is at
+-9.91 dB or better against -8.5 dB, the NF degradation is 0.835 dB against 0.92 dB, each DAC reaches -17 dBm or
+better at every corner and seed, and power is 14.33 mW against 14.5 mW. The -18 dBm row has the least room: 23.0 dB
+at ss_hot in seed 3 against the plan's 23 dB, with the R-DAC at 31 in Q2 at 0 degrees. Between its eight SI phases
+the model shows a deeper hole at ss_hot, about 18 dB near 342 degrees (design notes, Less capacitance on sum).
+
+The extraction writes `pre_layout=0` on every MOS, which takes the kit's own layout estimate out of the model while
+Magic adds back only the wiring, so the extracted LNTA shows less input capacitance than its schematic and the
+extracted S11 and noise figure look better than the schematic ones. On a bound that keeps `pre_layout=1` on the
+extracted LNTA and core (sparam and noise benches, nominal models, the same design), S11 is -9.22, -8.73, -8.60 and
+-8.88 dB and the noise figure at code 0 3.67, 3.02, 4.61 and 3.06 dB at tt, ss_cold, ss_hot and ff_cold, so the
+plan's margins hold there too (design notes, The kit's layout estimate in the MOS models).
+
+@RECORDS@
 
 ## Use
 
@@ -184,7 +197,7 @@ and the IIP3 fails on such a file before any run. The IIP3 stays in this bench b
 `model.iip3_gain_db`. The `model_compression` bench (`benches/model_compression.py`) makes the core's tap
 staircase alone (47 CPU seconds at tt) and prints the canceller gain at +6 and +12 dBm, so a fault on the agreement
 rows does not rerun it. Its project row `model_compression` holds the gain at +6 dBm to no more than 1 dB below its
-small-signal value at tt, and the bench gave -0.0046 dB there (`signoff sim`, extracted core).
+small-signal value at tt, and the bench gave -0.011 dB there (CI run above, extracted core).
 
 Two planted faults aim at the model. `model_one_secondary` is a slip in the model itself: it drives both
 transformer halves from one voltage and fails `model_cdac_phase`. `secondary_swapped` is a slip in the circuit: the
@@ -204,6 +217,7 @@ The canceller core (R-DAC, C-DAC and switch array, the cell `canceller_core`) an
 drawn by one gdstk script, `layout/canceller_core.py` and `layout/lnta.py`, which place the kit's PCells (the
 `SG13_dev` library, made one at a time in KLayout's Python) and join them. Each reads every device size from the
 netlists in `spice/`, so a new sizing needs no edit of the scripts. The bias and the level shifters stay schematic.
+The core measures 301 by 206 um (0.062 mm2) and the LNTA 240 by 126 um (0.030 mm2).
 
 ![canceller_core layout](doc/canceller_core_layout.png)
 
@@ -241,8 +255,8 @@ side:
 `signoff run` simulates every bench at the corners and mismatch seeds of the locked limits and holds each figure
 to its row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in `signoff/pending`, which is the one list of what is not met or not built yet. The noise
-bench prints `nf_degradation_db` from a run with the LNTA and the core as their schematics, as the specification holds that row on the
-schematic, and the extracted figure beside it as `nf_degradation_extracted_db`.
+bench prints `nf_degradation_db` from a run with the LNTA and the core as their schematics, as the specification
+holds that row on the schematic, and the extracted figure beside it as `nf_degradation_extracted_db`.
 
 ## Layout of the repository
 
