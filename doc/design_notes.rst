@@ -749,17 +749,26 @@ Dummies
 Crossed corners
 ---------------
 
-``make crossed`` ran each block's shortest bench once at four crossings that the specification's ranges allow
-(``doc/crossed_corners.rst``, schematic netlists, nominal models). Every bench ran, and the level shifters, the
-bias and its start-up, the servo and the LNTA loop worked at all four. Two figures fell short, labelled by reading
-each record:
+``make crossed`` runs each block's shortest bench once at four crossings that the specification's ranges allow
+(``doc/crossed_corners.rst``, nominal models). On the schematic netlists of earlier sizings every bench ran, and the
+level shifters, the bias and its start-up, the servo and the LNTA loop worked at all four. Two figures fell short
+there, labelled by reading each record:
 
 - At ff transistors, 1.08 V and 125 C the LNTA noise figure at code 0 was 5.06 dB against the 5 dB row, because the
   match at ss_hot had taken Rf down to 111 ohm. With the LNTA current of "Current for the noise figure at ss_hot"
-  it is 4.72 dB, and every crossed figure of the LNTA and bias improved or held (``python3 benches/crossed.py
+  it was 4.72 dB, and every crossed figure of the LNTA and bias improved or held (``python3 benches/crossed.py
   --workers 2`` on commit a8f44e9, which rewrote the record).
-- At ss transistors with bcs passives the -18 dBm cancellation is 23.2 dB, because the C-DAC reaches only
+- At ss transistors with bcs passives the -18 dBm cancellation was 23.2 dB, because the C-DAC reached only
   -17.22 dBm with the small bcs capacitors, as at ff_cold.
+
+The record on this sizing, with the LNTA and the core extracted (``python3 benches/crossed.py --workers 2`` on
+commit 21eb2ef), again ran every bench at all four crossings. The noise figure at code 0 is 4.54 dB at ff, 1.08 V
+and 125 C, and one figure misses a binding row. At ss transistors with bcs passives the -18 dBm leak is cancelled
+by 18.8 dB at the worst of the eight SI phases, with the C-DAC at -17.20 dBm and the R-DAC at -14.95 dBm. The
+C-DAC's reach along its axis is about what it was when that crossing gave 23.2 dB, so the reach alone does not
+explain the loss. The obtuse angle between the axes that this sizing keeps (Less capacitance on sum) is the likely
+cause, but it has not been traced at this crossing and no fix has been tried, so the point stands in
+``signoff/pending``.
 
 Code search and benches
 -----------------------

@@ -61,7 +61,7 @@ built as the specification gives it.
 | Model canceller gain at +6 dBm over small signal, full code in Q2, tt (project row) | at least -1 dB | -0.011 dB | tt | model, extracted | met |
 | Canceller core: DRC, LVS and canceller-path P1dB of the core alone, worst quadrant | zero errors, match, at least +6 dBm | clean, 119 devices and 29 ports, above +12 dBm | every corner | layout, extracted | met |
 | LNTA: DRC, LVS and its noise figure alone (bias schematic, 50 ohm at 290 K, mixer load) | zero errors, match, at most 5.0 dB | clean, 19 devices and 7 ports, 4.37 dB | ss_hot | layout, extracted | met |
-| LNTA input capacitance at 2.2 GHz, extracted less schematic (project row) | at most 20 fF | -270 fF | ss_hot | extracted | met |
+| LNTA input capacitance at 2.2 GHz, extracted less schematic (project row) | at most 20 fF | -270 fF | ss_hot | extracted | passes only by being negative, listed in pending |
 | Wiring that the LNTA layout adds at its input over the schematic's estimate (stretch row) | at most 20 fF | 85 fF | ff_cold | extracted | missed |
 | Extracted capacitance on the MIM bottom-plate nets over the oxide estimate (project row) | at least 0.5 | 0.88 | every corner | extracted | met |
 
@@ -96,11 +96,13 @@ The figures by corner (same run, extracted LNTA and core unless named):
 | Fabric and gates 2 us after the ramps (mV) | 0.014 | 0.14 | 0.12 | 0.018 |
 | Lowest fabric junction at +12 dBm (V) | 0.22 | 0.08 | 0.03 | 0.40 |
 
-Every margin that the plan sets is met: the noise figure at code 0 keeps at least 0.24 dB under 4.7 dB, S11 is at
+These margins of the plan are met: the noise figure at code 0 keeps at least 0.24 dB under 4.7 dB, S11 is at
 -9.91 dB or better against -8.5 dB, the NF degradation is 0.835 dB against 0.92 dB, each DAC reaches -17 dBm or
 better at every corner and seed, and power is 14.33 mW against 14.5 mW. The -18 dBm row has the least room: 23.0 dB
 at ss_hot in seed 3 against the plan's 23 dB, with the R-DAC at 31 in Q2 at 0 degrees. Between its eight SI phases
 the model shows a deeper hole at ss_hot, about 18 dB near 342 degrees (design notes, Less capacitance on sum).
+The plan's budgets for the angle between the two DACs' axes, the reach over every direction, the cancellation at
+every SI phase and the wires between blocks are not built yet, and stand in `signoff/pending`.
 
 The extraction writes `pre_layout=0` on every MOS, which takes the kit's own layout estimate out of the model while
 Magic adds back only the wiring, so the extracted LNTA shows less input capacitance than its schematic and the
@@ -109,7 +111,13 @@ extracted LNTA and core (sparam and noise benches, nominal models, the same desi
 -8.88 dB and the noise figure at code 0 3.67, 3.02, 4.61 and 3.06 dB at tt, ss_cold, ss_hot and ff_cold, so the
 plan's margins hold there too (design notes, The kit's layout estimate in the MOS models).
 
-@RECORDS@
+Two records outside CI come from this design, on the extracted LNTA and core (commit 21eb2ef). `doc/mismatch.rst`
+runs the cancel bench with 20 mismatch seeds at tt, ss_hot and ff_cold, and its lowest cancellations are 32.0, 23.0
+and 28.8 dB, with no failed sample. `doc/crossed_corners.rst` runs each block's shortest bench at four crossed
+corners. At ss transistors with bcs resistors and capacitors it cancels the -18 dBm leak by only 18.8 dB, under the
+20 dB row, and that point is open in `signoff/pending`. The other records were made on earlier sizings and have not
+been made again: the model records (commit db15914), the held CW record and the DAC size sweep (commit 314d6ac) and
+the datasheet's curves (commit de39c9b).
 
 ## Use
 
@@ -204,8 +212,8 @@ transformer halves from one voltage and fails `model_cdac_phase`. `secondary_swa
 top cell joins the canceller's sec_p port to the transformer's sec_n and its sec_n to sec_p. Every switch still
 follows its code, so the gate checks pass and the search still cancels in the other quadrants, but every full-code
 gain of the whole circuit turns by about 180 degrees against the model's code map, and `model_cdac_phase` fails
-(`model_rdac_phase` too). On a patched copy at tt the `model` bench printed every figure and put the C-DAC 179.93
-degrees and the R-DAC 179.87 degrees off the whole circuit (`signoff sim`, extracted core and LNTA).
+(`model_rdac_phase` too). In the CI run above, both phase rows came out 179.9 degrees off the whole circuit on the
+patched copy (extracted LNTA and core).
 
 `make model-records` runs the model at every corner and writes `doc/model_records.rst`: the 1 degree SI phase
 sweep over all codes, each DAC's reach, the channel edges against the leak's delay and the effective IIP3 against
