@@ -468,8 +468,8 @@ Curves
 Every curve below is written by ``doc/figures.py`` (``make datasheet-figures``) from its own runs on commit
 de39c9b, with nominal models, and shows the design of that commit. The LNTA and the canceller were resized after it
 (commits 4a4eeb7 and afd63e5), and the curves have not been drawn again, so no value read from them holds for the
-design described here. The bench curves are at tt on the schematic netlists of
-that commit, and the model curves come from that run's model records with the extracted core at every corner.
+design described here. The bench curves are at tt on the schematic netlists of that commit, and the model curves
+come from that run's model records with the extracted core at every corner.
 
 .. figure:: figures/s11_band.png
 
@@ -655,5 +655,6 @@ this design as follows. The numbers in parentheses are sections of that thesis.
        long NMOS mirror that sinks the LNTA reference current
      - a beta multiplier's current goes as 1/(mu Cox R^2), and measured it gave 0.65, 0.87 and 1.24 of its tt
        current at ss_cold, ss_hot and ff_cold, against 0.93, 0.95 and 1.07 for the threshold-referenced core in the
-       same comparison (0.87, 0.97 and 1.07 as built). Its three attempts are in the design notes (Bias), and the
-       departure is listed in ``signoff/pending``.
+       same comparison (0.87, 0.97 and 1.07 as built, from transients of the bias alone with nominal models, design
+       notes, Bias leaning toward hot). Its three attempts are in the design notes (Bias), and the departure is
+       listed in ``signoff/pending``.
